@@ -1,0 +1,141 @@
+ota1 loop gain under the integration-phase load
+
+.param vsum=0.85
+.param vcm=0.6
+
+* supplies and references
+Vdd vdd_pin 0 {vdd}
+Rdd vdd_pin vdda 1
+Vcm vcm_pin 0 {vcm}
+Rcm vcm_pin vcm 100
+Ccm vcm 0 10p
+Ibn vdda ibn 5u
+Rbn vdda ibn 10meg
+Cbn ibn 0 2p
+
+* CMFB switches held in the integration phase (P2 closed)
+Vp1 p1 0 0
+Vp1b p1b 0 {vdd}
+Vp2 p2 0 {vdd}
+Vp2b p2b 0 0
+
+* start the DC servo near its answer, or Newton can land on a dead state
+.nodeset v(cms)=0.3 v(cmg)=0.3 v(ibn)=0.3 v(outp)=0.6 v(outn)=0.6
+.nodeset v(sump)={vsum} v(sumn)={vsum} v(xdut.fp)=0.65 v(xdut.fn)=0.65 v(xdut.xcm)=0.65
+
+Xdut vdda 0 inp inn outp outn vcm ibn cms cmg p1 p1b p2 p2b ota1
+
+* integrator load: Cs1 through its top-plate gate, Ci1 crossed, parasitics, Cs2 of the next stage
+Vref dac 0 0.6
+Rtp sump topp 300
+Cs1p topp dac 2p
+Rtn sumn topn 300
+Cs1n topn dac 2p
+Cip outp sumn 4p
+Cin outn sump 4p
+Cpp sump 0 0.2p
+Cpn sumn 0 0.2p
+Cwp outp 0 0.1p
+Cwn outn 0 0.1p
+Rs2p outp s2p 300
+Cs2p s2p 0 0.25p
+Rs2n outn s2n 300
+Cs2n s2n 0 0.25p
+
+* DC paths that are open in the AC sweep: summing nodes held at vsum, and CMS
+* held where the switched-capacitor CMFB settles (OUT - CMS = VCM - VBN)
+Vsum vsum_pin 0 {vsum}
+Lsp vsum_pin sump 1e12
+Lsn vsum_pin sumn 1e12
+Bcm cms_dc 0 V = v(ibn) + (v(outp) + v(outn))/2 - v(vcm)
+Lcm cms_dc cms 1e12
+
+* loop probes: differential at the OTA inputs, common mode between CMS and CMG
+Vprp inp sump dc 0 ac 0
+Vprn inn sumn dc 0 ac 0
+Iprp 0 inp dc 0 ac 0
+Iprn 0 inn dc 0 ac 0
+Vpc cmg cms dc 0 ac 0
+Ipc 0 cmg dc 0 ac 0
+
+.control
+op
+let out_cm = (v(outp) + v(outn))/2
+let sum_cm = (v(sump) + v(sumn))/2
+let idd = -i(vdd)
+let bad = abs(out_cm - 0.6) gt 0.05 or abs(sum_cm - v(vsum_pin)) gt 0.01
+
+* differential loop, Middlebrook double injection
+alter vprp acmag=0.5
+alter vprn acmag=-0.5
+ac dec 20 10 1g
+let tv = -(v(sump) - v(sumn))/(v(inp) - v(inn))
+let gain = (v(outp) - v(outn))/(v(inp) - v(inn))
+let dcg = db(gain[0])
+alter vprp acmag=0
+alter vprn acmag=0
+alter iprp acmag=1
+alter iprn acmag=-1
+ac dec 20 10 1g
+let ia = (i(vprp) - i(vprn))/2
+let ti = ia/(1 - ia)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let ugf = 0
+let pm = 0
+meas ac ugf when tdb=0 fall=1
+meas ac pm find tph when tdb=0 fall=1
+alter iprp acmag=0
+alter iprn acmag=0
+
+* common-mode loop
+alter vpc acmag=1
+ac dec 20 10 1g
+let tvc = -v(cms)/v(cmg)
+alter vpc acmag=0
+alter ipc acmag=1
+ac dec 20 10 1g
+let iac = i(vpc)
+let tic = iac/(1 - iac)
+let tc = (ac3.tvc*tic - 1)/(ac3.tvc + tic + 2)
+let tcdb = db(tc)
+let tcph = 180/pi*cph(tc)
+let ugfc = 0
+let pmc = 0
+meas ac ugfc when tcdb=0 fall=1
+meas ac pmc find tcph when tcdb=0 fall=1
+
+* The phase at crossover is folded into (-360, 0]. Unwrapping from the low end
+* is unreliable here because the broken common-mode loop has a sharp
+* resonance near 100 kHz (see the design notes).
+let dcgain = ac1.dcg
+let pmd = 180 + ac2.pm - 360*ceil(ac2.pm/360)
+let pmcm = 180 + ac4.pmc - 360*ceil(ac4.pmc/360)
+if ac2.ugf = 0
+  let pmd = 0
+end
+if ac4.ugfc = 0
+  let pmcm = 0
+end
+* an operating point off its mark (failed convergence) passes nothing
+if op1.bad
+  let pmd = 0
+  let pmcm = 0
+  let dcgain = 0
+end
+let ugmhz = ac2.ugf/1e6
+let ugcmhz = ac4.ugfc/1e6
+let ocm = op1.out_cm
+let scm = op1.sum_cm
+let iua = op1.idd*1e6
+echo "dc_gain_db = $&dcgain"
+echo "phase_margin_deg = $&pmd"
+echo "cm_phase_margin_deg = $&pmcm"
+echo "unity_gain_mhz = $&ugmhz"
+echo "cm_unity_gain_mhz = $&ugcmhz"
+echo "out_cm_v = $&ocm"
+echo "sum_cm_v = $&scm"
+echo "supply_ua = $&iua"
+.endc
+.end
