@@ -45,7 +45,7 @@ rbias_cmp IB_CMP 0 100k
 .option method=gear
 .control
 save v(p2) v(out1p) v(out1n) v(vdda_src)
-tran 1n 16.04u
+tran 2n 16.04u
 let half = v(vdda_src)[0] / 2
 let from = 100n + 7.4 * 1953.125n
 meas tran tp2r when v(p2)=$&half rise=1 from=$&from
