@@ -25,13 +25,14 @@ xu3 VDDA VSSA cm cm cm refp refn refp sump sumn P1 P1B P2 P2B on 0 0 on 0 on 0 o
 xb2 VDDA VSSA cm cm refp refn refp sump sumn P1 P1B P2 P2B P1D P1DB 0 on 0 on branch2
 
 * the two OTAs' CMFB switches, the comparator reset, decision_logic inputs and wiring
+* (the select gates take about 26 fF on P1D and 32 fF on P2D at typ)
 cl_p1 P1 0 220f
 cl_p1b P1B 0 230f
 cl_p2 P2 0 220f
 cl_p2b P2B 0 220f
-cl_p1d P1D 0 30f
+cl_p1d P1D 0 45f
 cl_p1db P1DB 0 20f
-cl_p2d P2D 0 30f
+cl_p2d P2D 0 45f
 cl_p2db P2DB 0 20f
 
 * edges need tight truncation error control, default trtol puts the lag 0.4 ns off
