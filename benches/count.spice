@@ -4,7 +4,7 @@
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(dout)
-tran 100n 529.9u
+tran 20n 529.9u
 if time[length(time) - 1] < 529.8u
   echo "count: the transient stopped early"
   quit 1

@@ -14,4 +14,5 @@ rinn inn_src VINN 1k
 
 cdout DOUT 0 1p
 
+
 xdut VDDA VSSA VINP VINN VREFP VREFN VCM IBIAS CLK HOLD UNIT DOUT jacmod_core

@@ -9,10 +9,12 @@ JACMOD power-up with the clock running, 40 clocks
 vdda vdda_src 0 pwl(0 0 10u {vdd})
 .include pins.spice
 
+* gear: the trapezoidal run stops on a clock edge during the ramp (design notes)
 .option method=gear
+
 .control
 save v(vdda_src) v(vcm) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) i(vdda)
-tran 100n 78.3u
+tran 20n 78.3u
 let supply = v(vdda_src)[length(v(vdda_src)) - 1]
 let tclk = 1953.125n
 let tlast = 100n + 39 * tclk

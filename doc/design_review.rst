@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who saw only
-the specification and the plan. A second reading of the plan and the
-specification later added the input common-mode case (C1). Each finding below
-held when it was checked against the kit, and the plan carries its fix. The
-last column says which run covers the finding and whether that run has been
-made yet.
+The architecture was reviewed before any circuit was drawn, by reviewers who
+saw only the specification and the architecture. A second reading of both
+later added the input common-mode case (C1). Each finding below held when it
+was checked against the kit, and the architecture carries its fix. The last
+column says which run covers the finding and whether that run has been made
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -27,22 +27,25 @@ made yet.
        VCMI = VREFP = 0.85 V, where the PMOS half has about 0.25 V of
        overdrive. Charge-path gates carry at least 30 uA at slow_cold, and
        mid-rail gates use the longer L with the lower Vt.
-     - switch_ron at slow_cold (run). integrator1_settling at slow and
-       slow_cold (runs in CI).
+     - switch_ron at slow_cold (run): the weakest charge-path gate carries
+       39.7 uA. settling (run): 264 ns at slow, 234 ns at slow_cold.
    * - R2
      - A 60 um^2 PMOS input pair gives 9.9e-11 V^2 of flicker noise from 8 Hz
        to 1 kHz against a 1.2e-11 V^2 line.
      - costs margin
      - NMOS input pairs of about 100 um^2 a device at L near 2 um, long loads,
        flicker line 3.2e-11 V^2, total 1.0e-10 V^2.
-     - ota1_noise at typical (run). The sndr row on the model (not built yet).
+     - ota1_noise at typical (run): flicker 9.2e-11 V^2 and sampled thermal
+       7.9e-11 V^2, both over their lines and listed as open. The sndr row
+       on the model (not built yet).
    * - R3
      - A two-pole loop at 60 degrees settles to 0.1% in 8.35/wc, not 7/wc, so
-       the plan's 4.5 MHz loop used the whole 400 ns.
+       the first 4.5 MHz loop used the whole 400 ns.
      - costs margin
      - Budget 8.4/wc with wc of at least 2 pi 5.5 MHz at both slow corners,
        65 degrees by design, transfer and slewing within 80 ns.
-     - settling at typical (run); at slow and slow_cold in CI.
+     - settling (run): 86 ns at typ, 264 ns at slow, 234 ns at slow_cold.
+       ota1_loop gives 5.9 MHz of unity gain at slow.
    * - R4
      - At -6 dBFS the first integrator output reaches 0.95 V a side at
        1.08 V, leaving 0.03 V above a 0.1 V saturation voltage.
@@ -50,14 +53,17 @@ made yet.
      - Output common-mode error budgeted at 20 mV, output devices at 60 mV
        saturation voltage or less at ss and 85 C, gain fitted out to 0.40 V a
        side.
-     - ota1_swing at typical (run). The model's gain fit (not built yet).
+     - ota1_swing at typical (run): 67.0 dB at 0.40 V a side. The output
+       devices reach 142 and 152 mV of saturation voltage at slow, not 60 mV
+       (design notes). The model's gain fit (not built yet).
    * - R5
      - A 272-clock transistor run was estimated at 14 to 55 minutes, so ten
        long runs took two waves on 8 cores.
      - costs margin, may block CI
      - At most 20 minutes a whole-circuit run on one thread, startup at 40
        clocks, circuit faults aimed at block benches.
-     - Seconds per clock measured on the modulator bench (design notes).
+     - Seconds per clock measured on the modulator bench: about 7 s at typ,
+       over the budget and listed as open (design notes, Whole circuit).
    * - R6
      - TEST high while VDDD rises leaves the controller anywhere, possibly
        holding PASS.
@@ -71,7 +77,8 @@ made yet.
      - cosmetic
      - decision_logic passes HOLD and UNIT through a latch transparent only
        during P2.
-     - selftest run (not built yet). The latch is in decision_logic.
+     - The latch is in decision_logic, and P2 rises only after P1D has
+       fallen (phases, nonoverlap_ns). The selftest run is not built yet.
    * - R8
      - Both latch outputs rise to the diode voltage (0.6 to 0.68 V at
        slow_cold) before resolving, above a NOR threshold, so the SR latch
@@ -79,8 +86,9 @@ made yet.
      - cosmetic
      - Inverters with a threshold above the diode voltage before the SR
        latch, and DOUT from a flip-flop on the falling clock edge.
-     - comparator_delay prints dout_glitches (run at typical; slow_cold in
-       CI).
+     - comparator_delay (run): no DOUT glitch at any corner. The latch
+       common level is only 0.30 to 0.39 V, well under the inverter trip
+       points of 0.58 V and up.
    * - C1
      - Charge conservation puts the first summing nodes at
        VCMI + 0.6 V - Vicm. A legal pin input of VINP = 0.6 V and
@@ -90,5 +98,7 @@ made yet.
      - The datasheet states the input common-mode range apart from the pin
        range, and ota1_loop is run at the summing-node voltages of both ends
        of that range.
-     - ota1_loop with vsum at the two ends, slow and slow_cold (see the
-       design notes for the range found).
+     - The datasheet states 0.60 to 0.65 V of input common mode. Own rows
+       ota1_gain_input_cm and ota1_phase_margin_input_cm run ota1_loop with
+       the summing nodes at 0.80 and 0.85 V at every corner. A range centred
+       on VCM (0.55 to 0.65 V) fails at slow (49.9 dB at 0.90 V).

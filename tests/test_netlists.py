@@ -7,7 +7,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = sorted(path.stem for path in (ROOT / "cells").glob("*.sch"))
-KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"}
+KIT_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "rsil", "rhigh"}
 
 
 def netlist(cell):

@@ -1,0 +1,1084 @@
+Design notes
+============
+
+These notes explain how each block of JACMOD was sized and what went wrong on
+the way. Every figure names its bench and corner. All netlists are schematic
+netlists with estimated wire loads; no block is drawn yet.
+
+Comparator
+----------
+
+The comparator is a clocked current-mode latch. An NMOS pair (M1, M2) at 5 uA of tail current drives two PMOS diodes, and each diode is mirrored 1:1.6 into one node of a cross-coupled NMOS latch (ML1, ML2). The mirror outputs are the latch's current sources, so each latch node is fed about 4 uA plus half the differential current. NMOS reset switches (MR1, MR2) hold both outputs low while RST is high. When RST falls at the start of P1, the outputs charge, meet the latch threshold, split and regenerate, and OUTP goes high when INP > INN.
+
+Ports
+~~~~~
+
+.. list-table:: comparator
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - analog supply
+   * - INP, INN
+     - input
+     - second integrator outputs, 0.6 V common mode, up to 0.4 V a side
+   * - RST
+     - input
+     - P1B; high holds OUTP and OUTN low
+   * - OUTP, OUTN
+     - output
+     - latch outputs, OUTP high when INP > INN
+   * - IBN
+     - input
+     - 5 uA from the bias cell into the reference diode MB
+
+
+Device sizes
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - W/L (um)
+     - Reason
+   * - MB, MT
+     - 4/2, 2 fingers
+     - 1:1 tail, long L for matching
+   * - M1, M2
+     - 12/0.5, 4 fingers
+     - weak inversion (gm/I 28.8 /V), 6 um2 a device for offset
+   * - MPD1, MPD2
+     - 2.5/1, 5 fingers
+     - mirror diodes, gm/I 12 /V
+   * - MPO1, MPO2
+     - 4/1, 8 fingers
+     - 1.6 x 2.5 uA = 4 uA a latch side
+   * - ML1, ML2
+     - 2/0.5, 2 fingers
+     - latch, gm/I 17.9 /V at 4 uA
+   * - MR1, MR2
+     - 0.5/0.13
+     - reset, kept small to keep the latch nodes light
+   * - threshold inverters
+     - PMOS 2/0.13, NMOS 0.3/0.13
+     - trip point well above the latch common level
+
+The gm/I values are from a DC operating point of single devices at tt and 27 C (a side run outside the benches).
+
+Comparator sizing from the latch transients
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We size the latch from its three transient phases, as in the MIDAS transient-design report (chapter 5, the simple latch and its three phases). After the reset is released both outputs charge at Idc/C. Once they reach the latch threshold the devices start to conduct and the outputs approach the diode voltage along the tanh curve (square law) or, for our weak-inversion latch, along an exponential with the constant C nUT/Idc. Then the differential current Idiff starts the regeneration with pole (gm - go)/C, and the voltage difference grows as (Idiff/(gm - go)) exp(t (gm - go)/C). An NMOS-only latch pulls the winning output up with the mirror current alone, so we add a fourth term for that output slewing from the diode level to VDDA/2.
+
+In weak inversion gm = Idc/(nUT), so every term is C/Idc times a voltage:
+
+- charging: t1 = C (Vd - 2 nUT)/Idc
+- approach to the lower node's diode level: t2 = (C/gm) ln((e^2 - 1)/(Idiff/(2 Idc)))
+- regeneration until the losing side is 2 nUT down: t3 = (C/(gm - go)) ln(1 + 2 Idc/Idiff)
+- slew of the winner: t4 = C (VDDA/2 - Vd)/Idc
+
+Idiff/Idc = 2 tanh((gm/I)pair Vin/2) does not depend on Idc, so the decision time falls as 1/Idc, and it rises by 2 (C/gm) ln 10 for every decade less of input. go is a few percent of gm at the diode point and is left out. The table uses C from the first rise of OUTP (Idc/C between 0.1 V and 0.2 V) and Vd from the highest level that both outputs reach together, both from comparator_sweep (netlist: schematic).
+
+.. list-table:: 1 mV input, Idc 4 uA
+   :header-rows: 1
+
+   * - Quantity
+     - typ
+     - slow
+   * - C a latch node
+     - 14.4 fF
+     - 14.6 fF
+   * - Idc
+     - 4.11 uA
+     - 4.00 uA
+   * - Vd
+     - 0.32 V
+     - 0.34 V
+   * - nUT = I/gm of the latch device
+     - 56 mV
+     - 65 mV
+   * - C/gm
+     - 0.20 ns
+     - 0.24 ns
+   * - Idiff
+     - 118 nA
+     - 99 nA
+   * - t1 + t2 + t3 + t4
+     - 0.74 + 1.19 + 0.83 + 0.97 ns
+     - 0.77 + 1.48 + 1.04 + 0.73 ns
+   * - predicted, to OUTP at VDDA/2
+     - 3.74 ns
+     - 4.02 ns
+   * - comparator_sweep, to OUTP at VDDA/2
+     - 3.59 ns
+     - 3.34 ns
+   * - comparator_delay, RST to BIT (decision_ns)
+     - 4.60 ns
+     - 4.52 ns
+
+The slow column uses the gm/I of the slow corner (15.4 /V latch, 24.8 /V pair). The prediction is 4 % high at typical and 20 % high at slow. From OUTP at VDDA/2 to BIT takes another 1.0 to 1.2 ns, mostly the winning output climbing at Idc/C to the trip point of the threshold inverter.
+
+comparator_sweep at typ (doc/comparator_sweep.png) shows both dependences. Against the bias, 1.17 to 14.9 uA of Idc, the decision time runs from 12.6 ns to 1.00 ns on a straight line through the origin of 1/Idc, and the prediction lies within 5 %. Against the input, from 0.1 mV to 10 mV, it falls by about 0.8 ns a decade (4.37, 3.59, 2.71 ns), against 0.9 ns a decade predicted. At 100 mV the pair is saturated and the simulation (1.53 ns) is faster than the model (2.24 ns).
+
+Because time goes as 1/Idc and only as the log of Idiff, we spend current on the latch and none on preamplification, as the report's design knowledge recommends (chapter 5, remarks on the simple latch, and chapter 6, design knowledge). The design goal of 10 ns at the slow corners would allow about half of today's Idc, but the comparator current is already inside its 15 uA budget and the margin covers the extracted layout.
+
+Offset
+~~~~~~
+
+The offset is set by four pairs of devices, each referred to the input through the ratio of its gm/I to the pair's. The kit's mismatch cards give sigma(Vt) = 3.9 mV um for NMOS and 2.2 mV um for PMOS, divided by the square root of W L.
+
+.. list-table:: Pelgrom estimate at typical
+   :header-rows: 1
+
+   * - Contribution
+     - sigma of the pair difference
+     - referred to the input
+   * - input pair, 6 um2
+     - 2.25 mV
+     - 2.25 mV
+   * - latch, 1 um2, gm/I 17.9 against 28.8
+     - 5.52 mV
+     - 3.43 mV
+   * - PMOS mirrors, 2.5 and 4 um2, gm/I 12.2 against 28.8
+     - 1.77 mV a side
+     - 1.06 mV
+   * - total
+     -
+     - 4.2 mV
+
+comparator_offset over 30 mismatch samples at typ (netlist: schematic) gives a sigma of 3.18 mV, from -5.13 to +5.93 mV, against 8 mV. The estimate is 30 % above the measurement, which is about the uncertainty of a sigma from 30 samples. The latch is the largest term, so a larger latch is the first step if the extracted layout comes out worse.
+
+The bench finds the trip point of one sample by a 12-step binary search between -40 mV and +40 mV (20 uV resolution), each step one decision from a fresh operating point, and prints it with its sign. signoff keeps the sample's mismatch across the alterparam and reset of each step. The comparator outputs are loaded by 5 fF each in place of decision_logic, whose first, standard-cell version made every operating point 1.3 s long (18 s a sample). A sample now takes about 1 s.
+
+Results
+~~~~~~~
+
+The decision_time row (at most 20 ns at slow and slow_cold) and its stretch row (at most 10 ns) are met on the schematic (comparator_delay, table under Decision logic below). The bench decides -0.8 V, +1 mV, +0.8 V and -1 mV in four clocks, so each 1 mV decision follows the largest swing of the other sign and BIT toggles. The same bench at the crossings ff with 85 C and 1.08 V, ff with 85 C and 1.32 V, ff with -20 C and 1.08 V, and ss with -20 C or 85 C at 1.32 V gave 4.14 to 5.40 ns and no glitches with the first, standard-cell decision_logic. A corner run takes about 18 s.
+
+The comparator draws 13.2 uA while held in reset and 9.1 uA after a decision at typ (comparator_sweep), about 11 uA or 13 uW over a clock, against 15 uA. The 5 uA at IBN is counted in the bias cell.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+- The first DOUT glitch counter integrated abs(d DOUT/dt) in a behavioural source, and a clean run read one extra transition because of integration error. Edges are now counted on the saved waveform at 30 % and 70 % of VDDA, so a pulse that reaches either level counts.
+- Measures in the control block cannot read .param values such as vdd, so the first comparator_delay found nothing. Levels now come from v(vdda) and the time windows from the measured reset edges.
+- comparator_delay with method=gear stopped with "timestep too small" at ff, 85 C and 1.08 V, 3.6 ns into a decision. A decoupling capacitor and a smaller gmin did not help. The default trapezoidal method with reltol=1e-4 runs at every corner and crossing.
+- With decision_logic in the loop, comparator_offset took 18 s a sample and comparator_sweep 52 s, almost all in the operating points of the standard cells of the first decision_logic. Both benches now load the comparator with 5 fF a side for the threshold inverter gates.
+- The latch capacitance was first taken from the 0.05 V to 0.15 V rise at every bias, and the measure failed at 10 and 20 uA, where the reset switches no longer hold the outputs below 0.05 V. It is now taken once, at 5 uA, between 0.1 V and 0.2 V.
+
+Phase generator and decision logic (phase_gen, decision_logic)
+--------------------------------------------------------------
+
+Both cells are built from sg13_lv devices drawn one by one, with no kit
+standard cells. Every gate is a plain static CMOS gate. Each delay is a
+single starved stage, so a clock edge runs through about fifteen gate stages
+from CLK to the last delayed phase, two of them slow ramps. The generators are cells/phase_gen.py and
+cells/decision_logic.py, and each device's note gives the reason for its size.
+
+.. list-table:: PSP devices in the flattened modulator
+   :header-rows: 1
+
+   * - Cell
+     - Standard-cell version
+     - This version
+   * - phase_gen
+     - 332
+     - 50
+   * - decision_logic
+     - 188
+     - 106
+   * - whole modulator
+     - 719
+     - 355
+
+Phase generator
+~~~~~~~~~~~~~~~
+
+Each side has one enable gate, a NOR of the clock and the other side's
+delayed phase. P1 is enabled by CLK high and P2D low, P2 by CLK low and P1D
+low. The NOR pulls down at full strength, so a phase falls within a few
+hundred picoseconds of its clock edge. It pulls up through a starved PMOS
+(0.3 um by 0.5 um) into a PMOS gate capacitor, and that slow rise sets the
+non-overlap. Two inverters after the NOR sharpen the ramp, and large
+inverters (6 um NMOS, 9 um PMOS) drive P1 and P1B, or P2 and P2B, from them.
+The phase and its complement are one small inverter apart.
+
+The delayed phase comes from a second starved stage on the same side. It is
+driven by the sharpened enable, pulls down at full strength and pulls up
+through another starved PMOS into a PMOS gate capacitor. P1D therefore rises
+four small stages after P1 and falls one ramp later. P1D is driven one
+inverter after P1DB, so the other side's NOR waits for the later of the two.
+
+A clock edge then runs as follows (falling CLK as the example): P1 and P1B
+switch, the lag ramp runs, P1DB and P1D switch, the non-overlap ramp runs,
+P2 and P2B switch, and P2DB and P2D follow three and four stages later.
+
+The lag window of 2 to 5 ns is narrow against the corner spread of any MOS
+delay. A starved stage into cap_cmim spread by a factor of 2.8 from fast to
+slow in a side run (one stage, 5 um by 5 um cap_cmim), because the
+capacitor's own corner moves with the process corner. Into a MOS gate
+capacitor the same stage spread by 2.0 to 2.1, and the whole lag path spreads
+by 2.15. The gate capacitors were sized for equal margins at both ends
+(about 0.2 ns), and layout will use some of that margin. Note that the P1D
+and P2D loads move the lag, so rerun the phases testbench at fast and slow
+after any change to them.
+
+.. list-table:: phases, netlist: schematic
+   :header-rows: 1
+
+   * - Corner
+     - nonoverlap_ns
+     - p1d_lag_ns
+     - p2d_lag_ns
+     - edge_ns
+     - idd_ua
+   * - fast
+     - 2.35
+     - 2.23
+     - 2.23
+     - 0.25
+     - 1.25
+   * - typ
+     - 3.37
+     - 3.19
+     - 3.19
+     - 0.35
+     - 1.06
+   * - slow_cold
+     - 4.51
+     - 4.12
+     - 4.13
+     - 0.37
+     - 0.90
+   * - slow
+     - 5.09
+     - 4.81
+     - 4.81
+     - 0.51
+     - 0.92
+
+The phases testbench loads P1D and P2D with 45 fF each for the select gates
+and their wiring.
+
+At the slow corner P2 closes about 10 ns after the falling clock edge
+(0.3 ns for P1, 4.8 ns of lag and 5.1 ns of non-overlap), which is within the
+settling allowance.
+
+Decision logic
+~~~~~~~~~~~~~~
+
+The comparator outputs first pass through two threshold inverters (2 um PMOS
+against a 0.3 um NMOS at minimum length), whose trip point stays above the
+0.30 to 0.39 V that both latch outputs reach before they split. Their outputs
+set and reset a NAND latch that gives BIT, high when OUTP wins.
+
+DOUT comes from a master-slave flip-flop of two transmission-gate latches
+with clocked-inverter feedback. The master is transparent while P1 is high
+and the slave while P1 is low, so DOUT takes BIT as P1 falls. The slave drives
+DOUT through one inverter (3 um NMOS, 4.5 um PMOS) into 1 pF.
+
+HOLD and UNIT pass through two latches of the same kind that are transparent
+only while P2 is high, giving hold_l and unit_l with their complements. P2
+rises only after P1D has fallen, so the sampling selects never see them
+change.
+
+Each select is one gate whose output is the complement, followed by one
+inverter for the select itself. The selects of the P1D phase have P1D as an
+input, and those of the P2D phase have P2D, so none can be high outside its
+phase. BIT changes only early in P1, while P2D is low.
+
+.. list-table:: selects
+   :header-rows: 1
+
+   * - Select
+     - Gate (complement output)
+     - Load a side
+   * - SIN
+     - NAND of P1D and not hold_l
+     - 180 fF
+   * - SCM
+     - NAND of P1D and hold_l
+     - 180 fF
+   * - SIN0
+     - NAND3 of P1D, not hold_l, not unit_l
+     - 120 fF
+   * - SCM0
+     - NAND3 of P1D, hold_l, not unit_l
+     - 120 fF
+   * - DP
+     - NAND of P2D and BIT
+     - 480 fF
+   * - DN
+     - NAND of P2D and not BIT
+     - 480 fF
+   * - SP0
+     - AND-OR-invert of (P2D, BIT) and (P1D, unit_l)
+     - 120 fF
+   * - SN0
+     - NAND of P2D and not BIT
+     - 120 fF
+
+The select gates load P1D with about 26 fF and P2D with about 32 fF at typ
+(charge drawn over a 1 ns input ramp in a side run), close to the 30 fF that
+the phases testbench puts on each.
+
+A side run drove decision_logic alone with ideal phase sources (0.3 ns edges,
+200 ns clock) over eight clocks. HOLD and UNIT ran through all four
+combinations, each changed in the middle of P2 and pulsed to the other level
+for 5 ns in the middle of P1, and the comparator outputs alternated the
+winner. At typ, fast, slow and slow_cold every select matched its function in
+every phase, the complements were the inverse, no select moved during P1D
+when HOLD and UNIT were pulsed, no P1D-phase select overlapped a P2D-phase
+select, and DOUT took the BIT of each clock as P1 fell. The slowest 10 to 90 % select
+edge under the loads above was 0.80 ns at slow, 0.76 ns at slow_cold,
+0.54 ns at typ and 0.36 ns at fast, and DOUT took 2.2 ns into 1 pF at slow.
+
+.. list-table:: select check (rows repeat every four clocks)
+   :header-rows: 1
+
+   * - hold_l
+     - unit_l
+     - High in P1D
+     - High in P2D, BIT = 1
+     - High in P2D, BIT = 0
+   * - 0
+     - 0
+     - SIN, SIN0
+     - DP, SP0
+     - DN, SN0
+   * - 1
+     - 0
+     - SCM, SCM0
+     - DP, SP0
+     - DN, SN0
+   * - 1
+     - 1
+     - SCM, SP0
+     - DP, SP0
+     - DN, SN0
+   * - 0
+     - 1
+     - SIN, SP0
+     - DP, SP0
+     - DN, SN0
+
+.. list-table:: comparator_delay, netlist: schematic
+   :header-rows: 1
+
+   * - Corner
+     - decision_ns
+     - dout_glitches
+     - bit_glitches
+     - latch_common_v
+   * - typ
+     - 4.80
+     - 0
+     - 0
+     - 0.32
+   * - fast
+     - 5.10
+     - 0
+     - 0
+     - 0.30
+   * - slow
+     - 4.78
+     - 0
+     - 0
+     - 0.34
+   * - slow_cold
+     - 4.66
+     - 0
+     - 0
+     - 0.39
+
+Design failures
+~~~~~~~~~~~~~~~
+
+- The first gate capacitors (2 um by 1.5 um) gave a lag of 1.40 ns and a
+  non-overlap of 1.54 ns at fast. Both capacitors were made about 1.7 times
+  larger (2 um by 2.7 um for the non-overlap, 2 um by 2.5 um for the lag), and
+  the lag, then 2.04 ns at fast, was moved to 2.8 um to balance the margins.
+- With the first select drivers the DP and DN complements took 1.04 ns to
+  rise at slow. The PMOS of those NAND gates went from 5 um to 7 um.
+- A kit poly resistor (rppd) was considered for the delays, since its corner
+  spread is only about 1.25, but the netlist tests accept only MOS devices,
+  cap_cmim and standard cells, so it was left out. cap_cmim spread too much,
+  as described above.
+- The whole modulator with both new cells stops with a timestep failure
+  under default options, as described above. It is not mended.
+
+Integrator OTAs (ota1, ota2)
+----------------------------
+
+Both integrators use the same fully differential two-stage Miller OTA. An NMOS
+pair (M1, M2) with its summing nodes at VCMI = 0.85 V drives PMOS loads (M3,
+M4). The first-stage outputs FP and FN drive the PMOS common-source output
+devices (M5, M6), whose NMOS sinks (M7, M8) take their gate from the
+switched-capacitor CMFB. The Miller capacitors (cap_cmim) run from FP and FN to
+OUTP and OUTN through a PMOS triode nulling resistor (MZ1, MZ2). ota2 is the
+same circuit with smaller devices and a 1 pF Miller capacitor.
+
+The OTA takes its 5 uA at IBN in a diode-connected NMOS (MB). Every NMOS
+mirror (diode, tail, sinks) has L = 2 um, so the sinks track the diode over
+the corners and the CMFB only trims a few millivolts.
+
+Ports
+~~~~~
+
+Both cells have the same ports, in this order.
+
+======  ======  ==========================================================
+Port    Dir     Function
+======  ======  ==========================================================
+VDDA    inout   analog supply
+VSSA    inout   analog ground
+INP     in      non-inverting input (summing node, 0.85 V)
+INN     in      inverting input
+OUTP    out     OUTP - OUTN = +A (INP - INN), common mode 0.6 V
+OUTN    out     complementary output
+VCM     in      output common-mode reference, 0.6 V
+IBN     in      5 uA bias current into a diode-connected NMOS
+CMS     inout   joint of the CMFB sense capacitors
+CMG     in      gate of the output sinks; joined to CMS one level up
+P1      in      CMFB phase 1 (sense and refresh capacitors in parallel)
+P1B     in      complement of P1
+P2      in      CMFB phase 2 (refresh capacitors to VCM and VBN)
+P2B     in      complement of P2
+======  ======  ==========================================================
+
+First stage
+~~~~~~~~~~~
+
+The headroom at 1.08 V sets most of the first stage. The kit's low-voltage
+NMOS has a low threshold, so a wide pair at 0.85 V puts its sources near
+0.6 V, while the weak-inversion PMOS loads hold FP near 0.65 V. A wide pair
+(50/2) left the pair with almost no Vds at the slow corner. We therefore use
+a 20/5 pair (100 um2, W/L = 4), whose larger Vgs puts the tail near 0.49 V,
+and 60/2 loads (W/L = 30), which keep FP at 0.68 V. The pair then has 0.19 V
+of Vds at the slow corner and 0.17 V at slow_cold.
+
+The first-stage common mode is set locally. Two long PMOS triode devices (MR1,
+MR2, 0.3/40, 1.7 to 7.6 Mohm over the corners) tie the load gates (XCM) to
+the mean of FP and FN at DC, and two 0.15 pF capacitors (CX1, CX2) do the same
+at high frequency. The loads are then diode-connected for common mode and
+plain current sources for the differential signal. The output devices see the
+load Vsg on their gates, so their current is a ratio of the tail current.
+
+The kit's NMOS has a poor output resistance in weak inversion (an Early
+voltage near 2.5 V, and almost independent of L), so neither the pair nor the
+sinks give much gain on their own. A small cross-coupled PMOS pair (MX1, MX2,
+1.75 % of the load width) cancels part of the first-stage output conductance.
+It adds about 7 dB at the slow corner. At 2 % of the load width the gain at
+vsum = 0.6 V reached 108 dB at the fast corner, which is too close to a sign
+change of the first-stage conductance, so we settled on 1.75 %.
+
+Output stage and compensation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+M5 and M6 (56/0.5) carry about 19 uA each. The short L keeps the gate
+capacitance on FP low, which helps the second pole more than the lost output
+resistance costs, because the NMOS sinks dominate that anyway. The Miller
+capacitors are 1.3 pF. The nulling resistor is a PMOS in triode with its gate
+at VSSA. It spans 3 kohm (fast) to 16 kohm (slow_cold), which is above 1/gm5
+at every corner, so the zero is always in the left half plane. At slow_cold
+it falls near the crossover and lifts the loop gain, which is why the
+unity-gain frequency reads 16 MHz there.
+
+Common-mode feedback
+~~~~~~~~~~~~~~~~~~~~
+
+Two 0.1 pF sense capacitors (CS1, CS2) join the outputs at CMS. Two 0.1 pF
+refresh capacitors (CR1, CR2) are charged between VCM and VBN (the IBN node)
+in P2 and put in parallel with the sense capacitors in P1. All eight switches
+are minimum transmission gates. In steady state OUT - CMS = VCM - VBN, so the
+output common-mode error equals the difference between the sink gate voltage
+that balances M5 and the diode voltage. It is 0 to -4 mV over the corners
+(out_cm_v in ota1_loop).
+
+Testbenches
+~~~~~~~~~~~
+
+ota1_loop and ota2_loop hold the CMFB switches in P2 with DC levels and load
+the OTA with its integration-phase network. The summing nodes get their DC
+through 1e12 H inductors from a vsum source. CMS gets its DC through an
+inductor from a behavioural source that imposes OUT - CMS = VCM - VBN, which
+is where the switched-capacitor CMFB settles. The inductors are open at every
+analysed frequency. Both loops are broken with Middlebrook's double
+injection: a differential pair of probes between the summing nodes and the
+OTA inputs, and one probe between CMS and CMG. The combination
+T = (Tv Ti - 1)/(Tv + Ti + 2) was checked on a test loop with a known gain
+of 25 and finite impedances on both sides of the break. DC gain is the OTA's
+loaded gain from the pair gates to the outputs at 10 Hz.
+
+ota1_noise uses an open-loop copy of ota1 for the low-frequency densities,
+with INN grounded through 1 F and a DC servo on the outputs. The closed loop
+cannot be used there, because below a few hundred hertz its floating summing
+nodes follow the gate leakage of the pair. The sampled thermal noise is the
+closed-loop summing-node noise of the integration phase, integrated from
+100 kHz to 1 GHz, times ((Cs1 + Cp)/Cs1)^2, over OSR = 256. That is the
+charge the OTA leaves on Ci at the end of P2, referred to the input. Every
+noise figure is a .noise estimate.
+
+ota1_swing holds the differential output at a target with a DC servo on the
+summing nodes and sweeps the target outward from zero in both directions.
+The gain is the slope of the DC transfer from the pair gates. A fresh
+operating point at +0.4 V a side does not converge at slow_cold, which is
+why the bench sweeps.
+
+Results
+~~~~~~~
+
+All figures are from ``signoff sim`` on the schematic netlists, with the
+summing nodes at 0.85 V unless stated.
+
+============================  ======  ======  =========  ======
+ota1_loop                     typ     slow    slow_cold  fast
+============================  ======  ======  =========  ======
+dc_gain_db (min 60)           69.3    61.4    67.8       74.1
+phase_margin_deg (min 60)     73.2    86.8    91.0       64.0
+cm_phase_margin_deg (min 45)  75.2    85.9    93.6       67.1
+unity_gain_mhz                7.41    5.86    16.1       9.56
+cm_unity_gain_mhz             0.53    0.43    0.56       0.66
+out_cm_v                      0.598   0.600   0.596      0.596
+supply_ua (with IBN)          58.9    59.4    54.3       58.1
+============================  ======  ======  =========  ======
+
+============================  ======  ======  =========  ======
+ota2_loop                     typ     slow    slow_cold  fast
+============================  ======  ======  =========  ======
+dc_gain_db                    65.4    57.3    64.8       69.8
+phase_margin_deg (min 45)     80.1    88.7    104.2      74.5
+cm_phase_margin_deg (min 45)  60.6    69.3    79.5       58.1
+unity_gain_mhz                3.59    2.63    3.92       4.79
+supply_ua (with IBN)          22.5    22.7    20.8       22.3
+============================  ======  ======  =========  ======
+
+The loop-gain plot (doc/ota1_loop_gain.png) shows the typical, slow and fast
+corners.
+
+Summing-node common mode (ota1_loop with ``--at vsum=0.8,0.9``):
+
+=========  =====  =========  ================
+corner     vsum   gain (dB)  phase margin (deg)
+=========  =====  =========  ================
+slow       0.80   65.5       86.6
+slow       0.90   49.9       86.4
+slow_cold  0.80   69.4       93.3
+slow_cold  0.90   59.1       92.0
+=========  =====  =========  ================
+
+At slow_cold ota1 keeps 60 dB and 60 degrees from vsum = 0.5 V (the lowest
+tried) to about 0.895 V. At the slow corner the gain drops below 60 dB above
+about 0.857 V, because the pair runs out of Vds. An input common mode of
+0.475 V (vsum = 0.975 V) is therefore outside the range where the gain row
+holds. These sweeps were run by hand with the same deck, not in CI.
+
+ota1_swing (DC gain against output, dB):
+
+=========  ======  ======  ======  ======  ======
+corner     0       +0.35   -0.35   +0.40   -0.40
+=========  ======  ======  ======  ======  ======
+typ        69.3    67.7    67.7    67.0    67.0
+slow       61.4    54.6    54.6    46.1    46.1
+slow_cold  67.8    64.4    64.4    58.8    58.8
+fast       74.1    73.0    73.0    72.7    72.7
+=========  ======  ======  ======  ======  ======
+
+The swing plot is doc/ota1_swing_gain.png. The output devices do not reach
+the 60 mV saturation voltage that the headroom budget asks for. At the slow
+corner the kit model gives vdss = 142 mV for M5 and 152 mV for M7, and in weak
+inversion vdss cannot fall much below about 4 kT/q (124 mV at 85 C). The swing
+bench shows the consequence, 54.6 dB at 0.35 V a side at the slow corner.
+
+ota1_noise (input-referred, differential):
+
+==========================  ========  ========  =========  ========  ========
+figure                      typ       slow      slow_cold  fast      budget
+==========================  ========  ========  =========  ========  ========
+flicker_v2 (8 Hz to 1 kHz)  9.2e-11   1.3e-10   7.9e-11    6.7e-11   3.2e-11
+white_nv_rthz at 100 kHz    29.7      36.4      26.1       24.8
+thermal_sampled_v2          7.9e-11   1.1e-10   1.2e-10    6.8e-11   2.5e-11
+==========================  ========  ========  =========  ========  ========
+
+Both noise lines are missed by about four times. The 100 um2 pair alone would
+take most of the flicker line, and the loads, which are in weak inversion for
+headroom, add about as much again. Moving the loads to 120/4 brought flicker
+to 5.7e-11 at the slow corner but cost 2 dB of gain there (59.3 dB). Doubling
+the pair to 40/5 brought it to 7.9e-11 and cost 5 dB. The thermal line
+assumes the pair alone at gm1 = 125 uS; the loads at a gm close to the pair's,
+a gm1 of 92 uS at the slow corner and the smaller Miller capacitor all push the
+sampled noise up. The total with the kT/C line is near 2.8e-10 V2 at the slow
+corner, just under the 3.1e-10 V2 that 80 dB at -6 dBFS allows.
+
+Problems met
+~~~~~~~~~~~~
+
+Pair wired for positive feedback
+    The first netlist had M1 (INP) on the FP side that drives OUTN. The loop
+    gain phase read -183 degrees at 1 kHz. M1 now drains into FP, which
+    drives M5 and OUTP.
+
+Wide fingers shift the threshold
+    A PMOS drawn as 200 um in two fingers of 100 um showed |Vth| = 0.64 V
+    against 0.36 V for the same width in twenty fingers. Every device now has
+    fingers of 5 um or less.
+
+Pair out of Vds at the slow corner
+    A 50/2 pair, or 24/2 loads, left the pair 0.07 to 0.10 V of Vds at 85 C
+    and 1.08 V, and the gain fell to 35 to 45 dB. The fix is a 20/5 pair and
+    60/2 loads, as described above.
+
+Low NMOS output resistance
+    Sinks of 40/4 to 240/8 at 15 uA all showed 5 to 9 uS. Longer sinks do not
+    help, so the gain comes from the cross-coupled pair in the first stage.
+
+Nulling resistor too large when cold
+    With a 2/0.5 triode the zero fell near 10 MHz at slow_cold and the loop
+    gain flattened between 2 and 20 MHz. At 3/0.5 the zero stays above the
+    crossover at the other corners.
+
+Resonance of the broken common-mode loop
+    With CMG held (CMS to CMG broken), the first-stage common-mode network
+    gives a sharp peak near 110 kHz, 66 dB high at slow_cold, and the phase
+    rises through it. The closed loop has no such mode: a 1 uA, 200 ns
+    common-mode kick at the outputs settles within 2 us without ringing at
+    slow_cold and fast (transient run by hand, not in CI). The benches fold
+    the crossover phase into (-360, 0] because unwrapping across the peak
+    is unreliable.
+
+Diode and cross-coupled loads
+    Loads made of a mirrored current source plus an equal diode and
+    cross-coupled pair removed the common-mode RC network, but the output
+    current then depended on the difference of two mirrors (50 to 68 uA over
+    the corners) and slow_cold found a dead operating point. That version was
+    dropped.
+
+Operating point
+    Newton landed on dead states (IBN near -0.9 V) at slow_cold in the loop
+    and noise benches. Node sets on CMS, CMG, IBN, the summing nodes, FP, FN
+    and XCM fix it, and every bench checks its operating point and prints
+    failing figures when it is off.
+
+Power
+~~~~~
+
+ota1 draws 58.9 uA and ota2 22.5 uA at the typical corner, each including the
+5 uA IBN branch, against 45 uA and 20 uA in the budget. The extra 16 uA
+(19 uW) comes from the wider output stage that the fast-corner phase margin
+needed. The analog total stays well under 200 uW.
+
+Switches and bias (input_unit, branch2, bias)
+---------------------------------------------
+
+Every switch in the modulator is a CMOS transmission gate. The first sampling
+capacitor Cs1 is made of four identical input_unit cells, each with a 0.5 pF
+cap_cmim a side, and branch2 holds Cs2 (0.25 pF a side) of the second
+integrator, and bias mirrors the bench current to the OTAs and the
+comparator.
+
+Transmission gates
+~~~~~~~~~~~~~~~~~~
+
+The hard corner for the switches is slow_cold (ss, -20 C, 1.08 V). There a
+minimum-length gate is nearly off on both halves around mid-rail, and the
+switch_ron sweep shows a 0.13 um gate peaking at about 33 kohm near 0.55 V
+against 1.2 kohm at 0.85 V. We therefore split the gates into two kinds.
+
+Charge-path gates (top plate to VCMI and to the summing node, DAC gates to
+VREFP and VREFN) work at a fixed voltage, so they use L = 0.13 um and are
+sized on the conducting half. At 0.85 V that is the PMOS, and at 0.35 V the
+NMOS. The sizing case is the charge-sharing step at the start of P2. The
+floating plate sits 0.14 V above or below the driven side, and the gate must
+carry at least 30 uA in the worse of the two directions. The worse direction is
+always the one where the floating plate is below 0.85 V (PMOS source on the
+driven side) or above 0.35 V (NMOS source on the driven side).
+
+Mid-rail gates (input to VINP/VINN, hold to VCM, Cs2 sampling from the first
+integrator) use L = 0.35 um. The kit's NMOS has a strong reverse short-channel
+effect. At slow_cold with the source at 0.6 V its Vt is 0.60 V at 0.13 um,
+0.46 V at 0.35 um and 0.36 V at 2 um, and the PMOS follows the same trend
+(0.62, 0.54, 0.51 V). Most of the drop is reached at 0.35 um, and the worst-case
+on-resistance per width is lowest there (24.7 kohm um for a 1:1 gate, against
+117 at 0.13 um and 26 at 0.5 um). A PMOS twice as wide as the NMOS balances
+the curve and puts the peak at 15.4 kohm for 1 um of NMOS and 2 um of PMOS.
+These Vt and on-resistance points come from short sweeps outside the
+project's benches (Vt at 100 nA W/L and 50 mV across).
+
+The cap_cmim terminal c0 (PLUS) is the TopMetal1 plate. The Metal5 plate (c1,
+MINUS) is larger and closer to the substrate, so c0 is placed toward the
+summing node in both cells. The kit model carries no plate parasitic, so the
+estimated wire loads (2 to 3 fF on the plates and the summing nodes) are the
+only parasitics in the schematic.
+
+.. list-table:: Gate sizes (NMOS / PMOS, W in um, L in um)
+   :header-rows: 1
+
+   * - Gate
+     - input_unit
+     - branch2
+     - Control
+   * - top plate to VCMI
+     - 2 / 4, L 0.13
+     - 1 / 2, L 0.13
+     - P1, P1B
+   * - top plate to SUMP/SUMN
+     - 2 / 4, L 0.13
+     - 1 / 2, L 0.13
+     - P2, P2B
+   * - bottom plate to VREFP
+     - 2 / 4, L 0.13
+     - 1 / 2, L 0.13
+     - SP on the p side, SN on the n side
+   * - bottom plate to VREFN
+     - 4 / 2, L 0.13
+     - 3 / 1, L 0.13
+     - SN on the p side, SP on the n side
+   * - bottom plate to VINP/VINN
+     - 2 / 4, L 0.35
+     -
+     - SIN, SINB
+   * - bottom plate to VCM
+     - 2 / 4, L 0.35
+     -
+     - SCM, SCMB
+   * - bottom plate to INP/INN
+     -
+     - 1 / 2, L 0.35
+     - P1D, P1DB
+
+Input sampling settles easily. At slow_cold one side sees the 1 kohm source,
+four input gates of 7.3 kohm in parallel and four top-plate gates of
+1.2 kohm, about 3 kohm into 2 pF, so 6 ns against a 950 ns phase. Cs2 sees
+15.4 kohm into 0.25 pF, about 4 ns. In P2 the four units put about 0.6 kohm of
+switch (top plate and DAC gate) in series with each 2 pF side, which adds
+1.2 ns to a loop whose time constant is near 29 ns.
+
+The gates load the phases lightly. P1 and P2 each drive 18 um of NMOS gate,
+P1B and P2B 36 um of PMOS gate, all at L = 0.13 um, and the OTAs' CMFB
+switches add about 0.2 pF. The top-plate gates open at 0.85 V where only the
+PMOS channel holds charge, about 2 fC for a 4 um device. The same charge lands
+on every unit and both sides, so it shows up as a common-mode step of a few mV
+and not as a signal-dependent error.
+
+Bias
+~~~~
+
+IBIAS enters in a diode-connected NMOS stack (MNIN with the cascode MNCIN,
+five fingers each), which is mirrored with one finger into a 1 uA leg. That
+leg feeds the PMOS diode MPREF, and three five-finger PMOS (L = 4 um) source
+5 uA each out of IB_OTA1, IB_OTA2 and IB_CMP. Running the PMOS diode at 1 uA
+keeps the whole bank at 16 uA of VDDA current.
+
+The NMOS cascodes hold the drain of the 1 uA leg at the input diode's drain
+voltage. Without them the leg sees 0.3 to 0.5 V more drain voltage than the
+diode, and even at L = 4 um the outputs ran 4 to 19% high over the corners.
+IBIAS sits at 0.55 to 0.72 V.
+
+Ports
+~~~~~
+
+.. list-table:: input_unit
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - analog supply, PMOS and NMOS bodies
+   * - VINP, VINN
+     - input
+     - modulator input, 0.35 to 0.85 V a side
+   * - VCM
+     - input
+     - 0.6 V, sampled in hold
+   * - VREFP, VREFN
+     - input
+     - 0.85 V and 0.35 V DAC levels
+   * - VCMI
+     - input
+     - top-plate level during P1 (the VREFP net at top level)
+   * - SUMP, SUMN
+     - inout
+     - OTA1 summing nodes, top plates join them during P2
+   * - P1, P1B
+     - input
+     - top plates to VCMI
+   * - P2, P2B
+     - input
+     - top plates to SUMP and SUMN
+   * - SIN, SINB
+     - input
+     - bottom plates to VINP and VINN
+   * - SCM, SCMB
+     - input
+     - bottom plates to VCM
+   * - SP, SPB
+     - input
+     - p side to VREFP, n side to VREFN
+   * - SN, SNB
+     - input
+     - p side to VREFN, n side to VREFP
+
+.. list-table:: branch2
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - analog supply
+   * - INP, INN
+     - input
+     - first integrator outputs, 0.2 to 1.0 V
+   * - VREFP, VREFN
+     - input
+     - DAC levels
+   * - VCMI
+     - input
+     - top-plate level during P1
+   * - SUMP, SUMN
+     - inout
+     - OTA2 summing nodes
+   * - P1, P1B
+     - input
+     - top plates to VCMI
+   * - P2, P2B
+     - input
+     - top plates to SUMP and SUMN
+   * - P1D, P1DB
+     - input
+     - bottom plates to INP and INN
+   * - SP, SPB, SN, SNB
+     - input
+     - DAC selects (DP, DPB, DN, DNB at top level)
+
+
+.. list-table:: bias
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - analog supply
+   * - IBIAS
+     - input
+     - 5 uA from the bench into the NMOS diode stack
+   * - IB_OTA1, IB_OTA2, IB_CMP
+     - output
+     - 5 uA each into the blocks' NMOS diodes
+
+Results
+~~~~~~~
+
+All figures are on the schematic netlists of these cells.
+
+.. list-table:: switch_ron at slow_cold (ss, -20 C, 1.08 V)
+   :header-rows: 1
+
+   * - Figure
+     - input_unit
+     - branch2
+     - Need
+   * - top plate to summing node (uA)
+     - 79.3
+     - 39.7
+     - 30 min
+   * - top plate to VCMI (uA)
+     - 79.3
+     - 39.7
+     - 30 min
+   * - DAC gate to VREFP (uA)
+     - 79.3
+     - 39.7
+     - 30 min
+   * - DAC gate to VREFN (uA)
+     - 67.3
+     - 56.1
+     - 30 min
+   * - input gate, worst Ron over 0.35 to 0.85 V (kohm)
+     - 7.33
+     -
+     -
+   * - VCM gate Ron at 0.6 V (kohm)
+     - 7.33
+     -
+     -
+   * - Cs2 sampling gate, worst Ron over 0.2 to 1.0 V (kohm)
+     -
+     - 15.4
+     -
+
+The weakest charge-path figure at any other corner is 42.8 uA (branch2 top
+plate at slow). doc/switch_ron.png shows every gate against the passed
+voltage at slow_cold.
+
+
+.. list-table:: bias outputs into the OTA's 10/2 um diode (IB_OTA2 forced to 0.6 V)
+   :header-rows: 1
+
+   * - Corner
+     - IB_OTA1 (uA)
+     - IB_OTA2 at 0.6 V (uA)
+     - IB_CMP (uA)
+     - VDDA current (uA)
+   * - typ
+     - 4.99
+     - 4.95
+     - 4.98
+     - 15.9
+   * - slow
+     - 4.95
+     - 4.92
+     - 4.95
+     - 15.8
+   * - slow_cold
+     - 4.93
+     - 4.89
+     - 4.92
+     - 15.7
+   * - fast
+     - 5.03
+     - 4.99
+     - 5.02
+     - 16.0
+
+The bias figures come from a short operating-point run outside the project's
+benches, with the bench's IBIAS source (5 uA, 10 Mohm, 2 pF). IB_CMP fed a
+4/2 um diode like the comparator's.
+
+Simulation notes
+~~~~~~~~~~~~~~~~
+
+- ngspice's default truncation error control (trtol = 7) put the P1D lag
+  0.4 ns long at slow, with the maximum step at 0.2 ns. The phases bench sets
+  trtol = 0.5, which agrees with a 50 ps maximum step within 30 ps and runs
+  in under a minute.
+- A 20 ps maximum step over 4 us with every node saved took more than
+  10 minutes and 1.4 GB. The bench now saves only the phases and the supply.
+- xschem exits with code 10 and no message when a symbol is missing (inpin.sym
+  for ipin.sym). The netlist is still written, without the missing pins.
+- In a .control block a vector made after one analysis is not visible after
+  the next, and destroy removes plots, not vectors. switch_ron keeps the
+  charge-path currents in variables between its operating points.
+Whole circuit
+-------------
+
+The SPICE levels above the leaf cells are short. integrator1 holds the four
+input units, Ci1 as eight copies of the 0.5 pF unit capacitor a side (so the
+Cs1/Ci1 ratio of 0.5 tracks the unit), ota1 and estimated summing-node and
+output routing. integrator2 holds branch2, Ci2 as two copies of the 0.25 pF
+unit and ota2. Both integrators name their outputs in their own sense, so
+OUTP - OUTN grows by Cs/Ci times the input minus the DAC level in every P2.
+Ci therefore runs from each summing node to the output of the same name,
+which is the opposite-sign output of the OTA. jacmod_core joins the phase
+generator, the bias, both integrators, the comparator (reset by P1B) and
+decision_logic, and adds estimated routing on the long nets between blocks.
+HOLD and UNIT are core inputs, held low by the benches until the test-mode
+controller drives them.
+
+The whole-circuit benches (modulator, modulator_negative, startup) drive the
+core pins as the chip is driven: supplies through 1 ohm, references through
+100 ohm with 10 pF at the pin, the bias current from a source with 10 Mohm and
+2 pF, the inputs through 1 kohm a side, CLK through 50 ohm with 1 ns edges and
+DOUT into 1 pF. The modulator benches start the summing nodes at VCMI and the
+outputs at VCM (.ic), count 256 clocks after 16 clocks of settling, and leave
+the ones count to python/jacmod/bitstream.py, which samples DOUT at every
+rising CLK edge (half a period away from its change on the falling edge) and
+refuses a level near mid-rail. The startup bench ramps VDDA from 0 V in 10 us
+with the clock running and the input at zero, so the summing nodes must find
+VCMI through the top-plate gates alone.
+
+Simulation time and the timestep failure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first whole-circuit deck, with the standard-cell phase generator and
+decision logic (719 PSP devices), took about 15 s a clock at typ with
+reltol=1e-4, far over the 4.4 s a clock that 20 minutes for 272 clocks
+allows. Almost all of that time went into the clock edges: about 130 accepted
+time points after each edge, against a handful in the rest of the phase.
+Rebuilding phase_gen and decision_logic from single devices (355 devices in
+all) cut the cost to about 1.5 s a clock with default options.
+
+With default options, however, ngspice stops on some clock edges with
+"timestep too small" and "trouble with node vdda". The stop is reproducible
+for a given deck and moves with the corner, the options and small changes of
+the circuit. What was found:
+
+- vdda is the first node of the deck, and an operating point computed without
+  the .ic lines returns NaN on every node. So the stop is a NaN from a device
+  evaluation that then fills the solution, not a slow convergence.
+- The stop needs both integrators in the circuit. It went away in one run
+  each when integrator1 alone was fed from an ideal supply, when the phase
+  generator was replaced by ideal phases, or when 2 fF of wiring was put on
+  every internal node of phase_gen (with the comparator replaced by bench
+  sources). None of these held in every other case tried.
+- In a failing run at fast the series node of a phase_gen NOR (UP2) swung to
+  -2.0 V, a stack node of the DOUT master latch to +2.6 V, and the floating
+  plate islands of the units (both plates open during the non-overlap) to
+  -0.27 V and +1.64 V. These are nodes with only junction capacitance, kicked
+  by the gate overlap of large devices and by switch charge. Wiring
+  capacitance on the logic nodes brought UP2 to -0.42 V but left the others.
+- Options that did not remove the stop: method=gear (also with maxord=1),
+  trtol of 2, 3 or 50, xmu=0.4, chgtol, vntol, abstol and gmin changes,
+  rshunt from 1e10 to 1e12, cshunt of 0.1 and 1 fF, KLU, pivot settings, a
+  20 ns or 10 ns step limit, a decoupling capacitor on VDDA, a 1 pF clock
+  pin and a smooth clock without breakpoints.
+
+The whole-circuit decks therefore run with trtol=1, reltol=1e-4 and a 20 ns
+step limit, the setting under which the longest runs completed. It costs
+about 7 s a clock at typ, about 32 minutes for 272 clocks, against the
+20-minute budget. The cause is not found, and the runs that still stop are
+listed in signoff/pending. The next steps are wiring capacitance on every
+internal node of the logic cells (which the schematic should carry anyway),
+gates whose stack nodes cannot float far, and a look at the unit islands
+during the non-overlap.
+
+Results of the whole-circuit runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every run below is on the schematic netlists. The modulator works: at slow
+it counted 160 ones in 256 clocks (0.625) with trtol=1 and a 100 ns step
+limit, and 159 (0.621) with trtol=1 and a 20 ns limit. The ideal count at
++0.25 FS is 158 to 161.
+
+.. list-table:: whole-circuit benches with the committed options
+   :header-rows: 1
+
+   * - Bench
+     - typ
+     - slow
+     - slow_cold
+     - fast
+   * - modulator (ones density)
+     - see the README
+     - see the README
+     - stops at 29.4 us
+     - stops at 7.9 us
+   * - modulator_negative
+     - stops at 7.9 us
+     -
+     -
+     -
+   * - startup (method=gear): common-mode error, power
+     - 1.6 mV, 116.6 uW
+     - 3.0 mV, 105.0 uW
+     - stops at 19.6 us
+     - stops at 19.6 us
+   * - settling (method=gear)
+     - 86 ns
+     - 264 ns
+     - 234 ns
+     -
+
+The startup and settling benches use method=gear on top of the shared
+options, because with the trapezoidal method the startup run stopped at typ
+as well. The same startup run at typ with the trapezoidal method and a 10 ns
+step limit gave 1.64 mV and 116.6 uW, so the two methods agree.

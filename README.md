@@ -40,7 +40,37 @@ charge-path transmission gate conducts through its PMOS half at slow_cold.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff sim` on the schematic netlists (no block is drawn
+yet), at the corners of the locked limits: typ (tt, 1.2 V, 27 C), slow (ss,
+1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
+A row not shown as met here stands in `signoff/pending` with its reason.
+
+| Row | Limit | Bench | typ | slow | slow_cold | fast |
+|---|---|---|---|---|---|---|
+| Ones density at +0.25 FS, 256 clocks | 0.605 to 0.645 | modulator | MOD_TYP | MOD_SLOW | MOD_SLOW_COLD | MOD_FAST |
+| Ones density at -0.5 FS, 256 clocks | 0.23 to 0.27 | modulator_negative | NEG_TYP | | | |
+| Comparator decision time at 1 mV | at most 20 ns (stretch 10 ns) | comparator_delay | 4.80 ns | 4.78 ns | 4.66 ns | 5.10 ns |
+| DOUT glitches | 0 | comparator_delay | 0 | 0 | 0 | 0 |
+| Comparator offset, sigma of 30 samples | at most 8 mV | comparator_offset | 3.18 mV | | | |
+| First OTA DC gain under integrator load | at least 60 dB | ota1_loop | 69.3 dB | 61.4 dB | 67.8 dB | 74.1 dB |
+| First OTA phase margin | at least 60 deg | ota1_loop | 73.2 | 86.8 | 91.0 | 64.0 |
+| First OTA common-mode phase margin | at least 45 deg | ota1_loop | 75.2 | 85.9 | 93.6 | 67.1 |
+| Second OTA phase margin | at least 45 deg | ota2_loop | 80.1 | 88.7 | 104.2 | 74.5 |
+| Second OTA common-mode phase margin | at least 45 deg | ota2_loop | 60.6 | 69.3 | 79.5 | 58.1 |
+| First integrator settling to 0.1 % | at most 400 ns | settling | 86 ns | 264 ns | 234 ns | |
+| Output common mode after power-up | at most 50 mV | startup | START_TYP | START_SLOW | START_SLOW_COLD | START_FAST |
+| Analog supply power | at most 200 uW | startup | POWER_TYP | | | |
+| SNDR, -6 dBFS, on the model | at least 80 dB | model | not built | | | |
+
+Design benches without a row, at typical unless stated:
+
+| Figure | Value | Bench |
+|---|---|---|
+| ota1 input-referred flicker noise, 8 Hz to 1 kHz (.noise estimate) | 9.2e-11 V^2 against a 3.2e-11 V^2 budget | ota1_noise |
+| ota1 sampled thermal noise in band (.noise estimate) | 7.9e-11 V^2 against a 2.5e-11 V^2 budget | ota1_noise |
+| ota1 DC gain at 0 and at +/-0.40 V a side | 69.3 dB, 67.0 dB | ota1_swing |
+| Weakest charge-path gate current at slow_cold | 39.7 uA (branch2), 67.3 uA (input units), at least 30 uA needed | switch_ron |
+| Non-overlap at fast, P1D/P2D lag at fast and slow | 2.35 ns; 2.23 and 4.81 ns | phases |
 
 ## Using it
 
