@@ -1058,8 +1058,8 @@ limit, and 159 (0.621) with trtol=1 and a 20 ns limit. The ideal count at
      - slow_cold
      - fast
    * - modulator (ones density)
-     - see the README
-     - see the README
+     - 0.621 (159 ones)
+     - 0.621 (159 ones)
      - stops at 29.4 us
      - stops at 7.9 us
    * - modulator_negative

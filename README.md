@@ -44,11 +44,14 @@ Figures from `signoff sim` on the schematic netlists (no block is drawn
 yet), at the corners of the locked limits: typ (tt, 1.2 V, 27 C), slow (ss,
 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
 A row not shown as met here stands in `signoff/pending` with its reason.
+"stops" marks a whole-circuit run that ngspice ends with a timestep failure
+before the figure is measured; the design notes (Whole circuit) give what is
+known of it.
 
 | Row | Limit | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|---|
-| Ones density at +0.25 FS, 256 clocks | 0.605 to 0.645 | modulator | MOD_TYP | MOD_SLOW | MOD_SLOW_COLD | MOD_FAST |
-| Ones density at -0.5 FS, 256 clocks | 0.23 to 0.27 | modulator_negative | NEG_TYP | | | |
+| Ones density at +0.25 FS, 256 clocks | 0.605 to 0.645 | modulator | 0.621 (159 ones) | 0.621 (159 ones) | stops | stops |
+| Ones density at -0.5 FS, 256 clocks | 0.23 to 0.27 | modulator_negative | stops | | | |
 | Comparator decision time at 1 mV | at most 20 ns (stretch 10 ns) | comparator_delay | 4.80 ns | 4.78 ns | 4.66 ns | 5.10 ns |
 | DOUT glitches | 0 | comparator_delay | 0 | 0 | 0 | 0 |
 | Comparator offset, sigma of 30 samples | at most 8 mV | comparator_offset | 3.18 mV | | | |
@@ -58,8 +61,8 @@ A row not shown as met here stands in `signoff/pending` with its reason.
 | Second OTA phase margin | at least 45 deg | ota2_loop | 80.1 | 88.7 | 104.2 | 74.5 |
 | Second OTA common-mode phase margin | at least 45 deg | ota2_loop | 60.6 | 69.3 | 79.5 | 58.1 |
 | First integrator settling to 0.1 % | at most 400 ns | settling | 86 ns | 264 ns | 234 ns | |
-| Output common mode after power-up | at most 50 mV | startup | START_TYP | START_SLOW | START_SLOW_COLD | START_FAST |
-| Analog supply power | at most 200 uW | startup | POWER_TYP | | | |
+| Output common mode after power-up | at most 50 mV | startup | 1.6 mV | 3.0 mV | stops | stops |
+| Analog supply power | at most 200 uW | startup | 116.6 uW | | | |
 | SNDR, -6 dBFS, on the model | at least 80 dB | model | not built | | | |
 
 Design benches without a row, at typical unless stated:
