@@ -84,7 +84,8 @@ Until then `signoff run` ends in SIGNOFF OPEN, and `signoff/pending` lists
 every figure that is not met and every part that is not built yet, with its
 reason.
 
-Run the main job, the whole modulator on transistors at the typical corner:
+Run the main job, the whole modulator on transistors at the typical corner
+(272 clocks, about half an hour on one ngspice thread):
 
 ```
 make modulator
