@@ -75,14 +75,19 @@ meas tran tup when v(bit)=$&half rise=1 td=$&from1
 meas tran tdown when v(bit)=$&half fall=1 td=$&from3
 let dup = 1e9*(tup - tr1)
 let ddown = 1e9*(tdown - tr3)
-let worst = 1000
+let found = 0
 if tr1 > 0 & tr3 > 0 & tup > 0 & tdown > 0
   if dup > 0 & dup < 900 & ddown > 0 & ddown < 900
-    let worst = dup
-    if ddown > dup
-      let worst = ddown
-    end
+    let found = 1
   end
+end
+if found = 0
+  echo "comparator_delay: a reset edge or a BIT edge was not found"
+  quit 1
+end
+let worst = dup
+if ddown > dup
+  let worst = ddown
 end
 echo "decision_up_ns = $&dup"
 echo "decision_down_ns = $&ddown"

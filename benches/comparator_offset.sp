@@ -49,12 +49,11 @@ while step < 12
   end
   let step = step + 1
 end
+* an undecided step or a trip point at the end of the search range gives no figure
 let offset = 1000*(low + high)/2
-if step > 50
-  let offset = 1000
-end
-if abs(offset) > 39
-  let offset = 1000
+if step > 50 | abs(offset) > 39
+  echo "comparator_offset: no trip point inside +/-40 mV"
+  quit 1
 end
 echo "offset_mv = $&offset"
 .endc
