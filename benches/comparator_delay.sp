@@ -89,6 +89,23 @@ let worst = dup
 if ddown > dup
   let worst = ddown
 end
+* BIT and DOUT must read 0, 1, 1, 0 in the middle of each P2, or no figure is printed
+let k = 0
+while k < 4
+  let tsample = 100e-9 + k*1.953125e-6 + 1.4e-6
+  meas tran bit_at find v(bit) at=$&tsample
+  meas tran dout_at find v(dout) at=$&tsample
+  let want = 0
+  if k = 1 | k = 2
+    let want = 2*half
+  end
+  if abs(bit_at - want) > 0.4*half | abs(dout_at - want) > 0.4*half
+    echo "comparator_delay: BIT or DOUT is not 0, 1, 1, 0 in clock $&k"
+    quit 1
+  end
+  let k = k + 1
+end
+
 echo "decision_up_ns = $&dup"
 echo "decision_down_ns = $&ddown"
 

@@ -25,7 +25,11 @@ ribias IBIAS 0 10meg
 cibias IBIAS 0 2p
 
 * clock through 50 ohm with 1 ns edges, first rising edge at 100 ns
-vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n {tclk/2 - 1n} {tclk})
+* One PWL period repeated from the quiet low phase, so that every edge keeps
+* both of its corners as breakpoints. With PULSE the end-of-rise breakpoint
+* was lost on some edges and one 2 ns step took in the whole rise and all the
+* logic switching, where ngspice stops (design notes, Whole circuit).
+vclk clk_src 0 pwl(0 0 100n 0 101n {vdd} {100n + tclk/2} {vdd} {101n + tclk/2} 0 {tclk} 0 r=0)
 rclk clk_src CLK 50
 
 * self-test selects held low

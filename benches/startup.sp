@@ -15,6 +15,10 @@ vdda vdda_src 0 pwl(0 0 10u {vdd})
 .control
 save v(vdda_src) v(vcm) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n) i(vdda)
 tran 20n 78.3u
+if time[length(time) - 1] < 78.29u
+  echo "startup: the transient stopped early"
+  quit 1
+end
 let supply = v(vdda_src)[length(v(vdda_src)) - 1]
 let tclk = 1953.125n
 let tlast = 100n + 39 * tclk

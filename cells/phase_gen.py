@@ -2,7 +2,7 @@ from schematic import Schematic
 
 # delay loads, balanced between fast and slow
 GAP_LOAD = ("2u", "2.7u")
-LAG_LOAD = ("2u", "2.8u")
+LAG_LOAD = ("2u", "2.6u")
 
 s = Schematic("phase_gen")
 s.ports("inout VDDA", "inout VSSA", "in CLK", "out P1", "out P1B", "out P2", "out P2B",
@@ -49,5 +49,9 @@ for side, other in (("1", "2"), ("2", "1")):
     s.pmos(f"MPDRVD{side}", f"P{side}D", f"LATEC{side}", "VDDA", "4.5u", "0.13u", 3)
     s.nmos(f"MNDRVDB{side}", f"P{side}DB", f"LATEB{side}", "VSSA", "3u", "0.13u", 3)
     s.pmos(f"MPDRVDB{side}", f"P{side}DB", f"LATEB{side}", "VDDA", "4.5u", "0.13u", 3)
+
+s.group("estimated wire loads")
+for net in s.internal_nets():
+    s.wire_load(f"Cw{net}", net, "2f")
 
 s.write()

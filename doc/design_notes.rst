@@ -227,7 +227,7 @@ by 2.15. The gate capacitors were sized for equal margins at both ends
 and P2D loads move the lag, so rerun the phases testbench at fast and slow
 after any change to them.
 
-.. list-table:: phases, netlist: schematic
+.. list-table:: phases, netlist: schematic with 2 fF on every internal node
    :header-rows: 1
 
    * - Corner
@@ -237,35 +237,35 @@ after any change to them.
      - edge_ns
      - idd_ua
    * - fast
-     - 2.35
-     - 2.23
-     - 2.23
+     - 2.41
+     - 2.20
+     - 2.20
      - 0.25
-     - 1.25
+     - 1.26
    * - typ
-     - 3.37
-     - 3.19
-     - 3.19
-     - 0.35
-     - 1.06
+     - 3.48
+     - 3.15
+     - 3.16
+     - 0.36
+     - 1.07
    * - slow_cold
-     - 4.51
-     - 4.12
-     - 4.13
+     - 4.66
+     - 4.08
+     - 4.08
      - 0.37
-     - 0.90
+     - 0.91
    * - slow
-     - 5.09
-     - 4.81
-     - 4.81
-     - 0.51
-     - 0.92
+     - 5.26
+     - 4.76
+     - 4.77
+     - 0.52
+     - 0.93
 
 The phases testbench loads P1D and P2D with 45 fF each for the select gates
 and their wiring.
 
 At the slow corner P2 closes about 10 ns after the falling clock edge
-(0.3 ns for P1, 4.8 ns of lag and 5.1 ns of non-overlap), which is within the
+(0.3 ns for P1, 4.8 ns of lag and 5.3 ns of non-overlap), which is within the
 settling allowance.
 
 Decision logic
@@ -375,25 +375,35 @@ edge under the loads above was 0.80 ns at slow, 0.76 ns at slow_cold,
      - bit_glitches
      - latch_common_v
    * - typ
-     - 4.80
+     - 4.91
      - 0
      - 0
      - 0.32
    * - fast
-     - 5.10
+     - 5.16
      - 0
      - 0
      - 0.30
    * - slow
-     - 4.78
+     - 4.96
      - 0
      - 0
      - 0.34
    * - slow_cold
-     - 4.66
+     - 4.87
      - 0
      - 0
      - 0.39
+
+The 2 fF wire loads on the internal nodes and 3 fF on BIT added about 0.1 ns
+to every decision against the first figures (4.80 ns at typ).
+
+The bench prints no figure unless BIT and DOUT read 0, 1, 1, 0 in the middle
+of the P2 phase of the four clocks, so a missing or stuck DOUT cannot pass as
+a negative glitch count. A copy of the bench with DOUT tied to ground through
+1 ohm stopped with "comparator_delay: BIT or DOUT is not 0, 1, 1, 0 in clock
+1" and exit code 1 at typ, and signoff reported the decision_time row as not
+measured.
 
 Design failures
 ~~~~~~~~~~~~~~~
@@ -402,14 +412,18 @@ Design failures
   non-overlap of 1.54 ns at fast. Both capacitors were made about 1.7 times
   larger (2 um by 2.7 um for the non-overlap, 2 um by 2.5 um for the lag), and
   the lag, then 2.04 ns at fast, was moved to 2.8 um to balance the margins.
+- The 2 fF wire loads on every internal node pushed the lag at slow to
+  5.03 ns, over its 5 ns window (phases at slow). The lag capacitor went back
+  from 2.8 um to 2.6 um, which gives 2.20 ns at fast and 4.77 ns at slow.
 - With the first select drivers the DP and DN complements took 1.04 ns to
   rise at slow. The PMOS of those NAND gates went from 5 um to 7 um.
 - A kit poly resistor (rppd) was considered for the delays, since its corner
   spread is only about 1.25, but the netlist tests accept only MOS devices,
   cap_cmim and standard cells, so it was left out. cap_cmim spread too much,
   as described above.
-- The whole modulator with both new cells stops with a timestep failure
-  under default options, as described above. It is not mended.
+- The whole modulator with both new cells stopped with a timestep failure
+  under default options. The clock source and the wire loads described under
+  Whole circuit mend it at every corner.
 
 Integrator OTAs (ota1, ota2)
 ----------------------------
@@ -1032,24 +1046,35 @@ the circuit. What was found:
   20 ns or 10 ns step limit, a decoupling capacitor on VDDA, a 1 pF clock
   pin and a smooth clock without breakpoints.
 
-The whole-circuit decks therefore run with trtol=1, reltol=1e-4 and a 20 ns
-step limit, the setting under which the longest runs completed. It costs
-about 7 s a clock at typ, about 32 minutes for 272 clocks, against the
-20-minute budget. The cause is not found, and the runs that still stop are
-listed in signoff/pending. The next steps are wiring capacitance on every
-internal node of the logic cells (which the schematic should carry anyway),
-gates whose stack nodes cannot float far, and a look at the unit islands
-during the non-overlap.
+The first cut therefore ran with trtol=1, reltol=1e-4 and a 20 ns step
+limit, the setting under which the longest runs completed, and the runs
+that still stopped were listed as open.
 
-Results of the whole-circuit runs
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+What stops the runs
+~~~~~~~~~~~~~~~~~~~
 
-Every run below is on the schematic netlists. The modulator works: at slow
-it counted 160 ones in 256 clocks (0.625) with trtol=1 and a 100 ns step
-limit, and 159 (0.621) with trtol=1 and a 20 ns limit. The ideal count at
-+0.25 FS is 158 to 161.
+PSP reaches ngspice through OSDI and has no voltage limiting, so at a
+switching step one Newton iterate can run away on a logic node with little
+capacitance (-5 to -9 V, then 1e9 V, then NaN). For OSDI devices ngspice 45
+retries the failed step from that iterate, so the NaN is never cleared and
+every smaller step fails too. This is why no option made a lasting
+difference. What decides a run is whether one time step swallows a whole
+switching event. At the stopping edges the PULSE clock's end-of-rise
+breakpoint was lost, and the first step after the edge was 2 ns long, taking
+in the 1 ns rise and all of the logic switching at once.
 
-.. list-table:: whole-circuit benches with the committed options
+Three changes together complete every whole-circuit run:
+
+- The clock is one PWL period repeated with r=0, whose period boundary lies
+  in the quiet low phase (benches/sources.spice). A PWL period that starts on
+  an edge stops at the same edge as PULSE, because the repeat lands just
+  short of the corner and sets no breakpoint there.
+- Every internal node of phase_gen and decision_logic carries an estimated
+  wire load of 2 fF, and BIT 3 fF, which a drawn cell would give them anyway.
+- The tight options stay: trtol=1 and reltol=1e-4, with method=gear in
+  startup and settling.
+
+.. list-table:: whole-circuit benches, netlist: schematic, committed options
    :header-rows: 1
 
    * - Bench
@@ -1057,28 +1082,62 @@ limit, and 159 (0.621) with trtol=1 and a 20 ns limit. The ideal count at
      - slow
      - slow_cold
      - fast
-   * - modulator (ones density)
-     - 0.621 (159 ones)
-     - 0.621 (159 ones)
-     - stops at 29.4 us
-     - stops at 7.9 us
+   * - modulator (ones in 256 clocks)
+     - 160 (0.625)
+     - SLOWFIG
+     - 160 (0.625)
+     - 160 (0.625)
    * - modulator_negative
-     - stops at 7.9 us
+     - 64 (0.250)
      -
      -
      -
-   * - startup (method=gear): common-mode error, power
-     - 1.6 mV, 116.6 uW
-     - 3.0 mV, 105.0 uW
-     - stops at 19.6 us
-     - stops at 19.6 us
-   * - settling (method=gear)
+   * - startup: common-mode error, power
+     - 1.65 mV, 116.7 uW
+     - 2.92 mV, 105.0 uW
+     - 6.78 mV, 96.9 uW
+     - 3.15 mV, 128.0 uW
+   * - settling
      - 86 ns
      - 264 ns
-     - 234 ns
-     -
+     - 235 ns
+     - 96 ns
+
+The ideal count at +0.25 FS is 158 to 161 and at -0.5 FS 63 to 66.
+
+Simulation cost
+~~~~~~~~~~~~~~~
+
+The runs above were made with ``signoff sim``, one ngspice thread each,
+eight at a time on the 8-core machine. The 272-clock modulator took 1913 s
+at typ (7.0 s a clock), 2021 s at slow_cold (7.4 s), 2134 s at fast (7.8 s)
+and SLOWTIME, and modulator_negative took 1993 s at typ (7.3 s). startup
+took 346 to 508 s for its 40 clocks, and settling about 2 minutes a
+corner. This is still over the budget of 4.4 s a clock (20 minutes for 272
+clocks), so the long benches set ``minutes = 60`` and the simulation time
+stays open.
+
+One attempt to cut the cost loosened reltol to 3e-4 with trtol=1 kept, in
+a copy of the tree. The modulator then took 1447 s at typ (5.3 s a clock,
+160 ones) and modulator_negative 1483 s (5.5 s, 64 ones), about 25 % faster
+with the same counts, and settling gave the same figures (264 ns at slow).
+RT3FIG But startup stopped at slow_cold with "timestep too small" at
+3.78 us, during the supply ramp, so the committed decks keep reltol=1e-4.
+The next step is inside the deck: fewer saved nodes and breakpoints that
+bound the first step after each edge.
+
+Guards against a short run
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every whole-circuit bench checks the end time of its transient before it
+measures anything, and exits 1 without a figure when the run stopped early
+(count.spice for the two modulator benches, and startup itself). Before this
+check, a startup run that stopped between clock 24 and clock 39 would have
+printed 0 mV of common-mode error. A copy of startup whose transient ends at
+60 us stopped with "startup: the transient stopped early" and exit code 1
+at typ, and signoff reported both startup rows as not measured.
 
 The startup and settling benches use method=gear on top of the shared
-options, because with the trapezoidal method the startup run stopped at typ
-as well. The same startup run at typ with the trapezoidal method and a 10 ns
+options, because with the trapezoidal method and the first PULSE clock the
+startup run stopped at typ as well. The same startup run at typ with the trapezoidal method and a 10 ns
 step limit gave 1.64 mV and 116.6 uW, so the two methods agree.

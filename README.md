@@ -44,15 +44,14 @@ Figures from `signoff sim` on the schematic netlists (no block is drawn
 yet), at the corners of the locked limits: typ (tt, 1.2 V, 27 C), slow (ss,
 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
 A row not shown as met here stands in `signoff/pending` with its reason.
-"stops" marks a whole-circuit run that ngspice ends with a timestep failure
-before the figure is measured; the design notes (Whole circuit) give what is
-known of it.
+The ones density row names the extracted comparator, which is not drawn
+yet, so it stays open although the schematic meets it at every corner.
 
 | Row | Limit | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|---|
-| Ones density at +0.25 FS, 256 clocks | 0.605 to 0.645 | modulator | 0.621 (159 ones) | 0.621 (159 ones) | stops | stops |
-| Ones density at -0.5 FS, 256 clocks | 0.23 to 0.27 | modulator_negative | stops | | | |
-| Comparator decision time at 1 mV | at most 20 ns (stretch 10 ns) | comparator_delay | 4.80 ns | 4.78 ns | 4.66 ns | 5.10 ns |
+| Ones density at +0.25 FS, 256 clocks | 0.605 to 0.645 | modulator | 0.625 (160 ones) | SLOWFIG | 0.625 (160 ones) | 0.625 (160 ones) |
+| Ones density at -0.5 FS, 256 clocks | 0.23 to 0.27 | modulator_negative | 0.250 (64 ones) | | | |
+| Comparator decision time at 1 mV | at most 20 ns (stretch 10 ns) | comparator_delay | 4.91 ns | 4.96 ns | 4.87 ns | 5.16 ns |
 | DOUT glitches | 0 | comparator_delay | 0 | 0 | 0 | 0 |
 | Comparator offset, sigma of 30 samples | at most 8 mV | comparator_offset | 3.18 mV | | | |
 | First OTA DC gain under integrator load | at least 60 dB | ota1_loop | 69.3 dB | 61.4 dB | 67.8 dB | 74.1 dB |
@@ -60,9 +59,9 @@ known of it.
 | First OTA common-mode phase margin | at least 45 deg | ota1_loop | 75.2 | 85.9 | 93.6 | 67.1 |
 | Second OTA phase margin | at least 45 deg | ota2_loop | 80.1 | 88.7 | 104.2 | 74.5 |
 | Second OTA common-mode phase margin | at least 45 deg | ota2_loop | 60.6 | 69.3 | 79.5 | 58.1 |
-| First integrator settling to 0.1 % | at most 400 ns | settling | 86 ns | 264 ns | 234 ns | |
-| Output common mode after power-up | at most 50 mV | startup | 1.6 mV | 3.0 mV | stops | stops |
-| Analog supply power | at most 200 uW | startup | 116.6 uW | | | |
+| First integrator settling to 0.1 % | at most 400 ns | settling | 86 ns | 264 ns | 235 ns | 96 ns |
+| Output common mode after power-up | at most 50 mV | startup | 1.65 mV | 2.92 mV | 6.78 mV | 3.15 mV |
+| Analog supply power | at most 200 uW | startup | 116.7 uW | 105.0 uW | 96.9 uW | 128.0 uW |
 | SNDR, -6 dBFS, on the model | at least 80 dB | model | not built | | | |
 
 Design benches without a row, at typical unless stated:
@@ -73,7 +72,7 @@ Design benches without a row, at typical unless stated:
 | ota1 sampled thermal noise in band (.noise estimate) | 7.9e-11 V^2 against a 2.5e-11 V^2 budget | ota1_noise |
 | ota1 DC gain at 0 and at +/-0.40 V a side | 69.3 dB, 67.0 dB | ota1_swing |
 | Weakest charge-path gate current at slow_cold | 39.7 uA (branch2), 67.3 uA (input units), at least 30 uA needed | switch_ron |
-| Non-overlap at fast, P1D/P2D lag at fast and slow | 2.35 ns; 2.23 and 4.81 ns | phases |
+| Non-overlap at fast, P1D/P2D lag at fast and slow | 2.41 ns; 2.20 and 4.77 ns | phases |
 
 ## Using it
 
