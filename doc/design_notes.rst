@@ -1084,7 +1084,7 @@ Three changes together complete every whole-circuit run:
      - fast
    * - modulator (ones in 256 clocks)
      - 160 (0.625)
-     - SLOWFIG
+     - 160 (0.625)
      - 160 (0.625)
      - 160 (0.625)
    * - modulator_negative
@@ -1111,7 +1111,7 @@ Simulation cost
 The runs above were made with ``signoff sim``, one ngspice thread each,
 eight at a time on the 8-core machine. The 272-clock modulator took 1913 s
 at typ (7.0 s a clock), 2021 s at slow_cold (7.4 s), 2134 s at fast (7.8 s)
-and SLOWTIME, and modulator_negative took 1993 s at typ (7.3 s). startup
+and 1732 s at slow (6.4 s, run with fewer others beside it), and modulator_negative took 1993 s at typ (7.3 s). startup
 took 346 to 508 s for its 40 clocks, and settling about 2 minutes a
 corner. This is still over the budget of 4.4 s a clock (20 minutes for 272
 clocks), so the long benches set ``minutes = 60`` and the simulation time
@@ -1121,8 +1121,10 @@ One attempt to cut the cost loosened reltol to 3e-4 with trtol=1 kept, in
 a copy of the tree. The modulator then took 1447 s at typ (5.3 s a clock,
 160 ones) and modulator_negative 1483 s (5.5 s, 64 ones), about 25 % faster
 with the same counts, and settling gave the same figures (264 ns at slow).
-RT3FIG But startup stopped at slow_cold with "timestep too small" at
-3.78 us, during the supply ramp, so the committed decks keep reltol=1e-4.
+The modulator also counted 159 ones at slow (1314 s) and 160 at slow_cold
+(1480 s). But at fast it stopped with "timestep too small" at 511.8 us, in
+clock 262 of 272, and startup stopped at slow_cold at 3.78 us, during the
+supply ramp, so the committed decks keep reltol=1e-4.
 The next step is inside the deck: fewer saved nodes and breakpoints that
 bound the first step after each edge.
 

@@ -64,8 +64,8 @@ yet.
        clocks, circuit faults aimed at block benches.
      - Seconds per clock measured on the modulator bench: 7.0 s at typ and
        7.0 to 7.8 s over the corners, over the budget and listed as open.
-       reltol=3e-4 ran 25 % faster but stopped startup at slow_cold (design
-       notes, Simulation cost).
+       reltol=3e-4 ran 25 % faster but stopped the modulator at fast and
+       startup at slow_cold (design notes, Simulation cost).
    * - R6
      - TEST high while VDDD rises leaves the controller anywhere, possibly
        holding PASS.

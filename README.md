@@ -49,7 +49,7 @@ yet, so it stays open although the schematic meets it at every corner.
 
 | Row | Limit | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|---|
-| Ones density at +0.25 FS, 256 clocks | 0.605 to 0.645 | modulator | 0.625 (160 ones) | SLOWFIG | 0.625 (160 ones) | 0.625 (160 ones) |
+| Ones density at +0.25 FS, 256 clocks | 0.605 to 0.645 | modulator | 0.625 (160 ones) | 0.625 (160 ones) | 0.625 (160 ones) | 0.625 (160 ones) |
 | Ones density at -0.5 FS, 256 clocks | 0.23 to 0.27 | modulator_negative | 0.250 (64 ones) | | | |
 | Comparator decision time at 1 mV | at most 20 ns (stretch 10 ns) | comparator_delay | 4.91 ns | 4.96 ns | 4.87 ns | 5.16 ns |
 | DOUT glitches | 0 | comparator_delay | 0 | 0 | 0 | 0 |
