@@ -90,7 +90,6 @@ for select in ("SIN", "SCM", "DP", "DN", "SIN0", "SCM0", "SP0", "SN0"):
     s.wire_load(f"Cw{select}", select, "5f")
     s.wire_load(f"Cw{select}B", f"{select}B", "5f")
 s.wire_load("CwBIT", "BIT", "3f", note="to the four DAC select gates")
-for net in s.internal_nets():
-    s.wire_load(f"Cw{net}", net, "2f")
+s.load_internal_nets("2f")
 
 s.write()

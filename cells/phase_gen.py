@@ -51,7 +51,6 @@ for side, other in (("1", "2"), ("2", "1")):
     s.pmos(f"MPDRVDB{side}", f"P{side}DB", f"LATEB{side}", "VDDA", "4.5u", "0.13u", 3)
 
 s.group("estimated wire loads")
-for net in s.internal_nets():
-    s.wire_load(f"Cw{net}", net, "2f")
+s.load_internal_nets("2f")
 
 s.write()

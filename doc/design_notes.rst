@@ -1113,7 +1113,10 @@ eight at a time on the 8-core machine. The 272-clock modulator took 1913 s
 at typ (7.0 s a clock), 2021 s at slow_cold (7.4 s), 2134 s at fast (7.8 s)
 and 1732 s at slow (6.4 s, run with fewer others beside it), and modulator_negative took 1993 s at typ (7.3 s). startup
 took 346 to 508 s for its 40 clocks, and settling about 2 minutes a
-corner. This is still over the budget of 4.4 s a clock (20 minutes for 272
+corner. In a whole ``signoff run`` from a clean clone on the same machine the
+modulator took 1669 to 1894 s over the four corners (6.1 to 7.0 s a clock),
+modulator_negative 1796 s and startup 320 to 462 s, and the run ended after
+32 minutes. This is still over the budget of 4.4 s a clock (20 minutes for 272
 clocks), so the long benches set ``minutes = 60`` and the simulation time
 stays open.
 

@@ -62,8 +62,9 @@ yet.
      - costs margin, may block CI
      - At most 20 minutes a whole-circuit run on one thread, startup at 40
        clocks, circuit faults aimed at block benches.
-     - Seconds per clock measured on the modulator bench: 7.0 s at typ and
-       7.0 to 7.8 s over the corners, over the budget and listed as open.
+     - Seconds per clock measured on the modulator bench: 6.1 to 7.0 s over
+       the corners in a whole sign-off run, over the budget and listed as
+       open.
        reltol=3e-4 ran 25 % faster but stopped the modulator at fast and
        startup at slow_cold (design notes, Simulation cost).
    * - R6
