@@ -7,19 +7,16 @@ export PDK PDK_ROOT
 
 CONFIG := signoff/jacmod.toml
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := ota1 ota2 comparator input_unit branch2 phase_gen decision_logic bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RUNS := build/signoff
 
-.PHONY: all netlists schematics modulator test signoff comparator-sweep switch-ron clean
+.PHONY: all netlists layout layout-rules modulator test signoff comparator-sweep switch-ron ota-plots clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
-
-# the schematics are committed; this writes them again from their scripts
-schematics:
-	cd cells && for cell in $(CELLS); do python3 $$cell.py || exit 1; done
 
 # xschem exits 1 with no netlist where HOME has no .xschem, and drops lines
 # when many start at once unless undo stays in memory
@@ -29,6 +26,19 @@ build/xschem/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/xschem $(CURDIR)/$< > build/xschem/$*.log 2>&1
 	@grep -q '^\.ends' $@ || { echo "netlist $@ is cut off"; exit 1; }
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl > build/layout/comparator.log 2>&1
+	@test -s $@ || { echo "no GDS from layout/comparator.tcl"; exit 1; }
+
+layout-rules: layout
+	PYTHONPATH=python python3 -m jacmod.layout_rules build/layout/comparator.gds
+
+doc/comparator_layout.png: build/layout/comparator.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp $@
 
 modulator: netlists
 	signoff sim $(CONFIG) modulator --corner typ
@@ -50,6 +60,12 @@ switch-ron: netlists
 	PYTHONPATH=python python3 -m jacmod.switch_ron \
 	  $(RUNS)/jacmod.sim.switch_ron/spec/switch_ron/slow_cold/switch_ron.dat \
 	  --output doc/switch_ron.png
+
+ota-plots: netlists
+	signoff sim $(CONFIG) ota1_loop --corner typ,slow,fast
+	signoff sim $(CONFIG) ota1_swing --corner typ,slow,slow_cold,fast
+	PYTHONPATH=python python3 -m jacmod.ota_plots loop --runs $(RUNS) --output doc/ota1_loop_gain.png
+	PYTHONPATH=python python3 -m jacmod.ota_plots swing --runs $(RUNS) --output doc/ota1_swing_gain.png
 
 clean:
 	rm -rf build

@@ -61,6 +61,8 @@ Ipc 0 cmg dc 0 ac 0
 .control
 op
 let out_cm = (v(outp) + v(outn))/2
+let gm1 = 0
+let gm1 = @n.xdut.xm1.nsg13_lv_nmos[gm]
 let sum_cm = (v(sump) + v(sumn))/2
 let idd = -i(vdd)
 let bad = abs(out_cm - 0.6) gt 0.05 or abs(sum_cm - v(vsum_pin)) gt 0.01
@@ -86,6 +88,9 @@ let ugf = 0
 let pm = 0
 meas ac ugf when tdb=0 fall=1
 meas ac pm find tph when tdb=0 fall=1
+set wr_singlescale
+set wr_vecnames
+wrdata ota1_loop_gain.dat tdb tph
 alter iprp acmag=0
 alter iprn acmag=0
 
@@ -105,6 +110,35 @@ let ugfc = 0
 let pmc = 0
 meas ac ugfc when tcdb=0 fall=1
 meas ac pmc find tcph when tcdb=0 fall=1
+
+* sign at DC: a cross-coupled pair that overcompensates the load gds turns the
+* first-stage conductance negative and flips the gain, while its magnitude
+* still reads high
+alter ipc acmag=0
+alter vprp acmag=0.5
+alter vprn acmag=-0.5
+ac lin 1 0.01 0.01
+let a1 = real((v(xdut.fp) - v(xdut.fn))/(v(inp) - v(inn)))
+let a2 = real((v(outp) - v(outn))/(v(inp) - v(inn)))
+alter vprp acmag=0
+alter vprn acmag=0
+let g1 = 0
+if op1.gm1 > 0 and a1 < 0
+  let g1 = -op1.gm1/a1
+end
+let g1us = g1*1e6
+if op1.gm1 <= 0
+  echo "ota1_loop: no gm for the input pair in the operating point"
+  quit 1
+end
+if a2 <= 0 or real(ac2.t[0]) <= 0
+  echo "ota1_loop: the low-frequency gain has the wrong sign"
+  quit 1
+end
+if g1 <= 0
+  echo "ota1_loop: the first-stage DC conductance is negative"
+  quit 1
+end
 
 * The phase at crossover is folded into (-360, 0]. Unwrapping from the low end
 * is unreliable here because the broken common-mode loop has a sharp
@@ -137,5 +171,6 @@ echo "cm_unity_gain_mhz = $&ugcmhz"
 echo "out_cm_v = $&ocm"
 echo "sum_cm_v = $&scm"
 echo "supply_ua = $&iua"
+echo "first_stage_us = $&g1us"
 .endc
 .end

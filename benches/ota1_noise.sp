@@ -75,6 +75,9 @@ Con2 outn2 0 2.2p
 .nodeset v(xopen.fp)=0.65 v(xopen.fn)=0.65 v(xopen.xcm)=0.65
 Xopen vdda2 0 inp2 inn2 outp2 outn2 vcm2 ibn2 cmg2 cmg2 p1 p1b p2 p2b ota1
 
+* corner temperature in kelvin, for kT/C
+Btemp kelvin 0 V = temper + 273.15
+
 .control
 op
 let ocm = (v(outp) + v(outn))/2
@@ -89,17 +92,24 @@ noise v(outp2, outn2) vin2 dec 50 50k 200k
 * point 15 of 50 a decade from 50 kHz is 99.8 kHz
 let white_nv = 1e9*noise3.inoise_spectrum[15]
 
-* Sampled thermal noise: the summing-node voltage noise of the closed loop,
-* integrated from 100 kHz up, is held on Ci at the end of P2. Referred to the
-* input by (Cs1+Cp)/Cs1 and spread over fs/2, 1/OSR of it falls in band.
+* Sampled thermal noise: when the top-plate switch opens at the end of P2,
+* Cs1 leaves the summing node with Cs1 times its voltage, so the charge kept
+* on Ci is Cs1 vx, the same as an input error of vx. No (Cs1+Cp)/Cs1 factor
+* applies to the node voltage itself. 1/OSR of the sampled variance falls in
+* band.
 noise v(sump, sumn) vin dec 20 100k 1g
 let vx2 = noise6.onoise_total^2
-let thermal = vx2*((2p + 0.2p)/2p)^2/256
+let thermal = vx2/256
+
+* kT/C of sampling and transfer, differential, 2 pF a side: 2 x 2kT/Cs1 over
+* OSR, at the corner temperature
+let ktc = 4*1.380649e-23*op1.v(kelvin)/2p/256
 
 let cmop = op1.ocm
 let flick = noise2.flicker
 let whiten = noise4.white_nv
 let therm = noise6.thermal
+let kt = noise6.ktc
 * an operating point off its mark (failed convergence) prints figures that
 * cannot meet any budget
 if op1.bad
@@ -107,9 +117,15 @@ if op1.bad
   let whiten = 1e9
   let therm = 1
 end
+* -6 dBFS tone, 0.25 V peak differential
+let total = flick + therm + kt
+let sndr = 10*log10(0.03125/total)
 echo "flicker_v2 = $&flick"
 echo "white_nv_rthz = $&whiten"
 echo "thermal_sampled_v2 = $&therm"
+echo "ktc_v2 = $&kt"
+echo "total_v2 = $&total"
+echo "sndr_estimate_db = $&sndr"
 echo "out_cm_v = $&cmop"
 .endc
 .end

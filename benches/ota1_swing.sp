@@ -56,12 +56,16 @@ Vprn inn sumn 0
 * Sweep outward from zero in both directions so that every point starts
 * from its neighbour; a fresh operating point near +0.4 V a side at slow_cold
 * does not converge. Gain is the slope of the DC transfer from the pair gates.
+set wr_singlescale
+set wr_vecnames
 dc vtarget 0 0.85 0.01
 let vod = v(outp) - v(outn)
 let gain = db(deriv(vod)/deriv(v(inp) - v(inn)))
+wrdata ota1_swing_pos.dat vod gain
 dc vtarget 0 -0.85 -0.01
 let vod = v(outp) - v(outn)
 let gain = db(deriv(vod)/deriv(v(inp) - v(inn)))
+wrdata ota1_swing_neg.dat vod gain
 
 * a target the servo failed to reach gives no figure that could pass
 let g0 = dc1.gain[0]

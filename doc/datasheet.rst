@@ -70,4 +70,20 @@ Power and area
 --------------
 
 The analog supply power is taken from the VDDA current of the startup bench
-over its last 16 clocks. Area is not reported yet, because no block is drawn.
+over its last 16 clocks.
+
+.. list-table:: area, from the drawn layouts
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+   * - comparator
+     - 25.0 um by 21.2 um
+     - 530 um2 (comparator.area_um2, signoff/comparator.toml)
+
+The other blocks are not drawn yet, so the area of the whole modulator is not
+reported.
+
+.. image:: comparator_layout.png
+   :alt: comparator layout

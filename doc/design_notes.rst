@@ -2,8 +2,10 @@ Design notes
 ============
 
 These notes explain how each block of JACMOD was sized and what went wrong on
-the way. Every figure names its bench and corner. All netlists are schematic
-netlists with estimated wire loads; no block is drawn yet.
+the way. Every figure names its bench, its corner and its netlist. The
+comparator is drawn, and every bench that contains it runs its extracted
+netlist (capacitance only). The other cells are schematic netlists with an
+estimated wire load on every internal node.
 
 Comparator
 ----------
@@ -116,9 +118,9 @@ Idiff/Idc = 2 tanh((gm/I)pair Vin/2) does not depend on Idc, so the decision tim
    * - comparator_sweep, to OUTP at VDDA/2
      - 3.59 ns
      - 3.34 ns
-   * - comparator_delay, RST to BIT (decision_ns)
-     - 4.60 ns
-     - 4.52 ns
+   * - comparator_delay, RST to BIT (decision_ns), schematic
+     - 4.30 ns
+     - 4.35 ns
 
 The slow column uses the gm/I of the slow corner (15.4 /V latch, 24.8 /V pair). The prediction is 4 % high at typical and 20 % high at slow. From OUTP at VDDA/2 to BIT takes another 1.0 to 1.2 ns, mostly the winning output climbing at Idc/C to the trip point of the threshold inverter.
 
@@ -154,10 +156,246 @@ comparator_offset over 30 mismatch samples at typ (netlist: schematic) gives a s
 
 The bench finds the trip point of one sample by a 12-step binary search between -40 mV and +40 mV (20 uV resolution), each step one decision from a fresh operating point, and prints it with its sign. signoff keeps the sample's mismatch across the alterparam and reset of each step. The comparator outputs are loaded by 5 fF each in place of decision_logic, whose first, standard-cell version made every operating point 1.3 s long (18 s a sample). A sample now takes about 1 s.
 
+Drawn comparator
+~~~~~~~~~~~~~~~~
+
+The comparator is drawn. cells/comparator.sch is the one source of its
+netlist, and layout/comparator.tcl draws its layout in Magic. Both hold the
+device sizes of the table above, unchanged. The drawn cell is signed off in
+its own configuration, signoff/comparator.toml, against the locked comparator
+limits, and signoff/jacmod.toml gives it its layout, so every whole-circuit
+bench runs the extracted comparator.
+
+Schematic
+^^^^^^^^^
+
+The schematic reads left to right: IBN and the tail mirror (MB, MT) on the
+left, the input pair (M1, M2) above the tail, the PMOS diodes (MPD1, MPD2) over
+the pair, then the mirror outputs (MPO1, MPO2), the cross-coupled latch (ML1,
+ML2) and the reset switches (MR1, MR2), with OUTP and OUTN leaving on the
+right. VDDA runs along the top and VSSA along the bottom. Every internal net is
+a wire, and only the input pair's bodies are tied by label. The reason for each
+size stands beside its device.
+
+The estimated wire loads CwP and CwN (3 fF each on OUTP and OUTN) are gone,
+because the extracted layout now carries the wiring and LVS refuses ideal
+elements. The new netlist (build/xschem/comparator.spice) was compared device
+by device with the last generated one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Result
+   * - XM1, XM2, XMB, XMT, XMPD1, XMPD2, XMPO1, XMPO2, XML1, XML2, XMR1, XMR2
+     - same nets, model and sizes
+   * - CwP, CwN
+     - only in the generated netlist (removed wire loads)
+
+The port order (VDDA VSSA INP INN RST OUTP OUTN IBN) is unchanged.
+
+Layout
+^^^^^^
+
+The cell is 25.0 um wide and 21.2 um high (530 um2, comparator.area_um2 from
+the lvs check). It is built in rows, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - VSSA rail
+     - 0.8 um Metal1 over a p+ substrate tie strip along the whole width
+   * - NMOS, first row
+     - tail mirror MB, MT (W 2 um, L 2 um a finger), latch ML1, ML2 (1 um, 0.5 um), reset MR1, MR2 (0.5 um, 0.13 um)
+   * - NMOS, second row
+     - input pair M1, M2 (3 um, 0.5 um a finger) with a dummy at each end
+   * - NWell, first row
+     - diodes MPD1, MPD2 (0.5 um, 1 um a finger)
+   * - NWell, second row
+     - mirror outputs MPO1, MPO2 (0.5 um, 1 um a finger)
+   * - VDDA rail
+     - 0.8 um Metal1 over an n+ well tie strip
+
+Each group of devices is one active strip with shared diffusions, so a finger
+of one device sits beside a finger of its partner. The finger orders are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strip
+     - Order (diffusion [gate] diffusion ...)
+   * - input pair
+     - TAIL [dummy] TAIL [M1] DP [M1] TAIL [M2] DN [M2] TAIL [M2] DN [M2] TAIL [M1] DP [M1] TAIL [dummy] TAIL
+   * - tail mirror
+     - IBN [MB] VSSA [MT] TAIL [MT] VSSA [MB] IBN
+   * - latch
+     - OUTP [ML1] VSSA [ML2] OUTN [ML2] VSSA [ML1] OUTP
+   * - reset
+     - OUTP [MR1] VSSA [MR2] OUTN
+   * - diodes
+     - DP [1] VDDA [2] DN [2] VDDA [1] DP [1] VDDA [2] DN [2] VDDA [1] DP [1] VDDA [2] DN
+   * - mirror outputs
+     - pairs of fingers around each drain, in the order 1 2 2 1 1 2 2 1
+
+The input pair, the tail mirror, the latch and the mirror outputs are
+common-centroid in one dimension (ABBA). The diodes have five fingers each, so
+one finger of each shares no drain; their centroids lie 0.1 finger either side
+of the row's middle. The pair's two dummies have gate, source and drain on
+TAIL, so each is shorted and drops out of LVS. Gates of each device meet on a
+poly bar above or below the strip, with the partner's fingers stopped 0.18 um
+short of it (ML2's bar sits inside ML1's, so the cross-coupled gates never
+cross in poly).
+
+Routing uses Metal1 for the vertical straps over the diffusion contacts,
+Metal2 for the horizontal buses between rows and Metal3 for four risers: DP
+and DN up to the output row's gate bars, and OUTP and OUTN from the output row
+down to the latch. The input pair's DP and DN straps and the diodes' drain
+straps land on the same two buses, and the diodes' DN straps sit on top of the
+pair's. The only Metal1 lines wider than 0.3 um are the two rails, and they
+keep 0.4 um or more from other Metal1. Metal2 and Metal3 lines are 0.3 um wide,
+and the 0.4 um via2 pads are shorter than the 1 um run at which the wide-line
+rule starts, so the wide-line spacing rules are met with room. The farthest n+
+area outside the well (the top of the input pair, 10 um up) lies 9.4 um from
+the substrate tie strip, against 20 um for LU.b.
+
+Every port is labelled on metal in the top cell: VDDA and VSSA on their
+rails, INP, INN and IBN on Metal2 at the left edge, OUTP and OUTN on Metal2 and
+RST on Metal1 at the right edge.
+
+The script contains only the cell's own coordinates and a few drawing aids
+(a rectangle, a via, a poly contact, a contacted strip). It is run from the
+project root with Magic in batch and writes build/layout/comparator.gds.
+layout/render.py draws doc/comparator_layout.png from that GDS with the kit's
+layer colours.
+
+Checks
+^^^^^^
+
+``signoff run signoff/comparator.toml`` ends in SIGNOFF PASS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc
+     - no violation in the kit's KLayout deck (density and antenna rules not run)
+   * - lvs
+     - 12 devices and 8 ports match (44 extracted fingers merged, the 2 shorted dummies dropped)
+   * - pex
+     - 45.6 fF of wiring capacitance, capacitance only
+   * - spec, decision_time
+     - 6.13 ns at slow, 5.75 ns at slow_cold, at most 20 ns (comparator_delay, extracted)
+   * - faults
+     - open_outp_via caught by lvs
+
+The planted fault (tests/faults/open_outp_via.patch) leaves out the via2 at the
+foot of the OUTP riser, a slip that is easy to make in a via stack. LVS then
+finds the latch side of OUTP as a separate net (12 nets in the layout against
+11).
+
+Extracted capacitance
+^^^^^^^^^^^^^^^^^^^^^
+
+Wiring capacitance per node, summed over all coupling and ground capacitors of
+the extracted netlist (pex, no junctions, which both netlists give through the
+device models):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Extracted
+     - Schematic estimate
+     - Largest parts
+   * - DP
+     - 13.1 fF
+     - none
+     - 5.4 fF to VDDA, 4.3 fF to DN
+   * - DN
+     - 12.1 fF
+     - none
+     - 5.3 fF to VDDA, 4.3 fF to DP
+   * - TAIL
+     - 5.1 fF
+     - none
+     -
+   * - OUTP
+     - 9.0 fF
+     - 3 fF
+     - 5.1 fF to OUTN, 1.7 fF to VSSA
+   * - OUTN
+     - 9.6 fF
+     - 3 fF
+     - 5.1 fF to OUTP, 2.4 fF to VSSA
+
+The 3 fF estimate was three times too low for the latch outputs. Most of the
+excess is coupling between OUTP and OUTN, which a latch sees about twice in
+the differential mode. It comes from the two parallel output buses over the
+mirror row and the two parallel risers, each pair 0.4 to 0.5 um apart, and
+from the latch's own straps crossing its gate bars. DP and DN each carry about
+12 fF, half of it the long straps and buses shared with the diode row.
+
+Decision time
+^^^^^^^^^^^^^
+
+comparator_delay in signoff/comparator.toml runs
+benches/comparator_delay_alone.sp. It has the same stimulus and the same
+definition as benches/comparator_delay.sp (RST falling through VDDA/2 to BIT
+crossing VDDA/2, worst of the +1 mV and -1 mV decisions, each after 0.8 V of
+the other sign), but BIT comes from the threshold inverters and the NAND latch
+of decision_logic, copied device for device from its netlist, with 2 fF on BIT
+for the master latch's pass gate. The rest of decision_logic is left out.
+
+.. list-table:: decision_ns
+   :header-rows: 1
+
+   * - Bench (configuration)
+     - Corner
+     - Schematic, no wire loads
+     - Extracted
+   * - comparator_delay_alone (comparator)
+     - typ
+     - 3.83 ns
+     - 6.08 ns
+   * - comparator_delay_alone (comparator)
+     - slow
+     - 3.77 ns
+     - 6.13 ns
+   * - comparator_delay_alone (comparator)
+     - slow_cold
+     - 3.65 ns
+     - 5.75 ns
+   * - comparator_delay, with decision_logic (jacmod)
+     - slow
+     - 4.35 ns
+     - 6.99 ns
+
+The jacmod run with the extracted comparator used a copy of
+signoff/jacmod.toml with a [[cell]] entry that gives the comparator its
+layout, so decision_logic stayed a schematic. DOUT and BIT showed no glitch in
+either run. The extracted comparator is about 60 % slower than the bare
+schematic. The increase comes mostly from the latch nodes, which carry 6 fF
+more wiring than estimated, close to half of it as coupling between OUTP and
+OUTN. It keeps 13 ns of margin to the 20 ns row and 3 ns to
+the 10 ns stretch row. Cutting the OUTP to OUTN coupling (wider spacing of the
+output buses and risers) is the first step if more margin is needed.
+
+comparator_offset over the 30 mismatch samples at typ, with the extracted
+comparator in the jacmod configuration, gives a sigma of 2.43 mV (-4.38 to
++4.56 mV), against 3.18 mV on the schematic and 8 mV allowed. The two runs do
+not draw the same mismatch, because the extracted netlist has one device a
+finger.
+
+Not run on the extracted comparator: comparator_sweep, the whole-modulator
+benches and the crossings.
+
 Results
 ~~~~~~~
 
-The decision_time row (at most 20 ns at slow and slow_cold) and its stretch row (at most 10 ns) are met on the schematic (comparator_delay, table under Decision logic below). The bench decides -0.8 V, +1 mV, +0.8 V and -1 mV in four clocks, so each 1 mV decision follows the largest swing of the other sign and BIT toggles. The same bench at the crossings ff with 85 C and 1.08 V, ff with 85 C and 1.32 V, ff with -20 C and 1.08 V, and ss with -20 C or 85 C at 1.32 V gave 4.14 to 5.40 ns and no glitches with the first, standard-cell decision_logic. A corner run takes about 18 s.
+The decision_time row (at most 20 ns at slow and slow_cold) and its stretch row (at most 10 ns) are met on the extracted comparator (comparator_delay, table under Decision logic below). The bench decides -0.8 V, +1 mV, +0.8 V and -1 mV in four clocks, so each 1 mV decision follows the largest swing of the other sign and BIT toggles. The crossings of the specification's ranges are under Crossings below. A corner run takes about 18 s.
 
 The comparator draws 13.2 uA while held in reset and 9.1 uA after a decision at typ (comparator_sweep), about 11 uA or 13 uW over a clock, against 15 uA. The 5 uA at IBN is counted in the bias cell.
 
@@ -169,6 +407,14 @@ Design failures
 - comparator_delay with method=gear stopped with "timestep too small" at ff, 85 C and 1.08 V, 3.6 ns into a decision. A decoupling capacitor and a smaller gmin did not help. The default trapezoidal method with reltol=1e-4 runs at every corner and crossing.
 - With decision_logic in the loop, comparator_offset took 18 s a sample and comparator_sweep 52 s, almost all in the operating points of the standard cells of the first decision_logic. Both benches now load the comparator with 5 fF a side for the threshold inverter gates.
 - The latch capacitance was first taken from the 0.05 V to 0.15 V rise at every bias, and the measure failed at 10 and 20 uA, where the reset switches no longer hold the outputs below 0.05 V. It is now taken once, at 5 uA, between 0.1 V and 0.2 V.
+- The diode row was first placed 1.3 um from the left edge, like the input
+  pair. Its DP strap at x = 7.1 um would have run 0.04 um from the pair's DN
+  strap at 6.9 um, where both pass between the DP and DN buses, shorting DP to
+  DN. The row was moved to 2.1 um, which also puts the diodes' DN straps on top
+  of the pair's and keeps same-net pads from sitting 0.1 um apart.
+- The SVG that xschem exports lost every wire and label when converted with
+  ImageMagick, so the first look at the drawing showed only the devices.
+  rsvg-convert renders it completely.
 
 Phase generator and decision logic (phase_gen, decision_logic)
 --------------------------------------------------------------
@@ -176,8 +422,9 @@ Phase generator and decision logic (phase_gen, decision_logic)
 Both cells are built from sg13_lv devices drawn one by one, with no kit
 standard cells. Every gate is a plain static CMOS gate. Each delay is a
 single starved stage, so a clock edge runs through about fifteen gate stages
-from CLK to the last delayed phase, two of them slow ramps. The generators are cells/phase_gen.py and
-cells/decision_logic.py, and each device's note gives the reason for its size.
+from CLK to the last delayed phase, two of them slow ramps. Both schematics
+connect their devices by net labels on a grid, and each device's note gives
+the reason for its size.
 
 .. list-table:: PSP devices in the flattened modulator
    :header-rows: 1
@@ -323,21 +570,51 @@ phase. BIT changes only early in P1, while P2D is low.
      - 120 fF
 
 The select gates load P1D with about 26 fF and P2D with about 32 fF at typ
-(charge drawn over a 1 ns input ramp in a side run), close to the 30 fF that
-the phases testbench puts on each.
+(charge drawn over a 1 ns input ramp in a side run). With the 20 fF and 10 fF
+of routing that jacmod_core adds, that stays within the 45 fF that the phases
+testbench puts on each.
 
-A side run drove decision_logic alone with ideal phase sources (0.3 ns edges,
-200 ns clock) over eight clocks. HOLD and UNIT ran through all four
-combinations, each changed in the middle of P2 and pulsed to the other level
-for 5 ns in the middle of P1, and the comparator outputs alternated the
-winner. At typ, fast, slow and slow_cold every select matched its function in
-every phase, the complements were the inverse, no select moved during P1D
-when HOLD and UNIT were pulsed, no P1D-phase select overlapped a P2D-phase
-select, and DOUT took the BIT of each clock as P1 fell. The slowest 10 to 90 % select
-edge under the loads above was 0.80 ns at slow, 0.76 ns at slow_cold,
-0.54 ns at typ and 0.36 ns at fast, and DOUT took 2.2 ns into 1 pF at slow.
+The decision_logic testbench (benches/decision_logic.sp) drives the cell
+alone with ideal phases at a 200 ns clock, in the edge order of phase_gen
+(P1, P1D 3.5 ns later, P2 2.5 ns after P1D falls, P2D 3.5 ns after P2), with
+the select loads of the table above and 1 pF on DOUT. The comparator outputs
+both rise to 0.39 V out of reset, the highest common level of comparator_delay,
+and then OUTN wins in even clocks and OUTP in odd ones. HOLD and UNIT run
+through all four combinations over clocks 1 to 8, each changed in the middle
+of P2 before its first clock and pulsed to the other level for 5 ns in the
+middle of every P1.
 
-.. list-table:: select check (rows repeat every four clocks)
+In every clock the bench reads all sixteen selects and complements before
+P1D rises, three times in P1D (once inside the HOLD and UNIT pulse), just
+before P1D falls, between the phases and three times in P2D, and compares
+each with the function in the table below. It also reads BIT in the middle of
+P1, DOUT before and after P1 falls, and checks over the whole run that no
+select of the P1D phase (SIN, SCM, SIN0, SCM0) is high together with one of
+the P2D phase (DP, DN, SN0). SP0 belongs to both phases by design. The
+figure select_errors counts every miss, and its own row in
+signoff/jacmod.toml allows none at every corner. A run makes 1259 checks and
+takes about 20 s.
+
+.. list-table:: decision_logic, netlist: schematic
+   :header-rows: 1
+
+   * - Corner
+     - select_errors
+   * - typ, slow, slow_cold, fast
+     - 0
+
+A side run before the bench existed gave the slowest 10 to 90 % select edge
+under these loads as 0.80 ns at slow, 0.76 ns at slow_cold, 0.54 ns at typ
+and 0.36 ns at fast, and DOUT took 2.2 ns into 1 pF at slow.
+
+The bench carries the planted circuit fault of signoff/jacmod.toml
+(tests/faults/decision_logic_sin_on_p1.patch): the NAND gate of SIN takes P1
+in place of P1D, a slip between two phase labels. SIN then rises with P1,
+before P1D, and falls before P1D does. In a copy of the tree with the patch
+applied, decision_logic printed select_errors = 18 at typ, every miss a read
+of SIN or SINB just before P1D rises or just before it falls.
+
+.. list-table:: select function
    :header-rows: 1
 
    * - hold_l
@@ -366,37 +643,44 @@ edge under the loads above was 0.80 ns at slow, 0.76 ns at slow_cold,
      - DP, SP0
      - DN, SN0
 
-.. list-table:: comparator_delay, netlist: schematic
+.. list-table:: comparator_delay, comparator extracted, decision_logic schematic
    :header-rows: 1
 
    * - Corner
      - decision_ns
+     - schematic comparator
      - dout_glitches
      - bit_glitches
      - latch_common_v
    * - typ
-     - 4.91
+     - 6.80
+     - 4.30
      - 0
      - 0
-     - 0.32
+     - 0.33
    * - fast
-     - 5.16
+     - 6.94
+     - 4.55
      - 0
      - 0
-     - 0.30
+     - 0.31
    * - slow
-     - 4.96
+     - 6.99
+     - 4.35
      - 0
      - 0
-     - 0.34
+     - 0.35
    * - slow_cold
-     - 4.87
+     - 6.68
+     - 4.25
      - 0
      - 0
-     - 0.39
+     - 0.41
 
-The 2 fF wire loads on the internal nodes and 3 fF on BIT added about 0.1 ns
-to every decision against the first figures (4.80 ns at typ).
+The schematic column has no wire load on the comparator, whose drawn
+schematic dropped its estimates, and 2 fF on every internal node of
+decision_logic with 3 fF on BIT. The extracted comparator adds about 2.5 ns,
+mostly the coupling between its two latch outputs (Drawn comparator, above).
 
 The bench prints no figure unless BIT and DOUT read 0, 1, 1, 0 in the middle
 of the P2 phase of the four clocks, so a missing or stuck DOUT cannot pass as
@@ -418,8 +702,8 @@ Design failures
 - With the first select drivers the DP and DN complements took 1.04 ns to
   rise at slow. The PMOS of those NAND gates went from 5 um to 7 um.
 - A kit poly resistor (rppd) was considered for the delays, since its corner
-  spread is only about 1.25, but the netlist tests accept only MOS devices,
-  cap_cmim and standard cells, so it was left out. cap_cmim spread too much,
+  spread is only about 1.25, but it was not tried, because the MOS gate
+  capacitors met the lag window at every corner. cap_cmim spread too much,
   as described above.
 - The whole modulator with both new cells stopped with a timestep failure
   under default options. The clock source and the wire loads described under
@@ -1146,3 +1430,278 @@ The startup and settling benches use method=gear on top of the shared
 options, because with the trapezoidal method and the first PULSE clock the
 startup run stopped at typ as well. The same startup run at typ with the trapezoidal method and a 10 ns
 step limit gave 1.64 mV and 116.6 uW, so the two methods agree.
+
+Schematic sources
+-----------------
+
+Every leaf cell's .sch is the one source of its netlist, edited in xschem and
+netlisted by ``make netlists``. The first cut typed every schematic out from
+a Python script through one shared library, as a grid of devices with a label
+on every pin. Those scripts and the library are retired. ota1, ota2 and the
+comparator are redrawn as a designer draws them, with signal flowing left to
+right, supplies at the top and bottom, matched pairs side by side, wires
+within a stage and labels between stages, and the reason for each size beside
+the device. input_unit, branch2, bias, phase_gen and decision_logic keep the
+label grid of their first version for now. Their .sch files were written
+once more by the old scripts before the scripts were removed, with wire loads
+added to the internal nodes of bias.
+
+Each redrawn netlist was compared with the last generated one, device by
+device (model, W, L, ng, m and the net on every pin). The results are under
+each cell.
+
+Layout rule script
+------------------
+
+The specification asks us to measure two of the kit's rules with a script of
+our own, next to the kit's DRC. ``python/jacmod/layout_rules.py`` reads a GDS
+with the KLayout Python module, flattens the top cell and checks the latch-up
+tie distance LU.b and the wide-line spacing rules of Metal1 to Metal5 and
+TopMetal2. It is run on a drawn block as
+
+.. code-block:: none
+
+   PYTHONPATH=python python3 -m jacmod.layout_rules build/layout/comparator.gds
+
+and takes ``--top CELL`` when the file holds several top cells.
+
+Layers and derived areas
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The layer numbers come from the layer table of the SG13G2 layout rules
+(chapter 2), and the derived areas follow the special layer configuration of
+the same document (section 4.2). The kit's KLayout DRC deck derives them the
+same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - GDS layer/datatype
+   * - Activ
+     - 1/0
+   * - Cont
+     - 6/0
+   * - nSD, nSD block
+     - 7/0, 7/21
+   * - Metal1, Metal2, Metal3, Metal4, Metal5
+     - 8/0, 10/0, 30/0, 50/0, 67/0
+   * - pSD
+     - 14/0
+   * - NWell
+     - 31/0
+   * - PWell, PWell block
+     - 46/0, 46/21
+   * - TopMetal2
+     - 134/0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Derived area
+     - Definition used
+   * - PWell
+     - not (NWell or PWell block), or PWell drawing, over the cell extent plus 1 um
+   * - nSD
+     - not (pSD or nSD block), or nSD drawing
+   * - N+ area outside a well
+     - Activ and nSD and PWell
+   * - substrate tie
+     - Activ and pSD and PWell, counted only where a Cont on it is covered by Metal1
+
+Only drawing datatypes are read. Pins, fillers and the Activ mask layer are
+left out.
+
+LU.b
+~~~~
+
+Every part of an N+ area outside NWell must lie within 20 um of a contacted
+substrate tie. We grow every tie by 20 um with a Minkowski sum and report the
+parts of N+ area left outside. Note that this is stricter than a test of whole
+shapes: a 45 um long N+ strip with a tie at one end fails on its far 24 um,
+although the shape as a whole touches the grown tie.
+
+The grown disc is a 128-sided polygon, so we grow every tie twice, once by a
+polygon inside the 20 um circle and once by one around it. A part outside the
+larger growth is a violation. A part between the two lies within about 6 nm of
+20 um and is reported as undecided, which also fails.
+
+Wide-line spacing
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Layer
+     - Line wider than (um)
+     - Parallel run above (um)
+     - Space at least (um)
+   * - M1.e
+     - Metal1
+     - 0.30
+     - 1.0
+     - 0.22
+   * - M1.f
+     - Metal1
+     - 10.0
+     - 10.0
+     - 0.60
+   * - M2.e to M5.e
+     - Metal2 to Metal5
+     - 0.39
+     - 1.0
+     - 0.24
+   * - M2.f to M5.f
+     - Metal2 to Metal5
+     - 10.0
+     - 10.0
+     - 0.60
+   * - TM2.bR
+     - TopMetal2
+     - 5.0
+     - 50.0
+     - 5.0
+
+The wide parts of a layer are found by an opening, shrinking the merged layer
+by half the width and growing it back, which keeps exactly the parts wider
+than the width. We then run a Euclidean space check of the layer against
+itself at the rule's space (so notches count too) and keep the edge pairs that
+have an edge on a wide part, where the projection of the other edge onto that
+wide part is longer than the run.
+
+We first tried a two-layer separation check of the layer against its own wide
+part. It missed two wide lines facing each other at 0.2 um, because the
+coincident edges of the wide line itself shield the measurement. The check of
+the layer against itself has no such blind spot, and a test covers that case.
+
+Output and exit status
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every violation is printed on one line with its rule, its place as a box in
+um and the measured figure, for example
+
+.. code-block:: none
+
+   M1.e violation at (0.500, 0.000) to (0.700, 5.000) um: Metal1 space 0.200 um beside a line wider than 0.3 um over a run of 5.000 um, needs 0.22 um
+   LU.b violation at (21.000, 0.000) to (45.000, 1.000) um: N+ area of 24.000 um^2 farther than 20 um from a substrate tie
+
+A table of violations and undecided places for every rule follows, with the
+number of N+ areas and substrate ties that were compared, and a last line of
+LAYOUT RULES PASS, FAIL, UNDECIDED or NOT CHECKED.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Exit status
+     - Meaning
+   * - 0
+     - no violation and nothing undecided
+   * - 1
+     - at least one violation
+   * - 2
+     - undecided places only, or the layout could not be checked
+
+A layout cannot be checked when the file is missing or does not read, has no
+top cell or several without ``--top``, names a top cell that it lacks,
+references a cell that it does not define, has an empty top cell, has no shape
+on any layer that the rules read, or has a rule value off its database grid.
+
+Result on the comparator
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+On ``build/layout/comparator.gds`` as drawn by ``layout/comparator.tcl``
+(one top cell, 25 by 21.2 um, database unit 1 nm), the script reports no
+violation and nothing undecided (LAYOUT RULES PASS). It compared 4 N+ areas
+against 1 substrate tie, the contacted strip along the lower edge. Metal1 has
+two wide parts (the 0.8 um supply rails), and no space below 0.22 um lies
+beside them. Metal2 has eight wide parts and no space below 0.24 um. The
+layout has no Metal4, Metal5 or TopMetal2. The script was not run on any
+other block, since none is drawn yet.
+
+Tests
+~~~~~
+
+The tests draw their own small layouts with the KLayout module into a
+temporary folder (``python/jacmod/test_layout_rules.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Layout and expected result
+   * - tie distance
+     - far end of an N+ area 19.99, 20.0 and 20.01 um from a tie, tie on the left and on the right: pass, pass, fail
+   * - Euclidean distance
+     - far corner 14.1 um and 14.2 um off in x and y (19.94 and 20.08 um): pass, fail
+   * - long N+ area
+     - 43.5 um strip next to a tie: fails on the part beyond 21 um, reported at that place
+   * - tie without Metal1, tie inside NWell
+     - fail
+   * - N+ inside NWell
+     - needs no tie, passes
+   * - N+ is Activ without pSD
+     - p+ Activ far from a tie passes, the same Activ without pSD fails
+   * - ring tie
+     - N+ in the middle of a ring 19 um away passes with one contact 27 um away, fails without Metal1
+   * - disc polygons
+     - inner polygon inside the circle, outer one around it
+   * - Metal1 spacing
+     - 0.5 um and 0.2 um lines, wide one first and second: 0.2 and 0.219 um space fail, 0.22 passes, 1.0 um run passes, 1.01 fails, 0.30 um width passes, 0.31 fails
+   * - Metal2 to Metal5 spacing
+     - both orders: 0.40 um line at 0.23 um fails, 0.39 um line passes, 0.24 um space passes
+   * - 10 um lines, Metal1 and Metal2
+     - both orders at 0.5 um: width and run 10.01 fail, either at 10.0 passes
+   * - TopMetal2
+     - both orders: 5.01 um line at 4.9 um over 50.01 um fails, 5.0 um width, 50.0 um run or 5.0 um space passes
+   * - two wide lines facing, notch of a wide U, wide lines placed as instances
+     - fail
+   * - clean layout
+     - passes with the last line LAYOUT RULES PASS
+   * - missing file, garbled file, GDS cut in half, file without cells, empty top cell, shapes only on a foreign layer
+     - exit status 2
+   * - two top cells
+     - exit status 2 without ``--top``, 1 with the violating one named, 2 with a name that is not in the file
+
+Tests of the measurements
+-------------------------
+
+The Python measurements have short tests with known answers, and a missing or
+garbled input must fail. Small inputs written for the tests are kept in
+``tests/cases``, and files made elsewhere go in ``tests/fixtures``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - What the tests cover
+   * - bitstream
+     - a non-periodic pattern (seeded) whose count differs from the counts one clock early and one clock late; DOUT at 0.5 +/- 0.15 VDD refused as undecided and at +/- 0.25 VDD read as 0 or 1; settle + count rising edges accepted and one more refused; a ragged row and a header-only table fail; a four-clock table from ``tests/cases`` gives 3 ones from the first edge and 2 from the second
+   * - comparator_sweep
+     - a capacitance of abc, 1.4.4, inf, -14.4 or 0 fails; a garbled repeat of a good figure fails; a negative decision time fails; figures are taken by name in any order
+   * - switch_ron
+     - a three-point sweep from ``tests/cases`` with its columns in another order is read by name; a plot is written; a negative or NaN on-resistance, a falling or repeated sweep voltage (a second sweep appended), a garbled value, a ragged row, a missing column, a header-only file and a missing file fail
+   * - netlists
+     - every internal net of a cell (not a port) reaches at least two devices, estimated wire loads left out; every cell and level instantiated in ``spice/`` connects each port to the net of its own name or to the net listed for it, so a reordered port list fails; every kit model in the list is used
+
+The tests showed three faults in the measurements, which were fixed.
+
+- comparator_sweep skipped a figure whose value did not parse, so a garbled
+  line after a good one for the same figure passed unseen. A value that does
+  not parse now replaces the figure with NaN, which fails.
+- comparator_sweep plotted a negative or zero decision time, current or
+  capacitance. Every figure must now be a positive number.
+- switch_ron plotted negative and NaN on-resistances (a log plot drops them
+  silently) and read two appended sweeps as one. Every on-resistance must now
+  be positive and finite, and the sweep voltage must rise from row to row.
+
+The port-order test lists every connection whose net is not named as the
+port. In integrator1, unit 0 takes the self-test selects (SIN0 to SN0B) and
+units 1 to 3 the DAC controls (DP to DNB) on their SP to SNB ports, and every
+unit and branch2 take VREFP on VCMI. Each OTA takes the summing nodes on its
+inputs, its outputs crossed, and CMX on both CMS and CMG. In jacmod_core the
+integrators, the comparator and decision_logic connect through OUT1P to
+OUT2N, IB_OTA1, IB_OTA2, IB_CMP, P1B (on the comparator's RST), CMPP and CMPN.
+The kit-model list holds only sg13_lv_nmos, sg13_lv_pmos and cap_cmim, the
+models that the cells use. The resistor models and the standard cells were
+dropped from it because no cell uses them.

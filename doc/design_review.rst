@@ -2,9 +2,10 @@ Design review
 =============
 
 The architecture was reviewed before any circuit was drawn, by reviewers who
-saw only the specification and the architecture. A second reading of both
-later added the input common-mode case (C1). Each finding below held when it
-was checked against the kit, and the architecture carries its fix. The last
+saw only the specification and the architecture. Each finding below held
+when it was checked against the kit, and the architecture carries its fix.
+The input common-mode case (C1) did not come from the review. It was found
+during the work on the first cut and is kept in the same table. The last
 column says which run covers the finding and whether that run has been made
 yet.
 

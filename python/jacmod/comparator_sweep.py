@@ -22,10 +22,11 @@ def read_figures(text):
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
+            # a value that does not parse replaces any earlier one, so it cannot pass unseen
             try:
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
-                pass
+                figures[match.group(1)] = math.nan
     return figures
 
 
@@ -33,9 +34,12 @@ def sweep_from(figures):
     needed = ["cap_ff", "latch_common_v"]
     needed += ["decision_ns_ibn%d" % na for na in BIAS_NA] + ["idc_ua_ibn%d" % na for na in BIAS_NA]
     needed += ["decision_ns_vin%d" % uv for uv in INPUT_UV]
-    missing = [name for name in needed if name not in figures or not math.isfinite(figures[name])]
+    missing = [name for name in needed if name not in figures]
     if missing:
         raise ValueError("comparator_sweep figures missing: " + ", ".join(missing))
+    invalid = [name for name in needed if not (math.isfinite(figures[name]) and figures[name] > 0)]
+    if invalid:
+        raise ValueError("comparator_sweep figures not a positive number: " + ", ".join(invalid))
     return {
         "cap": figures["cap_ff"] * 1e-15,
         "vdiode": figures["latch_common_v"],

@@ -1,6 +1,7 @@
 """On-resistance of every transmission gate against the passed voltage, from the switch_ron bench at slow_cold."""
 
 import argparse
+import math
 import sys
 
 DATA = "build/signoff/jacmod.sim.switch_ron/spec/switch_ron/slow_cold/switch_ron.dat"
@@ -30,12 +31,24 @@ def read_sweep(path):
     if missing:
         raise ValueError(f"{path}: columns missing: {', '.join(missing)}")
     columns = {name: [] for name in header}
-    for row in rows:
+    for number, row in enumerate(rows, start=2):
         if len(row) != len(header):
-            raise ValueError(f"{path}: ragged row: {' '.join(row)}")
+            raise ValueError(f"{path}:{number}: ragged row: {' '.join(row)}")
         for name, value in zip(header, row):
-            columns[name].append(float(value))
-    return columns[header[0]], {name: columns[name] for name in CURVES}
+            try:
+                columns[name].append(float(value))
+            except ValueError:
+                raise ValueError(f"{path}:{number}: {name} is not a number: {value}") from None
+    voltage = columns[header[0]]
+
+    # wrdata appends a second sweep as more rows, so the scale must only rise
+    if any(later <= earlier for earlier, later in zip(voltage, voltage[1:])):
+        raise ValueError(f"{path}: {header[0]} does not rise from row to row")
+    for name in CURVES:
+        bad = [value for value in columns[name] if not (math.isfinite(value) and value > 0)]
+        if bad:
+            raise ValueError(f"{path}: {name} holds {bad[0]}, not an on-resistance")
+    return voltage, {name: columns[name] for name in CURVES}
 
 
 def plot(voltage, curves, output):

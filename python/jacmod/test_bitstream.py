@@ -1,8 +1,11 @@
+import pathlib
+
 import numpy as np
 import pytest
 
 from jacmod import bitstream
 
+CASES = pathlib.Path(__file__).resolve().parents[2] / "tests" / "cases"
 PERIOD = 1953.125e-9
 VDD = 1.2
 
@@ -94,3 +97,62 @@ def test_missing_column_fails(tmp_path):
     path = tmp_path / "dout.txt"
     path.write_text("time v(clk)\n0 0\n1e-9 1.2\n")
     assert bitstream.main([str(path), "--vdd", "1.2"]) == 1
+
+
+def test_non_periodic_pattern():
+    generator = np.random.default_rng(1)
+    bits = list(generator.integers(0, 2, 300))
+    time, clock, dout = waveform(bits)
+    settle, count = 16, 256
+    # the rising edge numbered settle shows the bit set at the falling edge before it
+    expected = sum(bits[settle - 1:settle - 1 + count])
+    shifted = {sum(bits[settle - 2:settle - 2 + count]), sum(bits[settle:settle + count])}
+    assert expected not in shifted
+    assert bitstream.ones_density(time, clock, dout, VDD, settle, count)[0] == expected
+
+
+@pytest.mark.parametrize("level, bit", [(0.25, 0), (0.75, 1)])
+def test_level_a_quarter_from_mid_rail_is_decided(level, bit):
+    time, clock, dout = waveform([1] * 20)
+    dout = np.where(dout > 0, level * VDD, (1 - level) * VDD)
+    ones = bitstream.ones_density(time, clock, dout, VDD, 2, 16)[0]
+    assert ones == (16 if bit else 0)
+
+
+@pytest.mark.parametrize("level", [0.35, 0.65])
+def test_level_within_margin_is_undecided(level):
+    time, clock, dout = waveform([1] * 20)
+    dout = np.where(dout > 0, level * VDD, (1 - level) * VDD)
+    with pytest.raises(bitstream.BitstreamError, match="neither 0 nor 1"):
+        bitstream.ones_density(time, clock, dout, VDD, 2, 16)
+
+
+def test_edge_count_is_exact():
+    time, clock, dout = waveform([1, 0] * 20)
+    edges = len(bitstream.crossings(time, clock, VDD / 2))
+    settle = 3
+    assert bitstream.ones_density(time, clock, dout, VDD, settle, edges - settle)[1] > 0
+    with pytest.raises(bitstream.BitstreamError, match="rising clock edges"):
+        bitstream.ones_density(time, clock, dout, VDD, settle, edges - settle + 1)
+
+
+def test_ragged_row_fails(tmp_path):
+    path = tmp_path / "dout.txt"
+    path.write_text("time v(clk) v(dout)\n0 0 0\n1e-9 1.2\n2e-9 1.2 0\n")
+    assert bitstream.main([str(path), "--vdd", "1.2"]) == 1
+
+
+def test_header_only_fails(tmp_path):
+    path = tmp_path / "dout.txt"
+    path.write_text("time v(clk) v(dout)\n")
+    assert bitstream.main([str(path), "--vdd", "1.2"]) == 1
+
+
+def test_case_table_reads(capsys):
+    # CLK rises just after 0, 1, 2 and 3 us, where DOUT reads 1 0 1 1
+    path = CASES / "bitstream_four_clocks.txt"
+    assert bitstream.main([str(path), "--vdd", "1.2", "--settle", "0", "--count", "4"]) == 0
+    assert "ones = 3" in capsys.readouterr().out
+    assert bitstream.main([str(path), "--vdd", "1.2", "--settle", "1", "--count", "3"]) == 0
+    assert "ones = 2" in capsys.readouterr().out
+    assert bitstream.main([str(path), "--vdd", "1.2", "--settle", "0", "--count", "5"]) == 1

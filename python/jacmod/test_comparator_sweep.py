@@ -58,3 +58,30 @@ def test_missing_log_fails(tmp_path):
 def test_bad_arguments_fail():
     with pytest.raises(ValueError):
         sweep.predict_ns(0.0, 1e-3, 14e-15, 0.32)
+
+
+@pytest.mark.parametrize("value", ["abc", "1.4.4", "inf", "-14.4", "0"])
+def test_garbled_capacitance_fails(value):
+    text = log_text().replace("cap_ff = 14.4", "cap_ff = " + value)
+    with pytest.raises(ValueError, match="cap_ff"):
+        sweep.sweep_from(sweep.read_figures(text))
+
+
+def test_garbled_repeat_of_a_good_figure_fails():
+    text = log_text() + "\ndecision_ns_ibn2500 = 7.1e"
+    with pytest.raises(ValueError, match="decision_ns_ibn2500"):
+        sweep.sweep_from(sweep.read_figures(text))
+
+
+def test_negative_decision_time_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(log_text().replace("decision_ns_vin100000 = ", "decision_ns_vin100000 = -"))
+    assert sweep.main([str(path), "--output", str(tmp_path / "plot.png")]) == 1
+
+
+def test_figures_follow_their_names_not_their_order():
+    lines = log_text().splitlines()
+    data = sweep.sweep_from(sweep.read_figures("\n".join(reversed(lines))))
+    assert data["idc"] == sorted(data["idc"])
+    assert data["time_vin"] == sorted(data["time_vin"], reverse=True)
+

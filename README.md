@@ -78,7 +78,10 @@ Design benches without a row, at typical unless stated:
 
 The project needs `signoff`, the sign-off command of this workplace, with
 ngspice 45, xschem and the IHP SG13G2 kit under `PDK_ROOT` (default
-`/opt/pdk`). Only a run whose last line reads SIGNOFF PASS is signed off.
+`/opt/pdk`). The Python measurements, the layout rule script and the tests
+need numpy, matplotlib, pytest and klayout (the KLayout Python module), which
+`.ci/run` installs with pip. Only a run whose last line reads SIGNOFF PASS is
+signed off.
 Until then `signoff run` ends in SIGNOFF OPEN, and `signoff/pending` lists
 every figure that is not met and every part that is not built yet, with its
 reason.
@@ -90,11 +93,23 @@ Run the main job, the whole modulator on transistors at the typical corner
 make modulator
 ```
 
-Run the tests (netlists, schematic generators and the Python measurements):
+Run the tests (netlists, the Python measurements and the layout rule script):
 
 ```
 make test
 ```
+
+Check a drawn layout against the latch-up tie distance (LU.b) and the
+wide-line spacing rules of the kit (exit status 0 when clean):
+
+```
+PYTHONPATH=python python3 -m jacmod.layout_rules build/layout/comparator.gds
+```
+
+Note that only the charge-path gates at 0.85 V (top plate and VREFP) conduct
+through their PMOS half. The DAC gates to VREFN (0.35 V) conduct through
+their NMOS half, which is therefore the wider one (4 um against 2 um of PMOS
+in input_unit, 3 um against 1 um in branch2).
 
 `make signoff` runs the whole sign-off, which takes many minutes. `.ci/run`
 installs what it uses, builds every netlist from the schematics, runs the
