@@ -12,7 +12,7 @@ CELLS := ota1 ota2 comparator input_unit branch2 phase_gen decision_logic bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RUNS := build/signoff
 
-.PHONY: all netlists layout layout-rules modulator test signoff comparator-sweep switch-ron ota-plots clean
+.PHONY: all netlists layout layout-rules modulator test signoff comparator-sweep switch-ron ota-plots crossings clean
 
 all: netlists layout
 
@@ -66,6 +66,13 @@ ota-plots: netlists
 	signoff sim $(CONFIG) ota1_swing --corner typ,slow,slow_cold,fast
 	PYTHONPATH=python python3 -m jacmod.ota_plots loop --runs $(RUNS) --output doc/ota1_loop_gain.png
 	PYTHONPATH=python python3 -m jacmod.ota_plots swing --runs $(RUNS) --output doc/ota1_swing_gain.png
+
+# each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := ff_hot_low,ss_cold_high,ss_fast_passives,ff_slow_passives
+crossings: netlists layout
+	for bench in phases switch_ron decision_logic comparator_delay ota1_loop ota2_loop settling; do \
+	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; \
+	done
 
 clean:
 	rm -rf build

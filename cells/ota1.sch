@@ -130,6 +130,24 @@ C {lab_pin.sym} 460 370 0 0 {name=l40 lab=FN}
 C {lab_pin.sym} 390 470 3 0 {name=l41 lab=XCM}
 T {triode, megohms, XCM at the
 FP and FN mean at DC} -60 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -320 400 0 0 {name=MS1 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 400 0 0 {name=MS2 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -300 370 0 1 {name=l192 lab=XCM}
+C {lab_pin.sym} -140 370 0 1 {name=l193 lab=XCM}
+C {lab_pin.sym} -300 400 0 1 {name=l194 lab=XCM}
+C {lab_pin.sym} -140 400 0 1 {name=l195 lab=XCM}
+N -340 400 -340 450 {lab=FP}
+N -340 450 -300 450 {lab=FP}
+N -300 430 -300 450 {lab=FP}
+N -180 400 -180 450 {lab=FN}
+N -180 450 -140 450 {lab=FN}
+N -140 430 -140 450 {lab=FN}
+C {lab_pin.sym} -300 450 0 1 {name=l196 lab=FP}
+C {lab_pin.sym} -140 450 0 1 {name=l197 lab=FN}
+T {start-up clamps, off in operation. The
+supply ramp couples XCM high through the
+load gates, which shuts the loads off, and
+MR alone takes 50 us to pull it down} -440 500 0 0 0.2 0.2 {}
 T {1.2 pF, holds XCM to the FP and FN mean
 above the MR and load-gate pole, keeps the
 common-mode margin with the large loads} 280 500 0 0 0.2 0.2 {}
@@ -357,3 +375,44 @@ C {capa.sym} 960 1040 0 0 {name=CwRNB m=1 value=1f}
 C {lab_pin.sym} 960 1010 0 0 {name=l190 lab=RNB}
 C {lab_pin.sym} 960 1070 0 0 {name=l191 lab=VSSA}
 T {long routes 5 fF, inner nodes 1 to 3 fF} -620 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1100 380 0 0 {name=MSP1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 480 0 0 {name=MSN1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1080 350 0 1 {name=l201 lab=VDDA}
+C {lab_pin.sym} -1080 380 0 1 {name=l202 lab=VDDA}
+C {lab_pin.sym} -1080 510 0 1 {name=l203 lab=VSSA}
+C {lab_pin.sym} -1080 480 0 1 {name=l204 lab=VSSA}
+N -1080 410 -1080 450 {lab=SDP}
+N -1120 380 -1120 480 {lab=FP}
+C {lab_pin.sym} -1120 430 0 0 {name=l205 lab=FP}
+N -1080 430 -980 430 {lab=SDP}
+N -980 430 -980 480 {lab=SDP}
+C {sg13g2_pr/sg13_lv_nmos.sym} -960 480 0 0 {name=MST1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -940 450 0 1 {name=l206 lab=XCM}
+C {lab_pin.sym} -940 510 0 1 {name=l207 lab=VSSA}
+C {lab_pin.sym} -940 480 0 1 {name=l208 lab=VSSA}
+C {lab_pin.sym} -1040 430 0 1 {name=l209 lab=SDP}
+C {sg13g2_pr/sg13_lv_pmos.sym} -860 380 0 0 {name=MSP2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -860 480 0 0 {name=MSN2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -840 350 0 1 {name=l210 lab=VDDA}
+C {lab_pin.sym} -840 380 0 1 {name=l211 lab=VDDA}
+C {lab_pin.sym} -840 510 0 1 {name=l212 lab=VSSA}
+C {lab_pin.sym} -840 480 0 1 {name=l213 lab=VSSA}
+N -840 410 -840 450 {lab=SDN}
+N -880 380 -880 480 {lab=FN}
+C {lab_pin.sym} -880 430 0 0 {name=l214 lab=FN}
+N -840 430 -740 430 {lab=SDN}
+N -740 430 -740 480 {lab=SDN}
+C {sg13g2_pr/sg13_lv_nmos.sym} -720 480 0 0 {name=MST2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -700 450 0 1 {name=l215 lab=XCM}
+C {lab_pin.sym} -700 510 0 1 {name=l216 lab=VSSA}
+C {lab_pin.sym} -700 480 0 1 {name=l217 lab=VSSA}
+C {lab_pin.sym} -800 430 0 1 {name=l218 lab=SDN}
+T {start-up detectors, trip near Vtn. FP or FN
+under it pulls XCM down, which turns the
+loads on; off in operation (FP near 0.55 V)} -1140 540 0 0 0.2 0.2 {}
+C {capa.sym} 1080 1040 0 0 {name=CwSDP m=1 value=1f}
+C {lab_pin.sym} 1080 1010 0 0 {name=l219 lab=SDP}
+C {lab_pin.sym} 1080 1070 0 0 {name=l220 lab=VSSA}
+C {capa.sym} 1200 1040 0 0 {name=CwSDN m=1 value=1f}
+C {lab_pin.sym} 1200 1010 0 0 {name=l221 lab=SDN}
+C {lab_pin.sym} 1200 1070 0 0 {name=l222 lab=VSSA}

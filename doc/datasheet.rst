@@ -63,8 +63,8 @@ pair runs out of headroom. The input common mode must lie from 0.60 to
 0.65 V, which keeps the summing nodes from 0.85 down to 0.80 V. For example,
 VINP = 0.6 V with VINN = 0.35 V is a legal +0.5 FS input on the pins, but its
 common mode of 0.475 V is outside the range, and at the slow corner the first
-OTA's gain falls from 61.4 dB to 49.9 dB at 0.90 V on its summing nodes
-(ota1_loop, schematic).
+OTA's gain falls from 63.9 dB at 0.85 V to 53.3 dB at 0.90 V on its summing
+nodes (ota1_loop, schematic).
 
 Power and area
 --------------

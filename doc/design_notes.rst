@@ -717,8 +717,10 @@ pair (M1, M2) with its summing nodes at VCMI = 0.85 V drives PMOS loads (M3,
 M4). The first-stage outputs FP and FN drive the PMOS common-source output
 devices (M5, M6), whose NMOS sinks (M7, M8) take their gate from the
 switched-capacitor CMFB. The Miller capacitors (cap_cmim) run from FP and FN to
-OUTP and OUTN through a PMOS triode nulling resistor (MZ1, MZ2). ota2 is the
-same circuit with smaller devices and a 1 pF Miller capacitor.
+OUTP and OUTN through a PMOS triode nulling resistor (MZ1, MZ2). In ota1 the
+nulling resistor's gate follows a replica of the output stage, so that it
+tracks 1/gm5. ota2 is the first-cut circuit with smaller devices, a 1 pF
+Miller capacitor and a nulling resistor with its gate at VSSA.
 
 The OTA takes its 5 uA at IBN in a diode-connected NMOS (MB). Every NMOS
 mirror (diode, tail, sinks) has L = 2 um, so the sinks track the diode over
@@ -748,43 +750,73 @@ P2      in      CMFB phase 2 (refresh capacitors to VCM and VBN)
 P2B     in      complement of P2
 ======  ======  ==========================================================
 
-First stage
-~~~~~~~~~~~
+The second cut of ota1 keeps the topology and the ports of the first and
+changes the sizes that set its noise, its gain at the slow corner and its
+compensation. The first cut left the SNDR row 0.4 dB (2.8e-10 V2 in band at
+slow), with three quarters of the flicker from the weak-inversion loads, and
+a nulling resistor with its gate at VSSA that spread the unity gain to
+16 MHz at slow_cold. Its pair also sat 15 mV from triode at slow, so the gain
+fell below 60 dB above a summing-node voltage of 0.857 V.
 
-The headroom at 1.08 V sets most of the first stage. The kit's low-voltage
-NMOS has a low threshold, so a wide pair at 0.85 V puts its sources near
-0.6 V, while the weak-inversion PMOS loads hold FP near 0.65 V. A wide pair
-(50/2) left the pair with almost no Vds at the slow corner. We therefore use
-a 20/5 pair (100 um2, W/L = 4), whose larger Vgs puts the tail near 0.49 V,
-and 60/2 loads (W/L = 30), which keep FP at 0.68 V. The pair then has 0.19 V
-of Vds at the slow corner and 0.17 V at slow_cold.
+The headroom at 1.08 V still sets most of the first stage. The kit's
+low-voltage NMOS has a low threshold, so the pair needs a high Vgs (a low
+W/L) to keep its sources low, and the weak-inversion PMOS loads need a low
+Vsg (a high W/L) to keep FP high. The first-stage common mode is set locally:
+two long PMOS triode devices (MR1, MR2) tie the load gates (XCM) to the mean
+of FP and FN at DC, and two capacitors (CX1, CX2) do the same at high
+frequency. The kit's NMOS has a poor output resistance in weak inversion, so
+a small cross-coupled PMOS pair (MX1, MX2) cancels part of the first-stage
+output conductance. The output devices see the load Vsg on their gates, so
+their current is a ratio of the tail current.
 
-The first-stage common mode is set locally. Two long PMOS triode devices (MR1,
-MR2, 0.3/40, 1.7 to 7.6 Mohm over the corners) tie the load gates (XCM) to
-the mean of FP and FN at DC, and two 0.15 pF capacitors (CX1, CX2) do the same
-at high frequency. The loads are then diode-connected for common mode and
-plain current sources for the differential signal. The output devices see the
-load Vsg on their gates, so their current is a ratio of the tail current.
+ota1 sizes
+~~~~~~~~~~
 
-The kit's NMOS has a poor output resistance in weak inversion (an Early
-voltage near 2.5 V, and almost independent of L), so neither the pair nor the
-sinks give much gain on their own. A small cross-coupled PMOS pair (MX1, MX2,
-1.75 % of the load width) cancels part of the first-stage output conductance.
-It adds about 7 dB at the slow corner. At 2 % of the load width the gain at
-vsum = 0.6 V reached 108 dB at the fast corner, which is too close to a sign
-change of the first-stage conductance, so we settled on 1.75 %.
+==========  ============  =====  ==========================================================
+Device      W/L (um)      ng     Reason
+==========  ============  =====  ==========================================================
+M1, M2      20/10         10     200 um2 for flicker. W/L 2 keeps Vgs high, so the pair has
+                                 36 mV over vdss at slow with the summing nodes at 0.85 V
+MT1..MT4    12/2          2      tail about 20 uA (14 uA before), gm1 for the crossover
+M3, M4      240/6         60     W/L 40 keeps FP high enough for the pair, 1440 um2 a side
+                                 (120 before) cuts the load flicker
+MX1, MX2    2.5/6         1      about 1 % of the load width. The longer loads have less
+                                 gds, so 1.75 % turned the first-stage conductance negative
+MR1, MR2    0.3/40        1      unchanged, XCM at the mean of FP and FN at DC
+CX1, CX2    28 x 28       -      1.2 pF, needed for the common-mode margin with the larger
+                                 load gates on XCM
+M5, M6      72/0.5        18     about 27 uA, gm5 for the second pole at the fast corner
+M7, M8      60/2          15     sinks, six times the IBN diode
+MZ1, MZ2    16/0.5        4      nulling resistor, triode, gate at ZG, body on FP
+MZA         4.5/0.5       1      diode at the current density of M5, so ZA sits at the FP
+                                 level
+MZD         4/1           1      diode in its own well between ZA and ZG, its Vsg is the Vsg
+                                 of MZ1 and MZ2
+MZB         5/2           1      about 2.2 uA from IBN for the ZA-ZG chain
+CC1, CC2    34 x 34       -      Miller capacitors, about 1.7 pF (1.3 pF before)
+==========  ============  =====  ==========================================================
 
-Output stage and compensation
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The CMFB (CS1, CS2, CR1, CR2 and the eight transmission gates) and the bias
+diode MB are unchanged.
 
-M5 and M6 (56/0.5) carry about 19 uA each. The short L keeps the gate
-capacitance on FP low, which helps the second pole more than the lost output
-resistance costs, because the NMOS sinks dominate that anyway. The Miller
-capacitors are 1.3 pF. The nulling resistor is a PMOS in triode with its gate
-at VSSA. It spans 3 kohm (fast) to 16 kohm (slow_cold), which is above 1/gm5
-at every corner, so the zero is always in the left half plane. At slow_cold
-it falls near the crossover and lifts the loop gain, which is why the
-unity-gain frequency reads 16 MHz there.
+Nulling resistor
+~~~~~~~~~~~~~~~~
+
+MZ1 sees the Vsg of the diode MZD, because ZA sits at the FP level (MZA runs
+at the current density of M5) and MZD and MZ1 both have their body on their
+source. In weak inversion the channel conductance of a triode device at zero
+Vds is its saturation current at that Vsg over kT/q, so
+
+  Rz gm5 = (I5 / I_ZB) (W/L)_ZD / (n (W/L)_Z)
+
+which depends only on a current ratio and two aspect ratios. The same holds
+in strong inversion with a square root. The schematic gives Rz gm5 = 1.7
+(fast), 1.9 (typ), 2.0 (slow) and 2.4 (slow_cold) from the operating point of
+ota1_loop, where the first cut's fixed gate gave 3.5 at slow and over 5 at
+slow_cold. A smaller Rz also cut the sampled thermal noise: at slow, with the
+rest fixed, Rz gm5 of 4.7 gave 1.0e-10 V2 and 2.0 gave 6e-11 V2 (old
+formula), because the first-stage noise current through Rz is amplified by
+gm5 Rz above the zero.
 
 Common-mode feedback
 ~~~~~~~~~~~~~~~~~~~~
@@ -817,9 +849,54 @@ with INN grounded through 1 F and a DC servo on the outputs. The closed loop
 cannot be used there, because below a few hundred hertz its floating summing
 nodes follow the gate leakage of the pair. The sampled thermal noise is the
 closed-loop summing-node noise of the integration phase, integrated from
-100 kHz to 1 GHz, times ((Cs1 + Cp)/Cs1)^2, over OSR = 256. That is the
-charge the OTA leaves on Ci at the end of P2, referred to the input. Every
-noise figure is a .noise estimate.
+100 kHz to 1 GHz, over OSR = 256 (derivation below). kT/C is 4kT/(Cs1 OSR)
+with Cs1 = 2 pF a side, at the corner temperature. The bench prints the
+three parts, their sum and the SNDR that the sum leaves for a -6 dBFS tone
+(0.03125 V2). Every noise figure is a .noise estimate.
+
+Summing-node noise and Cs1
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+During P2 the island at the summing node X holds the top plate of Cs1, the
+left plate of Ci1, Cp and the pair gates, and its total charge is conserved.
+When the top-plate switch opens at the end of P2, Cs1 leaves with the charge
+Cs1 (vx - vdac). With an OTA noise vn the summing node carries a sampled error
+vx_n, so the charge left on the island (Ci1 and Cp) changes by -Cs1 vx_n. In
+the following P1 the OTA restores X, and the output moves by Cs1 vx_n / Ci1.
+The signal enters as Cs1 vin / Ci1, so the input-referred error is exactly
+vx_n, whatever Cp is:
+
+  input-referred sampled noise = var(vx) / OSR
+
+Cp sets how much of the OTA noise reaches X (through the feedback factor
+Ci1/(Ci1 + Cs1 + Cp)), but the bench simulates X itself, so Cp and the pair's
+Cgs are already in var(vx). The ((Cs1 + Cp)/Cs1)^2 factor that ota1_noise
+applied belongs to a referral of the OTA's own input noise vn to the output in
+a parasitic-sensitive form and over-counts the node noise by 1.21 with
+Cp = 0.2 pF. ota1_noise now uses a factor of 1. With the old factor the slow total of the second cut would be 1.68e-10 V2
+(82.7 dB).
+Note that the bench leaves out the top-plate switch resistance, whose low-pass
+with Cs1 (about 0.6 ns) would remove a little more of the noise above 100 MHz,
+so the figure stays on the safe side.
+
+Sign of the ota1 gain
+^^^^^^^^^^^^^^^^^^^^^
+
+ota1_loop reports the gain as a magnitude, so a first stage whose cross-coupled
+pair MX1/MX2 overcompensates the load conductance would read as high gain.
+The bench now runs one more AC point at 0.01 Hz with the differential probe
+and fails, with no figure, when
+
+* the input pair's gm cannot be read from the operating point,
+* the low-frequency gain (OUTP - OUTN)/(INP - INN) at 0.01 Hz or the loop
+  gain at 10 Hz has a negative real part, or
+* the first-stage DC conductance is negative.
+
+The first-stage conductance is gm1 over the first-stage gain
+(FP - FN)/(INP - INN) at 0.01 Hz, and it is printed as ``first_stage_us`` (table under Results). It
+takes in everything on FP and FN (the pair, the loads, MX, MR and the
+nulling resistor chain), so it reads a little above the device-sum figures of
+the redesign notes (2.03 uS at slow, 1.01 uS at typ, 0.88 uS at fast).
 
 ota1_swing holds the differential output at a target with a DC servo on the
 summing nodes and sweeps the target outward from zero in both directions.
@@ -830,90 +907,269 @@ why the bench sweeps.
 Results
 ~~~~~~~
 
-All figures are from ``signoff sim`` on the schematic netlists, with the
+All figures are from ``signoff sim`` on the schematic netlist, with the
 summing nodes at 0.85 V unless stated.
 
 ============================  ======  ======  =========  ======
 ota1_loop                     typ     slow    slow_cold  fast
 ============================  ======  ======  =========  ======
-dc_gain_db (min 60)           69.3    61.4    67.8       74.1
-phase_margin_deg (min 60)     73.2    86.8    91.0       64.0
-cm_phase_margin_deg (min 45)  75.2    85.9    93.6       67.1
-unity_gain_mhz                7.41    5.86    16.1       9.56
-cm_unity_gain_mhz             0.53    0.43    0.56       0.66
-out_cm_v                      0.598   0.600   0.596      0.596
-supply_ua (with IBN)          58.9    59.4    54.3       58.1
+dc_gain_db (min 60)           72.7    63.9    69.0       76.4
+phase_margin_deg (min 60)     69.0    72.9    73.5       63.9
+cm_phase_margin_deg (min 45)  61.3    70.9    76.4       49.2
+unity_gain_mhz                5.59    4.12    5.74       7.34
+cm_unity_gain_mhz             0.26    0.23    0.32       0.27
+out_cm_v                      0.604   0.607   0.601      0.601
+supply_ua (with IBN)          108.0   108.3   100.2      107.4
 ============================  ======  ======  =========  ======
 
-============================  ======  ======  =========  ======
-ota2_loop                     typ     slow    slow_cold  fast
-============================  ======  ======  =========  ======
-dc_gain_db                    65.4    57.3    64.8       69.8
-phase_margin_deg (min 45)     80.1    88.7    104.2      74.5
-cm_phase_margin_deg (min 45)  60.6    69.3    79.5       58.1
-unity_gain_mhz                3.59    2.63    3.92       4.79
-supply_ua (with IBN)          22.5    22.7    20.8       22.3
-============================  ======  ======  =========  ======
+Own rows (ota1_loop at vsum = 0.80 and 0.85):
 
-The loop-gain plot (doc/ota1_loop_gain.png) shows the typical, slow and fast
-corners.
+=========  =====  =========  ==================  =====================
+corner     vsum   gain (dB)  phase margin (deg)  cm phase margin (deg)
+=========  =====  =========  ==================  =====================
+typ        0.80   74.3       68.7                58.4
+slow       0.80   68.9       72.7                67.7
+slow_cold  0.80   71.8       73.0                74.1
+fast       0.80   77.8       63.6                45.6
+=========  =====  =========  ==================  =====================
 
-Summing-node common mode (ota1_loop with ``--at vsum=0.8,0.9``):
+ota1_gain_input_cm now asks for 63 dB, 3 dB over the specification's 60 dB.
+The slow corner at 0.85 V is the worst case at 63.9 dB.
 
-=========  =====  =========  ================
-corner     vsum   gain (dB)  phase margin (deg)
-=========  =====  =========  ================
-slow       0.80   65.5       86.6
-slow       0.90   49.9       86.4
-slow_cold  0.80   69.4       93.3
-slow_cold  0.90   59.1       92.0
-=========  =====  =========  ================
+ota1_noise (input-referred, differential, .noise estimates):
 
-At slow_cold ota1 keeps 60 dB and 60 degrees from vsum = 0.5 V (the lowest
-tried) to about 0.895 V. At the slow corner the gain drops below 60 dB above
-about 0.857 V, because the pair runs out of Vds. An input common mode of
-0.475 V (vsum = 0.975 V) is therefore outside the range where the gain row
-holds. These sweeps were run by hand with the same deck, not in CI.
+==========================  ========  ========  =========  ========
+figure                      typ       slow      slow_cold  fast
+==========================  ========  ========  =========  ========
+flicker_v2 (8 Hz to 1 kHz)  2.7e-11   3.8e-11   2.3e-11    2.0e-11
+thermal_sampled_v2          6.7e-11   7.6e-11   5.5e-11    6.0e-11
+ktc_v2                      3.2e-11   3.9e-11   2.7e-11    2.7e-11
+total_v2                    1.27e-10  1.52e-10  1.06e-10   1.07e-10
+sndr_estimate_db            83.9      83.1      84.7       84.6
+white_nv_rthz at 100 kHz    29.8      37.0      25.8       24.6
+==========================  ========  ========  =========  ========
+
+The SNDR estimate is the -6 dBFS tone (0.03125 V2) over the total. At slow
+the flicker splits as follows (a run of the noise deck at slow with the
+24/10 pair of an earlier step, per-device totals from ngspice): loads M3 and
+M4 about 70 %, pair about 26 %, the rest under 4 %. The loads still lead
+because gm3/gm1 is near 1.8. The pair must keep a high Vgs to stay out of
+triode at 0.85 V and 1.08 V, and the loads must keep a low Vsg for the same
+reason, so the gm ratio cannot fall below 1 in this topology. Area is the
+lever that is left.
 
 ota1_swing (DC gain against output, dB):
 
 =========  ======  ======  ======  ======  ======
 corner     0       +0.35   -0.35   +0.40   -0.40
 =========  ======  ======  ======  ======  ======
-typ        69.3    67.7    67.7    67.0    67.0
-slow       61.4    54.6    54.6    46.1    46.1
-slow_cold  67.8    64.4    64.4    58.8    58.8
-fast       74.1    73.0    73.0    72.7    72.7
+typ        72.8    71.0    71.0    70.1    70.1
+slow       63.9    55.5    55.5    46.4    46.4
+slow_cold  69.0    64.7    64.7    57.3    57.3
+fast       76.4    75.2    75.2    74.8    74.8
 =========  ======  ======  ======  ======  ======
 
-The swing plot is doc/ota1_swing_gain.png. The output devices do not reach
-the 60 mV saturation voltage that the headroom budget asks for. At the slow
-corner the kit model gives vdss = 142 mV for M5 and 152 mV for M7, and in weak
-inversion vdss cannot fall much below about 4 kT/q (124 mV at 85 C). The swing
-bench shows the consequence, 54.6 dB at 0.35 V a side at the slow corner.
+First-stage conductance (``first_stage_us`` of ota1_loop, uS):
 
-ota1_noise (input-referred, differential):
+=========  =====  ===============
+corner     vsum   first_stage_us
+=========  =====  ===============
+typ        0.80   0.83
+typ        0.85   1.01
+slow       0.80   1.14
+slow       0.85   2.03
+slow_cold  0.80   1.19
+slow_cold  0.85   1.64
+fast       0.80   0.73
+fast       0.85   0.88
+=========  =====  ===============
 
-==========================  ========  ========  =========  ========  ========
-figure                      typ       slow      slow_cold  fast      budget
-==========================  ========  ========  =========  ========  ========
-flicker_v2 (8 Hz to 1 kHz)  9.2e-11   1.3e-10   7.9e-11    6.7e-11   3.2e-11
-white_nv_rthz at 100 kHz    29.7      36.4      26.1       24.8
-thermal_sampled_v2          7.9e-11   1.1e-10   1.2e-10    6.8e-11   2.5e-11
-==========================  ========  ========  =========  ========  ========
+The check was tried once on a copy of the tree outside the project with
+MX1 and MX2 at the old 1.75 % of the load width (4.2/6). ota1_loop then exits
+with "the low-frequency gain has the wrong sign" at typ (every vsum), at fast
+(every vsum) and at slow with vsum = 0.80, and no row gets a figure. Note
+that the extra AC point must run with the common-mode probe switched off.
+A first version left it on from the common-mode loop, so the 1 A probe
+current swamped the differential reading and slow failed on the good design.
 
-Both noise lines are missed by about four times. The 100 um2 pair alone would
-take most of the flicker line, and the loads, which are in weak inversion for
-headroom, add about as much again. Moving the loads to 120/4 brought flicker
-to 5.7e-11 at the slow corner but cost 2 dB of gain there (59.3 dB). Doubling
-the pair to 40/5 brought it to 7.9e-11 and cost 5 dB. The thermal line
-assumes the pair alone at gm1 = 125 uS; the loads at a gm close to the pair's,
-a gm1 of 92 uS at the slow corner and the smaller Miller capacitor all push the
-sampled noise up. The total with the kT/C line is near 2.8e-10 V2 at the slow
-corner, just under the 3.1e-10 V2 that 80 dB at -6 dBFS allows.
+ota2_loop on the schematic netlist, summing nodes at 0.85 V:
+
+============================  ======  ======  =========  ======
+ota2_loop                     typ     slow    slow_cold  fast
+============================  ======  ======  =========  ======
+dc_gain_db                    65.4    57.3    64.8       69.8
+phase_margin_deg (min 45)     80.0    88.6    104.1      74.4
+cm_phase_margin_deg (min 45)  60.6    69.3    79.5       58.1
+unity_gain_mhz                3.59    2.63    3.92       4.79
+supply_ua (with IBN)          22.5    22.7    20.8       22.3
+============================  ======  ======  =========  ======
+
+The wire loads move the phase margins by less than 0.2 degrees from the
+first cut (80.1, 88.7, 104.2 and 74.5 degrees).
+
+The loop-gain and swing plots (doc/ota1_loop_gain.png, doc/ota1_swing_gain.png)
+are drawn by ``make ota-plots`` from the runs of the second cut. ota1_loop writes the differential loop gain (``ota1_loop_gain.dat``:
+frequency, magnitude in dB, phase) and ota1_swing writes both halves of its
+DC sweep (``ota1_swing_pos.dat`` and ``ota1_swing_neg.dat``: differential
+output and gain in dB) into the run folder. The module ``jacmod.ota_plots``
+draws them. It reads columns by name, refuses a missing column, a ragged row,
+a value that is not a finite number, a frequency that doesn't rise, and a
+swing sweep that covers only one output sign. For each loop curve it finds
+the first falling 0 dB crossing and folds the phase margin as ota1_loop does.
+
+doc/ota1_loop_gain.png shows ota1_loop at typ, slow and fast and
+doc/ota1_swing_gain.png shows ota1_swing at all four corners, both on the
+schematic netlist of the kept design. The legend's unity gain and phase
+margin agree with the bench (5.58 MHz and 69.0 deg at typ, 4.12 and 72.9 at
+slow, 7.33 and 63.9 at fast). The loop gain also falls below about 100 Hz,
+which was not looked into. At slow the DC gain falls through 60 dB near
+0.3 V a side (55.5 dB at 0.35 V, as in the ota1_swing table).
+
+With the summing nodes at 0.90 V, outside the stated input common-mode
+range, ota1_loop at slow gives 53.3 dB (49.9 dB with the first cut).
+
+Netlists against the first cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn ota1 was compared device by device (model, W, L, ng, m and
+connections by net name) with the first cut's netlist. 29 of 45 devices are
+identical. The differences are exactly the intended ones::
+
+    added    CWRNB: RNB VSSA 1f m=1
+    added    CWRNT: RNT VSSA 1f m=1
+    added    CWRPB: RPB VSSA 1f m=1
+    added    CWRPT: RPT VSSA 1f m=1
+    added    CWTAIL: TAIL VSSA 3f m=1
+    added    CWXCM: XCM VSSA 3f m=1
+    added    CWZA: ZA VSSA 1f m=1
+    added    CWZG: ZG VSSA 3f m=1
+    added    CWZN: ZN VSSA 2f m=1
+    added    CWZP: ZP VSSA 2f m=1
+    changed  XCC1: ZP OUTP cap_cmim l=29.4u m=1 w=29.4u
+          -> XCC1: ZP OUTP cap_cmim l=34u m=1 w=34u
+    changed  XCC2: ZN OUTN cap_cmim l=29.4u m=1 w=29.4u
+          -> XCC2: ZN OUTN cap_cmim l=34u m=1 w=34u
+    changed  XCX1: FP XCM cap_cmim l=10u m=1 w=10u
+          -> XCX1: FP XCM cap_cmim l=28u m=1 w=28u
+    changed  XCX2: FN XCM cap_cmim l=10u m=1 w=10u
+          -> XCX2: FN XCM cap_cmim l=28u m=1 w=28u
+    changed  XM1: FP INP TAIL VSSA sg13_lv_nmos l=5u m=1 ng=5 w=20u
+          -> XM1: FP INP TAIL VSSA sg13_lv_nmos l=10u m=1 ng=10 w=20u
+    changed  XM2: FN INN TAIL VSSA sg13_lv_nmos l=5u m=1 ng=5 w=20u
+          -> XM2: FN INN TAIL VSSA sg13_lv_nmos l=10u m=1 ng=10 w=20u
+    changed  XM3: FP XCM VDDA VDDA sg13_lv_pmos l=2u m=1 ng=15 w=60u
+          -> XM3: FP XCM VDDA VDDA sg13_lv_pmos l=6u m=1 ng=60 w=240u
+    changed  XM4: FN XCM VDDA VDDA sg13_lv_pmos l=2u m=1 ng=15 w=60u
+          -> XM4: FN XCM VDDA VDDA sg13_lv_pmos l=6u m=1 ng=60 w=240u
+    changed  XM5: OUTP FP VDDA VDDA sg13_lv_pmos l=0.5u m=1 ng=14 w=56u
+          -> XM5: OUTP FP VDDA VDDA sg13_lv_pmos l=0.5u m=1 ng=18 w=72u
+    changed  XM6: OUTN FN VDDA VDDA sg13_lv_pmos l=0.5u m=1 ng=14 w=56u
+          -> XM6: OUTN FN VDDA VDDA sg13_lv_pmos l=0.5u m=1 ng=18 w=72u
+    changed  XM7: OUTP CMG VSSA VSSA sg13_lv_nmos l=2u m=1 ng=9 w=36u
+          -> XM7: OUTP CMG VSSA VSSA sg13_lv_nmos l=2u m=1 ng=15 w=60u
+    changed  XM8: OUTN CMG VSSA VSSA sg13_lv_nmos l=2u m=1 ng=9 w=36u
+          -> XM8: OUTN CMG VSSA VSSA sg13_lv_nmos l=2u m=1 ng=15 w=60u
+    added    XMT3: TAIL IBN VSSA VSSA sg13_lv_nmos l=2u m=1 ng=2 w=12u
+    added    XMT4: TAIL IBN VSSA VSSA sg13_lv_nmos l=2u m=1 ng=2 w=12u
+    changed  XMX1: FP FN VDDA VDDA sg13_lv_pmos l=2u m=1 ng=1 w=1.05u
+          -> XMX1: FP FN VDDA VDDA sg13_lv_pmos l=6u m=1 ng=1 w=2.5u
+    changed  XMX2: FN FP VDDA VDDA sg13_lv_pmos l=2u m=1 ng=1 w=1.05u
+          -> XMX2: FN FP VDDA VDDA sg13_lv_pmos l=6u m=1 ng=1 w=2.5u
+    changed  XMZ1: FP VSSA ZP VDDA sg13_lv_pmos l=0.5u m=1 ng=1 w=3u
+          -> XMZ1: ZP ZG FP FP sg13_lv_pmos l=0.5u m=1 ng=4 w=16u
+    changed  XMZ2: FN VSSA ZN VDDA sg13_lv_pmos l=0.5u m=1 ng=1 w=3u
+          -> XMZ2: ZN ZG FN FN sg13_lv_pmos l=0.5u m=1 ng=4 w=16u
+    added    XMZA: ZA ZA VDDA VDDA sg13_lv_pmos l=0.5u m=1 ng=1 w=4.5u
+    added    XMZB: ZG IBN VSSA VSSA sg13_lv_nmos l=2u m=1 ng=1 w=5u
+    added    XMZD: ZG ZG ZA ZA sg13_lv_pmos l=1u m=1 ng=1 w=4u
+    45 devices before, 60 after, 29 identical
+
+MZ1 and MZ2 now have their source on FP and their body on FP, which is why
+their pin order changed.
+
+ota2 drawn
+~~~~~~~~~~
+
+ota2 is now drawn in xschem in the same manner as ota1. The signal runs from
+left to right (gain boost, first stage, Miller compensation, output stage),
+supplies are at the top and bottom of each stage, matched devices sit side by
+side, and the reason for each size is written beside the device. The ports
+and their order are unchanged, and so are all sizes. The capacitor sizes are
+written as 6e-6 rather than 6u so that xschem can print each capacitance on
+the drawing. Every internal node now has an estimated wire load:
+
+=============================  =======
+Node                           Cw
+=============================  =======
+FP, FN, OUTP, OUTN             5 fF
+TAIL, XCM                      3 fF
+ZP, ZN                         2 fF
+RPT, RPB, RNT, RNB             1 fF
+=============================  =======
+
+The drawn netlist was compared device by device with the netlist of the
+first cut (model, connections by net name, and every parameter by value)::
+
+    added    CWFN: FN VSSA 5f
+    added    CWFP: FP VSSA 5f
+    changed  CWOUTN: OUTN VSSA 2f -> 5f
+    changed  CWOUTP: OUTP VSSA 2f -> 5f
+    added    CWRNB: RNB VSSA 1f
+    added    CWRNT: RNT VSSA 1f
+    added    CWRPB: RPB VSSA 1f
+    added    CWRPT: RPT VSSA 1f
+    added    CWTAIL: TAIL VSSA 3f
+    added    CWXCM: XCM VSSA 3f
+    added    CWZN: ZN VSSA 2f
+    added    CWZP: ZP VSSA 2f
+    42 devices before, 52 after, 40 identical
+
+Every transistor and MIM capacitor is identical. ota1's caps were rewritten
+the same way, and the same comparison gives 60 of 60 devices identical.
+
+Unity gain of ota1 at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The target was at least 5.5 MHz at slow and slow_cold. slow_cold already
+meets it (5.66 and 5.74 MHz). At slow the design gives 4.12 MHz because
+the pair runs in moderate inversion (gm/Id about 10 at 85 C) from a fixed
+5 uA IBN. Two limits leave little room. The estimated SNDR at slow is 83.1 dB
+against 83 dB, and the sampled thermal noise scales with 1/Cc, so Cc can't
+shrink.
 
 Problems met
 ~~~~~~~~~~~~
+
+The second cut:
+
+
+Larger pair out of Vds
+    The 40/10 pair with 120/4 loads left the pair 10 mV in triode at slow
+    (54.8 dB), because the longer pair has a lower Vth and so a higher tail.
+    A 20/10 pair (W/L 2) raises Vgs, and 240/6 loads (W/L 40) lower Vsg.
+
+Sampled thermal noise from the nulling resistor
+    With the tracking chain first sized for Rz gm5 of 4.7 the sampled thermal
+    noise stayed at 1.0e-10 V2. Rz gm5 near 2 brought it to 6e-11 V2.
+
+Common-mode loop with large loads
+    The 240/6 load gates put several picofarads on XCM, and the common-mode
+    phase margin fell to 26 to 40 degrees (negative with 0.35 pF CX). CX of
+    1.2 pF a side restores it, at some cost to the differential margin at the
+    fast corner, because CX loads FP for the differential signal.
+
+Phase margin at the fast corner
+    With 56/0.5 output devices the fast corner gave 49 to 56 degrees. 72/0.5
+    output devices (27 uA) and 1.7 pF Miller capacitors give 63.9.
+
+Negative first-stage conductance
+    With 1.75 % cross-coupling on the longer loads the gain at typ and fast
+    changed sign (ota1_swing printed "argument out of range for db", and the
+    slope was about -16000), while ota1_loop still read 84 dB because it takes
+    the magnitude. At 2.5/6 (about 1 %) the net first-stage conductance is
+    +0.31 uS at fast, +0.68 at typ and +1.88 at slow.
+
+The first cut:
 
 Pair wired for positive feedback
     The first netlist had M1 (INP) on the FP side that drives OUTN. The loop
@@ -921,7 +1177,7 @@ Pair wired for positive feedback
     drives M5 and OUTP.
 
 Wide fingers shift the threshold
-    A PMOS drawn as 200 um in two fingers of 100 um showed |Vth| = 0.64 V
+    A PMOS drawn as 200 um in two fingers of 100 um showed an absolute Vth of 0.64 V
     against 0.36 V for the same width in twenty fingers. Every device now has
     fingers of 5 um or less.
 
@@ -964,10 +1220,12 @@ Operating point
 Power
 ~~~~~
 
-ota1 draws 58.9 uA and ota2 22.5 uA at the typical corner, each including the
-5 uA IBN branch, against 45 uA and 20 uA in the budget. The extra 16 uA
-(19 uW) comes from the wider output stage that the fast-corner phase margin
-needed. The analog total stays well under 200 uW.
+ota1 draws 108 uA and ota2 22.5 uA at typ, each with its 5 uA IBN branch
+(ota1_loop and ota2_loop), against 45 uA and 20 uA in the budget. ota1 draws
+49 uA more than in the first cut. Most of it is in the wider output stage,
+the rest in the fourth tail device and the 2.2 uA chain of the nulling
+resistor. The analog supply power of the whole modulator is in the table
+under Whole circuit.
 
 Switches and bias (input_unit, branch2, bias)
 ---------------------------------------------
@@ -1266,6 +1524,7 @@ Simulation notes
 - In a .control block a vector made after one analysis is not visible after
   the next, and destroy removes plots, not vectors. switch_ron keeps the
   charge-path currents in variables between its operating points.
+
 Whole circuit
 -------------
 
@@ -1293,6 +1552,30 @@ rising CLK edge (half a period away from its change on the falling edge) and
 refuses a level near mid-rail. The startup bench ramps VDDA from 0 V in 10 us
 with the clock running and the input at zero, so the summing nodes must find
 VCMI through the top-plate gates alone.
+
+First integrator settling
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling bench (benches/settling.sp) holds everything after the first
+integrator in place: the second integrator, the extracted comparator on its
+outputs and decision_logic, so the first integrator sees its real DAC drive
+and the second its real load. The input sits at -FS, so with BIT at 0 every
+P2 feeds -FS back and the first integrator holds still at zero. The second
+integrator then climbs by 0.25 V a clock, so it starts from -0.7 V
+differential and is still near -0.2 V at the decision of clock 2. The input
+moves to +FS during P2 of clock 1, and clock 2 carries the full-scale step of
+0.5 V differential at the first integrator's output. The figure is the time
+from P2 rising to the last entry into 0.1 % of the final value, 5 ns before
+P2 falls.
+
+The bench prints nothing unless BIT is 0 at the P2 of clock 2 and the step is
+0.5 V within 0.1 V, so a wrong DAC level cannot pass as a fast settling. BIT
+starts at 0 (.ic): in the first version the decision logic's latch was left
+half-way by the operating point and fed a half DAC level in the P2 before the
+first clock edge, which moved the first integrator by 0.2 V at slow and set
+BIT to 1 in clock 2. The first cut's bench, with ideal sources on the
+comparator outputs, needed seven clocks before the step. Two are enough now,
+so the transient is 6.1 us long instead of 16 us.
 
 Simulation time and the timestep failure
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1412,8 +1695,23 @@ The modulator also counted 159 ones at slow (1314 s) and 160 at slow_cold
 (1480 s). But at fast it stopped with "timestep too small" at 511.8 us, in
 clock 262 of 272, and startup stopped at slow_cold at 3.78 us, during the
 supply ramp, so the committed decks keep reltol=1e-4.
-The next step is inside the deck: fewer saved nodes and breakpoints that
-bound the first step after each edge.
+
+Two more attempts stayed inside the deck, on a 24-clock cut of the modulator
+at typ with the first-cut OTAs. The decks already save only CLK and DOUT.
+
+- A larger step limit (tran 20n with tmax of 100 ns or 500 ns in place of the
+  20 ns that the print step sets) cut the accepted time points by 7 % (20231
+  to 18627) and left the run time and DOUT unchanged (199 s, 206 s and
+  206 s, three runs side by side). The time goes into the steps around the
+  clock edges, not the quiet phases.
+- abstol=1e-10 and vntol=1e-5 on top of trtol=1 and reltol=1e-4 gave the
+  same DOUT in 172 s against 178 s for the committed options, run side by
+  side on an idle machine, so about 3 %. With these options the whole set of
+  long benches completed at every corner (modulator 160, 159, 160 and 160
+  ones at typ, slow, slow_cold and fast, modulator_negative 64, startup
+  1.8 to 6.6 mV), but the saving is too small to change the committed decks.
+
+The remaining route is the segmented transient of the tool notes, for later.
 
 Guards against a short run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1430,6 +1728,111 @@ The startup and settling benches use method=gear on top of the shared
 options, because with the trapezoidal method and the first PULSE clock the
 startup run stopped at typ as well. The same startup run at typ with the trapezoidal method and a 10 ns
 step limit gave 1.64 mV and 116.6 uW, so the two methods agree.
+
+Crossings
+---------
+
+The locked corners pair slow transistors with low supply and slow passives,
+and fast transistors with high supply, cold and fast passives. Before the
+corners count as closed, each block's shortest bench was run once at the
+crossings that the specification's ranges also allow: fast transistors hot at
+low supply, slow transistors cold at high supply, and the passives at the end
+opposite to the transistors. Slow and cold is the slow_cold corner already.
+The crossings are in crossings/crossings.toml, which only ``make crossings``
+runs (outside CI), with the same cells, the extracted comparator and the same
+benches as signoff/jacmod.toml.
+
+.. list-table:: crossing corners
+   :header-rows: 1
+
+   * - Name
+     - Process
+     - VDDA
+     - Temperature
+     - res, cap
+   * - ff_hot_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - ss_cold_high
+     - ss
+     - 1.32 V
+     - -20 C
+     - wcs
+   * - ss_fast_passives
+     - ss
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - ff_slow_passives
+     - ff
+     - 1.32 V
+     - -20 C
+     - wcs
+
+.. list-table:: crossings, comparator extracted, every other cell schematic
+   :header-rows: 1
+
+   * - Bench, figure (limit)
+     - ff_hot_low
+     - ss_cold_high
+     - ss_fast_passives
+     - ff_slow_passives
+   * - phases, non-overlap (at least 2 ns)
+     - 3.75 ns
+     - 3.05 ns
+     - 5.26 ns
+     - 2.41 ns
+   * - phases, P1D and P2D lag (2 to 5 ns)
+     - 3.43 ns
+     - 2.75 ns
+     - 4.77 ns
+     - 2.20 ns
+   * - switch_ron, weakest charge-path gate (at least 30 uA)
+     - 77.5 uA
+     - 34.1 uA
+     - 42.8 uA
+     - 73.7 uA
+   * - decision_logic, select_errors (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - comparator_delay, decision_ns (at most 20 ns), DOUT glitches
+     - 6.79 ns, 0
+     - 7.02 ns, 0
+     - 6.99 ns, 0
+     - 6.94 ns, 0
+   * - ota1_loop, gain (60 dB), phase margin (60 deg), common-mode (45 deg)
+     - 67.1 dB, 66.9, 49.0
+     - 77.7 dB, 71.0, 69.9
+     - 63.9 dB, 68.5, 49.2
+     - 76.4 dB, 68.8, 69.5
+   * - ota1_loop, unity gain
+     - 5.29 MHz
+     - 5.78 MHz
+     - 4.97 MHz
+     - 6.11 MHz
+   * - ota2_loop, phase margin (45 deg), common-mode (45 deg)
+     - 78.5, 57.6
+     - 80.2, 64.2
+     - 87.1, 59.9
+     - 76.1, 63.9
+   * - settling (at most 400 ns)
+     - 140 ns
+     - 139 ns
+     - 154 ns
+     - 126 ns
+
+Every block works at every crossing, and every figure meets the limit of its
+row, so no crossing needed a row of its own. The tightest cases are the
+branch2 top-plate gate at ss_cold_high (34.1 uA, because the PMOS half at
+0.85 V loses overdrive when cold and the NMOS half sits near cut-off), the
+ota1 common-mode phase margin with fast passives at 85 C (49.0 and 49.2
+degrees, as at the fast corner) and the non-overlap with slow passives at
+ff (2.41 ns, the same as at the fast corner, because the delays are MOS gate
+capacitors). The whole-circuit benches were not run at the crossings.
 
 Schematic sources
 -----------------
@@ -1459,7 +1862,7 @@ with the KLayout Python module, flattens the top cell and checks the latch-up
 tie distance LU.b and the wide-line spacing rules of Metal1 to Metal5 and
 TopMetal2. It is run on a drawn block as
 
-.. code-block:: none
+.. code-block:: text
 
    PYTHONPATH=python python3 -m jacmod.layout_rules build/layout/comparator.gds
 
@@ -1581,7 +1984,7 @@ Output and exit status
 Every violation is printed on one line with its rule, its place as a box in
 um and the measured figure, for example
 
-.. code-block:: none
+.. code-block:: text
 
    M1.e violation at (0.500, 0.000) to (0.700, 5.000) um: Metal1 space 0.200 um beside a line wider than 0.3 um over a run of 5.000 um, needs 0.22 um
    LU.b violation at (21.000, 0.000) to (45.000, 1.000) um: N+ area of 24.000 um^2 farther than 20 um from a substrate tie

@@ -4,6 +4,8 @@ import argparse
 import math
 import sys
 
+from jacmod.wrdata import read_columns
+
 DATA = "build/signoff/jacmod.sim.switch_ron/spec/switch_ron/slow_cold/switch_ron.dat"
 
 CURVES = {
@@ -22,28 +24,13 @@ CURVES = {
 
 
 def read_sweep(path):
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise ValueError(f"{path}: no sweep data")
-    header, rows = lines[0], lines[1:]
-    missing = [name for name in CURVES if name not in header]
-    if missing:
-        raise ValueError(f"{path}: columns missing: {', '.join(missing)}")
-    columns = {name: [] for name in header}
-    for number, row in enumerate(rows, start=2):
-        if len(row) != len(header):
-            raise ValueError(f"{path}:{number}: ragged row: {' '.join(row)}")
-        for name, value in zip(header, row):
-            try:
-                columns[name].append(float(value))
-            except ValueError:
-                raise ValueError(f"{path}:{number}: {name} is not a number: {value}") from None
-    voltage = columns[header[0]]
+    columns = read_columns(path, CURVES)
+    voltage = next(iter(columns.values()))
+    scale = next(iter(columns))
 
     # wrdata appends a second sweep as more rows, so the scale must only rise
     if any(later <= earlier for earlier, later in zip(voltage, voltage[1:])):
-        raise ValueError(f"{path}: {header[0]} does not rise from row to row")
+        raise ValueError(f"{path}: {scale} does not rise from row to row")
     for name in CURVES:
         bad = [value for value in columns[name] if not (math.isfinite(value) and value > 0)]
         if bad:

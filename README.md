@@ -112,17 +112,23 @@ their NMOS half, which is therefore the wider one (4 um against 2 um of PMOS
 in input_unit, 3 um against 1 um in branch2).
 
 `make signoff` runs the whole sign-off, which takes many minutes. `.ci/run`
-installs what it uses, builds every netlist from the schematics, runs the
-tests and then `signoff run` on each configuration in `signoff/`.
+installs what it uses, builds every netlist from the schematics and the
+comparator's layout from its Magic script, runs the tests and the layout rule
+script, and then `signoff run` on each configuration in `signoff/`
+(jacmod.toml for the whole modulator, comparator.toml for the drawn
+comparator alone). `make crossings` runs each block's shortest bench at the
+crossings of the specification's ranges, outside CI.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem leaf cells, each written by the script of the same name through cells/schematic.py |
+| cells/ | xschem leaf cells; each .sch is the source of its netlist |
+| layout/ | Magic Tcl script of the comparator layout, and the script that draws its picture |
 | spice/ | integrator1, integrator2 and jacmod_core, hand-written SPICE |
 | benches/ | one ngspice deck a bench, and the shared pin sources |
-| python/jacmod/ | bitstream counting, sweep and switch plots, with their tests |
-| signoff/ | the sign-off configuration, the copy of the locked limits, pending |
+| python/jacmod/ | bitstream counting, sweep, switch and OTA plots, the layout rule script, with their tests |
+| signoff/ | the sign-off configurations, the copies of the locked limits, pending |
+| crossings/ | configuration of the crossing corners, run outside CI |
 | doc/ | datasheet, design notes, design review, plots |
-| tests/ | tests of the cells and netlists; cases/, fixtures/ and faults/ for later inputs |
+| tests/ | netlist tests; cases/ and fixtures/ for test inputs, faults/ for the planted faults |
