@@ -130,24 +130,6 @@ C {lab_pin.sym} 460 370 0 0 {name=l40 lab=FN}
 C {lab_pin.sym} 390 470 3 0 {name=l41 lab=XCM}
 T {triode, megohms, XCM at the
 FP and FN mean at DC} -60 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -320 400 0 0 {name=MS1 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -160 400 0 0 {name=MS2 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -300 370 0 1 {name=l192 lab=XCM}
-C {lab_pin.sym} -140 370 0 1 {name=l193 lab=XCM}
-C {lab_pin.sym} -300 400 0 1 {name=l194 lab=XCM}
-C {lab_pin.sym} -140 400 0 1 {name=l195 lab=XCM}
-N -340 400 -340 450 {lab=FP}
-N -340 450 -300 450 {lab=FP}
-N -300 430 -300 450 {lab=FP}
-N -180 400 -180 450 {lab=FN}
-N -180 450 -140 450 {lab=FN}
-N -140 430 -140 450 {lab=FN}
-C {lab_pin.sym} -300 450 0 1 {name=l196 lab=FP}
-C {lab_pin.sym} -140 450 0 1 {name=l197 lab=FN}
-T {start-up clamps, off in operation. The
-supply ramp couples XCM high through the
-load gates, which shuts the loads off, and
-MR alone takes 50 us to pull it down} -440 500 0 0 0.2 0.2 {}
 T {1.2 pF, holds XCM to the FP and FN mean
 above the MR and load-gate pole, keeps the
 common-mode margin with the large loads} 280 500 0 0 0.2 0.2 {}
@@ -386,7 +368,7 @@ N -1120 380 -1120 480 {lab=FP}
 C {lab_pin.sym} -1120 430 0 0 {name=l205 lab=FP}
 N -1080 430 -980 430 {lab=SDP}
 N -980 430 -980 480 {lab=SDP}
-C {sg13g2_pr/sg13_lv_nmos.sym} -960 480 0 0 {name=MST1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -960 480 0 0 {name=MST1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -940 450 0 1 {name=l206 lab=XCM}
 C {lab_pin.sym} -940 510 0 1 {name=l207 lab=VSSA}
 C {lab_pin.sym} -940 480 0 1 {name=l208 lab=VSSA}
@@ -402,14 +384,15 @@ N -880 380 -880 480 {lab=FN}
 C {lab_pin.sym} -880 430 0 0 {name=l214 lab=FN}
 N -840 430 -740 430 {lab=SDN}
 N -740 430 -740 480 {lab=SDN}
-C {sg13g2_pr/sg13_lv_nmos.sym} -720 480 0 0 {name=MST2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -720 480 0 0 {name=MST2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -700 450 0 1 {name=l215 lab=XCM}
 C {lab_pin.sym} -700 510 0 1 {name=l216 lab=VSSA}
 C {lab_pin.sym} -700 480 0 1 {name=l217 lab=VSSA}
 C {lab_pin.sym} -800 430 0 1 {name=l218 lab=SDN}
-T {start-up detectors, trip near Vtn. FP or FN
-under it pulls XCM down, which turns the
-loads on; off in operation (FP near 0.55 V)} -1140 540 0 0 0.2 0.2 {}
+T {start-up detectors, trip near Vtn. The supply
+ramp couples XCM high through the load gates and
+shuts the loads off; FP or FN under the trip then
+pulls XCM down. Off in operation (FP near 0.6 V)} -1140 540 0 0 0.2 0.2 {}
 C {capa.sym} 1080 1040 0 0 {name=CwSDP m=1 value=1f}
 C {lab_pin.sym} 1080 1010 0 0 {name=l219 lab=SDP}
 C {lab_pin.sym} 1080 1070 0 0 {name=l220 lab=VSSA}
