@@ -794,6 +794,11 @@ MZD         4/1           1      diode in its own well between ZA and ZG, its Vs
                                  of MZ1 and MZ2
 MZB         5/2           1      about 2.2 uA from IBN for the ZA-ZG chain
 CC1, CC2    34 x 34       -      Miller capacitors, about 1.7 pF (1.3 pF before)
+MSP1, MSP2  0.3/10        1      start-up detectors on FP and FN, weak PMOS so the trip sits
+                                 near the NMOS threshold
+MSN1, MSN2  1/0.5         1      detector NMOS
+MST1, MST2  0.3/4         1      pull XCM down while a detector fires; long and narrow, so
+                                 their leakage at ff and 85 C moves XCM by little
 ==========  ============  =====  ==========================================================
 
 The CMFB (CS1, CS2, CR1, CR2 and the eight transmission gates) and the bias
@@ -907,19 +912,22 @@ why the bench sweeps.
 Results
 ~~~~~~~
 
-All figures are from ``signoff sim`` on the schematic netlist, with the
-summing nodes at 0.85 V unless stated.
+All figures are from ``signoff sim`` and the whole ``signoff run`` on the
+schematic netlist of the second cut with its start-up detectors, with the
+summing nodes at 0.85 V unless stated. The common-mode phase margins at
+vsum = 0.80 V are from the second cut just before the detectors went in,
+which moved the other loop figures by at most 0.3 dB and 0.4 degrees.
 
 ============================  ======  ======  =========  ======
 ota1_loop                     typ     slow    slow_cold  fast
 ============================  ======  ======  =========  ======
-dc_gain_db (min 60)           72.7    63.9    69.0       76.4
-phase_margin_deg (min 60)     69.0    72.9    73.5       63.9
-cm_phase_margin_deg (min 45)  61.3    70.9    76.4       49.2
-unity_gain_mhz                5.59    4.12    5.74       7.34
+dc_gain_db (min 60)           72.7    63.9    69.0       76.3
+phase_margin_deg (min 60)     68.8    72.6    73.4       63.7
+cm_phase_margin_deg (min 45)  61.4    71.0    76.4       49.3
+unity_gain_mhz                5.58    4.12    5.73       7.33
 cm_unity_gain_mhz             0.26    0.23    0.32       0.27
 out_cm_v                      0.604   0.607   0.601      0.601
-supply_ua (with IBN)          108.0   108.3   100.2      107.4
+supply_ua (with IBN)          107.9   107.5   100.2      107.3
 ============================  ======  ======  =========  ======
 
 Own rows (ota1_loop at vsum = 0.80 and 0.85):
@@ -927,10 +935,10 @@ Own rows (ota1_loop at vsum = 0.80 and 0.85):
 =========  =====  =========  ==================  =====================
 corner     vsum   gain (dB)  phase margin (deg)  cm phase margin (deg)
 =========  =====  =========  ==================  =====================
-typ        0.80   74.3       68.7                58.4
-slow       0.80   68.9       72.7                67.7
-slow_cold  0.80   71.8       73.0                74.1
-fast       0.80   77.8       63.6                45.6
+typ        0.80   74.3       68.5                58.4
+slow       0.80   68.8       72.4                67.7
+slow_cold  0.80   71.8       72.9                74.1
+fast       0.80   77.8       63.4                45.6
 =========  =====  =========  ==================  =====================
 
 ota1_gain_input_cm now asks for 63 dB, 3 dB over the specification's 60 dB.
@@ -964,7 +972,7 @@ ota1_swing (DC gain against output, dB):
 corner     0       +0.35   -0.35   +0.40   -0.40
 =========  ======  ======  ======  ======  ======
 typ        72.8    71.0    71.0    70.1    70.1
-slow       63.9    55.5    55.5    46.4    46.4
+slow       63.9    55.7    55.7    46.7    46.7
 slow_cold  69.0    64.7    64.7    57.3    57.3
 fast       76.4    75.2    75.2    74.8    74.8
 =========  ======  ======  ======  ======  ======
@@ -1135,7 +1143,59 @@ meets it (5.66 and 5.74 MHz). At slow the design gives 4.12 MHz because
 the pair runs in moderate inversion (gm/Id about 10 at 85 C) from a fixed
 5 uA IBN. Two limits leave little room. The estimated SNDR at slow is 83.1 dB
 against 83 dB, and the sampled thermal noise scales with 1/Cc, so Cc can't
-shrink.
+shrink. The startup bench at fast gives 191.8 uW against 200 uW, and the
+output-stage current follows the tail through the load-to-M5 ratio. Three
+attempts were simulated on netlist copies outside the tree (ota1_loop on the
+schematic netlist, both vsum values):
+
+.. list-table:: ota1_loop on the schematic, both vsum values
+   :header-rows: 1
+
+   * - Attempt
+     - UGF slow (MHz)
+     - UGF slow_cold (MHz)
+     - gain slow, 0.85 V (dB)
+     - PM fast (deg)
+     - CM PM fast (deg)
+     - other
+   * - kept design
+     - 4.12
+     - 5.74
+     - 63.9
+     - 63.9
+     - 45.6
+     - SNDR 83.1 dB
+   * - 1: fifth tail device, loads 300/6 ng 75
+     - 4.61
+     - 6.44
+     - 63.5
+     - 61.4
+     - 19.4
+     - +6 uA at slow
+   * - 2: Cc 1.5 pF (32 x 32)
+     - 4.59
+     - 6.38
+     - 63.9
+     - 59.4
+     - 46.6
+     - SNDR 82.9 dB
+   * - 3: pair 24/10 ng 12
+     - 4.31
+     - 6.01
+     - 62.6
+     - 61.5
+     - 47.3
+     -
+
+Attempt 1 raises gm1 by a quarter, and the wider loads keep FP, and so the
+M5 current, where they were. The larger load gates on XCM, however, cut the
+common-mode phase margin at fast to 19.4 degrees (25.6 at vsum 0.85), and
+the extra 6 uA leaves too little of the power margin to buy it back with CX.
+Attempt 2 gives 59.4 degrees of phase margin at fast, and ota1_noise at slow
+gives 1.59e-10 V2 (82.9 dB). Attempt 3 lowers the pair's Vgs and with it the
+pair's Vds at slow, so the gain at vsum 0.85 falls to 62.6 dB. None reaches 5.5 MHz, and
+each fails another row, so the design is kept as it was. Settling at slow is
+155 ns against 400 ns (table under Whole circuit).
 
 Problems met
 ~~~~~~~~~~~~
@@ -1168,6 +1228,26 @@ Negative first-stage conductance
     slope was about -16000), while ota1_loop still read 84 dB because it takes
     the magnitude. At 2.5/6 (about 1 %) the net first-stage conductance is
     +0.31 uS at fast, +0.68 at typ and +1.88 at slow.
+
+Slow start with the large loads
+    In the whole sign-off run the startup bench missed its row at slow_cold
+    (316 mV of common-mode error, 2.0 mW) and gave 106 mV at slow. The supply
+    ramp couples XCM upward through the gates of the 240/6 loads (0.87 V at
+    slow_cold when VDDA reached 1.08 V), which shuts the loads off. The pair
+    then holds FP and FN near 0.05 V, M5 and M6 drive the outputs to the rail
+    and the CMFB raises CMG, and MR alone pulls XCM down with a time constant
+    of about 50 us on some 20 pF of load gates (the first cut had 3 pF). Two
+    diode clamps from XCM to FP and FN (0.5/4 PMOS) helped at slow (2.2 mV)
+    but not at slow_cold (163 mV with the body at VDDA, 126 mV with the body
+    at XCM), because a clamp holds XCM a threshold above FP, which still
+    leaves the loads weak when cold. The start-up detectors (MSP, MSN, MST)
+    instead pull XCM down while FP or FN sits under the NMOS threshold, and
+    gave 7.2 mV and 141 uW at slow_cold in a run with the clamps still in.
+    The clamps were then removed, because they leaked at ff, 85 C and 1.08 V
+    and cost 9 degrees of phase margin there (57.8 degrees). A 1/1 MST did
+    the same through its own leakage, and the 0.3/4 MST gives 64.6 degrees
+    (ota1_loop at ff_hot_low). The final figures are in the table under
+    Whole circuit.
 
 The first cut:
 
@@ -1641,7 +1721,7 @@ Three changes together complete every whole-circuit run:
 - The tight options stay: trtol=1 and reltol=1e-4, with method=gear in
   startup and settling.
 
-.. list-table:: whole-circuit benches, netlist: schematic, committed options
+.. list-table:: whole-circuit benches, comparator extracted, other cells schematic, committed options
    :header-rows: 1
 
    * - Bench
@@ -1651,7 +1731,7 @@ Three changes together complete every whole-circuit run:
      - fast
    * - modulator (ones in 256 clocks)
      - 160 (0.625)
-     - 160 (0.625)
+     - 159 (0.621)
      - 160 (0.625)
      - 160 (0.625)
    * - modulator_negative
@@ -1660,15 +1740,21 @@ Three changes together complete every whole-circuit run:
      -
      -
    * - startup: common-mode error, power
-     - 1.65 mV, 116.7 uW
-     - 2.92 mV, 105.0 uW
-     - 6.78 mV, 96.9 uW
-     - 3.15 mV, 128.0 uW
+     - 5.2 mV, 174.2 uW
+     - 6.3 mV, 157.3 uW
+     - 7.0 mV, 142.4 uW
+     - 3.8 mV, 192.0 uW
    * - settling
-     - 86 ns
-     - 264 ns
-     - 235 ns
-     - 96 ns
+     - 174 ns
+     - 155 ns
+     - 148 ns
+     - 106 ns
+
+These are from the whole ``signoff run`` of signoff/jacmod.toml with the
+second-cut ota1 and the drawn comparator, except settling at typ and fast,
+which ``signoff sim`` gave with the same netlists. Settling is slower at typ
+than at slow, and the cause was not looked into. The first cut gave 160 ones at every corner, 64
+ones, 1.7 to 6.8 mV and 96.9 to 128.0 uW in the same benches.
 
 The ideal count at +0.25 FS is 158 to 161 and at -0.5 FS 63 to 66.
 
@@ -1712,6 +1798,16 @@ at typ with the first-cut OTAs. The decks already save only CLK and DOUT.
   1.8 to 6.6 mV), but the saving is too small to change the committed decks.
 
 The remaining route is the segmented transient of the tool notes, for later.
+
+With the second-cut ota1 and the extracted comparator the long benches got
+slower. In the whole ``signoff run`` on 8 cores the modulator took 2208 s
+(slow_cold), 2324 s (slow), 2360 s (fast) and 2529 s (typ), that is 8.1 to
+9.3 s a clock, modulator_negative 2302 s and startup 389 to 437 s a corner.
+The run ended after 45 minutes. The sum over every bench, corner and sample
+of that run is 13659 s (228 minutes), over the 200 minutes that a 2-core
+machine would allow under CI's 120-minute limit. The first cut's modulator
+took 6.1 to 7.0 s a clock in the same kind of run, so about a third of the
+time came with the second cut. The cause was not found in this step.
 
 Guards against a short run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

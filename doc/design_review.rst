@@ -29,24 +29,25 @@ yet.
        overdrive. Charge-path gates carry at least 30 uA at slow_cold, and
        mid-rail gates use the longer L with the lower Vt.
      - switch_ron at slow_cold (run): the weakest charge-path gate carries
-       39.7 uA. settling (run): 264 ns at slow, 234 ns at slow_cold.
+       39.7 uA, and 34.1 uA at the crossing ss, -20 C, 1.32 V. settling
+       (run): 155 ns at slow, 148 ns at slow_cold.
    * - R2
      - A 60 um^2 PMOS input pair gives 9.9e-11 V^2 of flicker noise from 8 Hz
        to 1 kHz against a 1.2e-11 V^2 line.
      - costs margin
      - NMOS input pairs of about 100 um^2 a device at L near 2 um, long loads,
        flicker line 3.2e-11 V^2, total 1.0e-10 V^2.
-     - ota1_noise at typical (run): flicker 9.2e-11 V^2 and sampled thermal
-       7.9e-11 V^2, both over their lines and listed as open. The sndr row
-       on the model (not built yet).
+     - ota1_noise at every corner (run): flicker 2.7e-11 V^2 at typ, within
+       its line, sampled thermal 6.7e-11 V^2, over its line and listed as
+       open. The sndr row on the model (not built yet).
    * - R3
      - A two-pole loop at 60 degrees settles to 0.1% in 8.35/wc, not 7/wc, so
        the first 4.5 MHz loop used the whole 400 ns.
      - costs margin
      - Budget 8.4/wc with wc of at least 2 pi 5.5 MHz at both slow corners,
        65 degrees by design, transfer and slewing within 80 ns.
-     - settling (run): 86 ns at typ, 264 ns at slow, 234 ns at slow_cold.
-       ota1_loop gives 5.9 MHz of unity gain at slow.
+     - settling (run): 155 ns at slow, 148 ns at slow_cold. ota1_loop gives
+       4.1 MHz of unity gain at slow, under the budget and listed as open.
    * - R4
      - At -6 dBFS the first integrator output reaches 0.95 V a side at
        1.08 V, leaving 0.03 V above a 0.1 V saturation voltage.
@@ -54,18 +55,19 @@ yet.
      - Output common-mode error budgeted at 20 mV, output devices at 60 mV
        saturation voltage or less at ss and 85 C, gain fitted out to 0.40 V a
        side.
-     - ota1_swing at typical (run): 67.0 dB at 0.40 V a side. The output
-       devices reach 142 and 152 mV of saturation voltage at slow, not 60 mV
-       (design notes). The model's gain fit (not built yet).
+     - ota1_swing at every corner (run): 70.1 dB at 0.40 V a side at typ,
+       46.7 dB at slow. The output devices reach about 140 to 150 mV of
+       saturation voltage at slow, not 60 mV (design notes). The model's
+       gain fit (not built yet).
    * - R5
      - A 272-clock transistor run was estimated at 14 to 55 minutes, so ten
        long runs took two waves on 8 cores.
      - costs margin, may block CI
      - At most 20 minutes a whole-circuit run on one thread, startup at 40
        clocks, circuit faults aimed at block benches.
-     - Seconds per clock measured on the modulator bench: 6.1 to 7.0 s over
-       the corners in a whole sign-off run, over the budget and listed as
-       open.
+     - Seconds per clock measured on the modulator bench: 8.1 to 9.3 s over
+       the corners in a whole sign-off run (6.1 to 7.0 s with the first cut),
+       over the budget and listed as open.
        reltol=3e-4 ran 25 % faster but stopped the modulator at fast and
        startup at slow_cold (design notes, Simulation cost).
    * - R6
@@ -106,3 +108,91 @@ yet.
        ota1_gain_input_cm and ota1_phase_margin_input_cm run ota1_loop with
        the summing nodes at 0.80 and 0.85 V at every corner. A range centred
        on VCM (0.55 to 0.65 V) fails at slow (49.9 dB at 0.90 V).
+
+First cut
+---------
+
+The first cut on transistors was read again as a designer reads netlists and
+benches, run from a clean clone and tried as a new user would. Each finding
+below has its failing case, and its fix is in the cells and benches now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The modulator stopped with "timestep too small" and NaN on every node
+       at fast and slow_cold, modulator_negative at typ and startup at fast
+       and slow_cold. A Newton iterate runs away on a logic node at a
+       switching step, and ngspice 45 retries the step from the NaN iterate
+       for OSDI devices.
+     - blocks a requirement
+     - A repeating PWL clock whose period starts in the quiet low phase, a
+       wire load on every internal logic node (F2), trtol=1 and
+       reltol=1e-4. A larger step limit and abstol/vntol changes saved at
+       most 3 %, so the options stay.
+     - Every whole-circuit bench at all four corners (design notes, Whole
+       circuit): modulator 160, 159, 160 and 160 ones, modulator_negative 64, startup 5.2 to 7.0 mV, all completed in the whole sign-off run. Seconds per clock in the design notes, still over
+       the 4.4 s budget and listed as open.
+   * - F2
+     - Internal nodes of phase_gen, the stack nodes of decision_logic and the
+       comparator's DP, DN and TAIL carried only junction capacitance.
+     - costs margin
+     - 2 fF on every internal node of phase_gen, decision_logic and bias,
+       1 to 5 fF on those of ota1 and ota2. The comparator is drawn, so its
+       nodes carry extracted capacitance (DP 13.1 fF, DN 12.1 fF, TAIL 5.1 fF).
+     - tests/test_netlists.py (every internal net reaches two devices); the
+       extracted comparator in every whole-circuit run.
+   * - F3
+     - ota1 left the SNDR row 0.4 dB at slow (2.8e-10 V^2 in band), three
+       quarters of the flicker from the weak-inversion loads, and a nulling
+       resistor that spread the unity gain to 16 MHz at slow_cold.
+     - costs margin
+     - Second cut: pair 20/10, loads 240/6, Cc 1.7 pF, a nulling resistor whose gate follows a replica of the output stage (Rz gm5 1.7 to 2.4), the ((Cs + Cp)/Cs)^2 factor replaced by 1 after a derivation. Start-up detectors added after the larger loads slowed the power-up.
+     - ota1_noise at every corner: 83.1 dB estimated at slow (1.52e-10 V^2), 84.7 dB at slow_cold. Unity gain at slow 4.12 MHz against 5.5 MHz, listed as open with three attempts.
+   * - F4
+     - startup measured its windows without checking that the transient
+       reached them, and comparator_delay printed a negative glitch count
+       for a missing or stuck DOUT.
+     - costs margin (false pass)
+     - startup checks its end time first. comparator_delay checks that BIT
+       and DOUT read 0, 1, 1, 0 in the four clocks.
+     - A startup cut at 60 us and a DOUT tied to ground each stopped their
+       bench with exit code 1 and no figure (design notes).
+   * - F5
+     - settling drove the comparator inputs of decision_logic from sources
+       through 1 kohm, so the first integrator's DAC drive and the second
+       integrator's load were not the circuit's.
+     - costs margin
+     - The extracted comparator and decision_logic are in the bench, BIT
+       starts at 0 and the second integrator is preset so that BIT stays 0.
+       The bench stops without a figure if BIT is 1 or the step is not 0.5 V.
+     - settling at every corner: 155 ns at slow and 148 ns at slow_cold.
+   * - F6
+     - decision_logic's select sequencing was shown only by a side run, so no
+       run showed it and no fault could be aimed at it.
+     - costs margin
+     - benches/decision_logic.sp with its own row select_errors (at most 0,
+       every corner).
+     - decision_logic: 0 errors at every corner and crossing; the planted
+       fault (SIN gated by P1) gives 18.
+   * - F7
+     - Every .sch was typed out by a script through one library, a grid of
+       labelled devices, and a test forbade editing it.
+     - cosmetic
+     - Scripts, library and test retired; ota1, ota2 and the comparator
+       redrawn, each netlist compared device by device with the old one.
+     - make netlists, tests/test_netlists.py; the comparisons in the design
+       notes.
+   * - F8
+     - ota1 gave 61.4 dB at slow with the pair 15 mV from triode, under 60 dB
+       above 0.857 V on the summing nodes.
+     - blocks a requirement for inputs off VCM
+     - The 20/10 pair and 240/6 loads leave the pair out of triode at slow, and the own gain row now asks for 63 dB.
+     - Own rows ota1_gain_input_cm (now at least 63 dB) and
+       ota1_phase_margin_input_cm at 0.80 and 0.85 V: 63.9 dB at slow and 0.85 V, 68.8 dB at 0.80 V.

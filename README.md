@@ -13,7 +13,7 @@ and cleared by an NMOS reset. The latch is sized from its three transient
 phases (charging to threshold, the rise to the diode level, regeneration with
 pole (gm - go)/C), so the decision time falls as 1/Idc of the latch and only
 logarithmically with the input. The sweep below is comparator_sweep at typical
-on the schematic.
+on the schematic, before the comparator was drawn.
 
 ![Decision time against 1/Idc and input](doc/comparator_sweep.png)
 
@@ -40,39 +40,48 @@ charge-path transmission gate conducts through its PMOS half at slow_cold.
 
 ## Results
 
-Figures from `signoff sim` on the schematic netlists (no block is drawn
-yet), at the corners of the locked limits: typ (tt, 1.2 V, 27 C), slow (ss,
-1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
-A row not shown as met here stands in `signoff/pending` with its reason.
-The ones density row names the extracted comparator, which is not drawn
-yet, so it stays open although the schematic meets it at every corner.
+Figures from the whole `signoff run` of signoff/jacmod.toml, at the corners
+of the locked limits: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C),
+slow_cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C). The comparator
+is drawn, and every bench that contains it runs its extracted netlist
+(capacitance only). The other cells are schematic netlists with estimated
+wire loads. Figures at corners that a row does not ask for come from
+`signoff sim` of the same netlists. A row not shown as met here stands in
+`signoff/pending` with its reason.
 
 | Row | Limit | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|---|
-| Ones density at +0.25 FS, 256 clocks | 0.605 to 0.645 | modulator | 0.625 (160 ones) | 0.625 (160 ones) | 0.625 (160 ones) | 0.625 (160 ones) |
+| Ones density at +0.25 FS, 256 clocks | 0.605 to 0.645 | modulator | 0.625 (160 ones) | 0.621 (159 ones) | 0.625 (160 ones) | 0.625 (160 ones) |
 | Ones density at -0.5 FS, 256 clocks | 0.23 to 0.27 | modulator_negative | 0.250 (64 ones) | | | |
-| Comparator decision time at 1 mV | at most 20 ns (stretch 10 ns) | comparator_delay | 4.91 ns | 4.96 ns | 4.87 ns | 5.16 ns |
-| DOUT glitches | 0 | comparator_delay | 0 | 0 | 0 | 0 |
-| Comparator offset, sigma of 30 samples | at most 8 mV | comparator_offset | 3.18 mV | | | |
-| First OTA DC gain under integrator load | at least 60 dB | ota1_loop | 69.3 dB | 61.4 dB | 67.8 dB | 74.1 dB |
-| First OTA phase margin | at least 60 deg | ota1_loop | 73.2 | 86.8 | 91.0 | 64.0 |
-| First OTA common-mode phase margin | at least 45 deg | ota1_loop | 75.2 | 85.9 | 93.6 | 67.1 |
-| Second OTA phase margin | at least 45 deg | ota2_loop | 80.1 | 88.7 | 104.2 | 74.5 |
+| Comparator decision time at 1 mV | at most 20 ns (stretch 10 ns) | comparator_delay | 6.80 ns | 6.99 ns | 6.68 ns | 6.94 ns |
+| Comparator offset, sigma of 30 samples | at most 8 mV | comparator_offset | 2.43 mV | | | |
+| First OTA DC gain under integrator load | at least 60 dB | ota1_loop | 72.7 dB | 63.9 dB | 69.0 dB | 76.3 dB |
+| First OTA gain, summing nodes at 0.80 and 0.85 V (own row) | at least 63 dB | ota1_loop | 72.7 dB | 63.9 dB | 69.0 dB | 76.3 dB |
+| First OTA phase margin | at least 60 deg | ota1_loop | 68.8 | 72.6 | 73.4 | 63.7 |
+| First OTA common-mode phase margin | at least 45 deg | ota1_loop | 61.4 | 71.0 | 76.4 | 49.3 |
+| Second OTA phase margin | at least 45 deg | ota2_loop | 80.0 | 88.6 | 104.1 | 74.4 |
 | Second OTA common-mode phase margin | at least 45 deg | ota2_loop | 60.6 | 69.3 | 79.5 | 58.1 |
-| First integrator settling to 0.1 % | at most 400 ns | settling | 86 ns | 264 ns | 235 ns | 96 ns |
-| Output common mode after power-up | at most 50 mV | startup | 1.65 mV | 2.92 mV | 6.78 mV | 3.15 mV |
-| Analog supply power | at most 200 uW | startup | 116.7 uW | 105.0 uW | 96.9 uW | 128.0 uW |
+| First integrator settling to 0.1 % | at most 400 ns | settling | 174 ns | 155 ns | 148 ns | 106 ns |
+| Output common mode after power-up | at most 50 mV | startup | 5.2 mV | 6.3 mV | 7.0 mV | 3.8 mV |
+| Analog supply power | at most 200 uW | startup | 174.2 uW | 157.3 uW | 142.4 uW | 192.0 uW |
+| Decision logic select errors (own row) | 0 | decision_logic | 0 | 0 | 0 | 0 |
 | SNDR, -6 dBFS, on the model | at least 80 dB | model | not built | | | |
 
-Design benches without a row, at typical unless stated:
+The phase-margin column of the own input common-mode row is the worse of
+0.80 and 0.85 V, which is 0.80 V at fast (63.4 degrees).
 
-| Figure | Value | Bench |
-|---|---|---|
-| ota1 input-referred flicker noise, 8 Hz to 1 kHz (.noise estimate) | 9.2e-11 V^2 against a 3.2e-11 V^2 budget | ota1_noise |
-| ota1 sampled thermal noise in band (.noise estimate) | 7.9e-11 V^2 against a 2.5e-11 V^2 budget | ota1_noise |
-| ota1 DC gain at 0 and at +/-0.40 V a side | 69.3 dB, 67.0 dB | ota1_swing |
-| Weakest charge-path gate current at slow_cold | 39.7 uA (branch2), 67.3 uA (input units), at least 30 uA needed | switch_ron |
-| Non-overlap at fast, P1D/P2D lag at fast and slow | 2.41 ns; 2.20 and 4.77 ns | phases |
+Design benches without a row:
+
+| Figure | typ | slow | slow_cold | fast | Bench |
+|---|---|---|---|---|---|
+| ota1 in-band noise, flicker + sampled thermal + kT/C (.noise estimate) | 1.26e-10 V^2 | 1.52e-10 V^2 | 1.06e-10 V^2 | 1.07e-10 V^2 | ota1_noise |
+| SNDR that this noise leaves at -6 dBFS | 83.9 dB | 83.1 dB | 84.7 dB | 84.6 dB | ota1_noise |
+| ota1 unity gain under integrator load | 5.58 MHz | 4.12 MHz | 5.73 MHz | 7.33 MHz | ota1_loop |
+| ota1 DC gain at +/-0.40 V a side | 70.1 dB | 46.7 dB | 57.3 dB | 74.8 dB | ota1_swing |
+
+At the crossings of the specification's ranges (fast transistors hot at
+1.08 V, slow transistors cold at 1.32 V, passives at the other end) every
+block's shortest bench meets its limits (design notes, Crossings).
 
 ## Using it
 
