@@ -1901,34 +1901,37 @@ benches as signoff/jacmod.toml.
      - 6.99 ns, 0
      - 6.94 ns, 0
    * - ota1_loop, gain (60 dB), phase margin (60 deg), common-mode (45 deg)
-     - 67.1 dB, 66.9, 49.0
-     - 77.7 dB, 71.0, 69.9
-     - 63.9 dB, 68.5, 49.2
-     - 76.4 dB, 68.8, 69.5
+     - 66.6 dB, 64.6, 50.4
+     - 77.7 dB, 70.9, 69.9
+     - 63.9 dB, 68.2, 49.4
+     - 76.3 dB, 68.6, 69.6
    * - ota1_loop, unity gain
-     - 5.29 MHz
+     - 5.24 MHz
      - 5.78 MHz
-     - 4.97 MHz
-     - 6.11 MHz
+     - 4.96 MHz
+     - 6.10 MHz
    * - ota2_loop, phase margin (45 deg), common-mode (45 deg)
      - 78.5, 57.6
      - 80.2, 64.2
      - 87.1, 59.9
      - 76.1, 63.9
    * - settling (at most 400 ns)
-     - 140 ns
+     - 179 ns
      - 139 ns
-     - 154 ns
+     - 155 ns
      - 126 ns
 
 Every block works at every crossing, and every figure meets the limit of its
 row, so no crossing needed a row of its own. The tightest cases are the
 branch2 top-plate gate at ss_cold_high (34.1 uA, because the PMOS half at
 0.85 V loses overdrive when cold and the NMOS half sits near cut-off), the
-ota1 common-mode phase margin with fast passives at 85 C (49.0 and 49.2
+ota1 common-mode phase margin with fast passives at 85 C (50.4 and 49.4
 degrees, as at the fast corner) and the non-overlap with slow passives at
 ff (2.41 ns, the same as at the fast corner, because the delays are MOS gate
-capacitors). The whole-circuit benches were not run at the crossings.
+capacitors). The ota1 rows are from the final ota1 with its start-up
+detectors. Their first run at ff_hot_low, with a 1/1 pull-down, gave 57.8
+degrees of phase margin (ota1, Problems met). The whole-circuit benches were
+not run at the crossings.
 
 Schematic sources
 -----------------
