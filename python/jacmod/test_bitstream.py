@@ -87,18 +87,6 @@ def test_missing_file_fails(tmp_path):
     assert bitstream.main([str(tmp_path / "none.txt"), "--vdd", "1.2"]) == 1
 
 
-def test_garbled_line_fails(tmp_path):
-    path = tmp_path / "dout.txt"
-    path.write_text("time v(clk) v(dout)\n0 0 0\n1e-9 oops 0\n")
-    assert bitstream.main([str(path), "--vdd", "1.2"]) == 1
-
-
-def test_missing_column_fails(tmp_path):
-    path = tmp_path / "dout.txt"
-    path.write_text("time v(clk)\n0 0\n1e-9 1.2\n")
-    assert bitstream.main([str(path), "--vdd", "1.2"]) == 1
-
-
 def test_non_periodic_pattern():
     generator = np.random.default_rng(1)
     bits = list(generator.integers(0, 2, 300))
@@ -136,16 +124,6 @@ def test_edge_count_is_exact():
         bitstream.ones_density(time, clock, dout, VDD, settle, edges - settle + 1)
 
 
-def test_ragged_row_fails(tmp_path):
-    path = tmp_path / "dout.txt"
-    path.write_text("time v(clk) v(dout)\n0 0 0\n1e-9 1.2\n2e-9 1.2 0\n")
-    assert bitstream.main([str(path), "--vdd", "1.2"]) == 1
-
-
-def test_header_only_fails(tmp_path):
-    path = tmp_path / "dout.txt"
-    path.write_text("time v(clk) v(dout)\n")
-    assert bitstream.main([str(path), "--vdd", "1.2"]) == 1
 
 
 def test_case_table_reads(capsys):
@@ -156,3 +134,15 @@ def test_case_table_reads(capsys):
     assert bitstream.main([str(path), "--vdd", "1.2", "--settle", "1", "--count", "3"]) == 0
     assert "ones = 2" in capsys.readouterr().out
     assert bitstream.main([str(path), "--vdd", "1.2", "--settle", "0", "--count", "5"]) == 1
+
+
+@pytest.mark.parametrize("text", [
+    "time v(clk) v(dout)\n0 0 0\n1e-9 oops 0\n",
+    "time v(clk)\n0 0\n1e-9 1.2\n",
+    "time v(clk) v(dout)\n0 0 0\n1e-9 1.2\n2e-9 1.2 0\n",
+    "time v(clk) v(dout)\n",
+], ids=["garbled value", "missing column", "ragged row", "header only"])
+def test_bad_table_fails(tmp_path, text):
+    path = tmp_path / "dout.txt"
+    path.write_text(text)
+    assert bitstream.main([str(path), "--vdd", "1.2"]) == 1
