@@ -1943,14 +1943,20 @@ on every pin. Those scripts and the library are retired. ota1, ota2 and the
 comparator are redrawn as a designer draws them, with signal flowing left to
 right, supplies at the top and bottom, matched pairs side by side, wires
 within a stage and labels between stages, and the reason for each size beside
-the device. input_unit, branch2, bias, phase_gen and decision_logic keep the
-label grid of their first version for now. Their .sch files were written
-once more by the old scripts before the scripts were removed, with wire loads
-added to the internal nodes of bias.
+the device. input_unit, branch2 and bias followed. Each input_unit and
+branch2 side has its capacitor in the middle, the top-plate gates above it
+on one node and the bottom-plate gates below it on the other, every gate drawn
+as its NMOS and PMOS side by side with the phase on the gates. bias runs from
+IBIAS on the left through the cascoded diode to the PMOS bank at the top.
+phase_gen and decision_logic keep the label grid of their first version.
+They are regular gate netlists of single devices, and their .sch files were
+written once more by the old scripts before the scripts were removed.
 
-Each redrawn netlist was compared with the last generated one, device by
-device (model, W, L, ng, m and the net on every pin). The results are under
-each cell.
+Each redrawn netlist was compared with the last one before it, device by
+device (model, W, L, ng, m and the net on every pin), and ota1, ota2 and the
+comparator matched as listed under each cell. The netlists of input_unit,
+branch2 and bias, sorted line by line, are identical to those of their label
+grids, port order included.
 
 Layout rule script
 ------------------

@@ -185,8 +185,10 @@ below has its failing case, and its fix is in the cells and benches now.
      - Every .sch was typed out by a script through one library, a grid of
        labelled devices, and a test forbade editing it.
      - cosmetic
-     - Scripts, library and test retired; ota1, ota2 and the comparator
-       redrawn, each netlist compared device by device with the old one.
+     - Scripts, library and test retired; ota1, ota2, the comparator,
+       input_unit, branch2 and bias redrawn, each netlist compared device by
+       device with the old one. phase_gen and decision_logic, regular gate
+       netlists, keep their label grids.
      - make netlists, tests/test_netlists.py; the comparisons in the design
        notes.
    * - F8
