@@ -44,6 +44,9 @@ xcmp VDDA VSSA OUT2P OUT2N P1B CMPP CMPN IB_CMP comparator
 * integrator by 0.2 V at slow
 .ic v(out1p)=0.6 v(out1n)=0.6 v(out2p)=0.25 v(out2n)=0.95 v(bit)=0
 
+* Tight truncation error and tolerance: with the defaults ngspice stops on some
+* clock edges with a timestep failure (see the design notes).
+.option trtol=1 reltol=1e-4
 .option method=gear
 .control
 save v(p2) v(out1p) v(out1n) v(bit) v(vdda_src)

@@ -1,9 +1,6 @@
 * Bench sources at the chip pins, each through its specified impedance
-* Decks that include this define the supply source vdda_src and .param tclk.
-
-* Tight truncation error and tolerance: with the defaults ngspice stops on some
-* clock edges with a timestep failure (see the design notes).
-.option trtol=1 reltol=1e-4
+* Decks that include this define the supply source vdda_src and .param tclk,
+* and their own options.
 
 rdda vdda_src VDDA 1
 rssa VSSA 0 1

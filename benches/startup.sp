@@ -10,6 +10,9 @@ vdda vdda_src 0 pwl(0 0 10u {vdd})
 .include pins.spice
 
 * gear: the trapezoidal run stops on a clock edge during the ramp (design notes)
+* Tight truncation error and tolerance: with the defaults ngspice stops on some
+* clock edges with a timestep failure (see the design notes).
+.option trtol=1 reltol=1e-4
 .option method=gear
 
 .control

@@ -1797,7 +1797,8 @@ at typ with the first-cut OTAs. The decks already save only CLK and DOUT.
   ones at typ, slow, slow_cold and fast, modulator_negative 64, startup
   1.8 to 6.6 mV), but the saving is too small to change the committed decks.
 
-The remaining route is the segmented transient of the tool notes, for later.
+The remaining route was the segmented transient of the tool notes, taken
+below.
 
 With the second-cut ota1 and the extracted comparator the long benches got
 slower. In the whole ``signoff run`` on 8 cores the modulator took 2208 s
@@ -1809,21 +1810,596 @@ machine would allow under CI's 120-minute limit. The first cut's modulator
 took 6.1 to 7.0 s a clock in the same kind of run, so about a third of the
 time came with the second cut. The cause was not found in this step.
 
+Segmented transient
+~~~~~~~~~~~~~~~~~~~
+
+The two modulator benches now run their 272 clocks in segments of 34
+clocks (python/jacmod/segmented.py, a command bench). A segment is a
+plain ngspice run of the bench's circuit (benches/modulator.sp or
+modulator_negative.sp, the same circuit as before) with trtol=1 alone,
+which runs about twice as fast as the tight set. Every segment ends
+100 ns before a rising clock edge, 870 ns into P2, where the integrators
+have settled and nothing switches, and the repeating PWL clock needs no
+shift because the segment is a whole number of clocks. The next segment
+starts with ``.ic`` on every circuit node at that point (about 200 nodes,
+floating plates and internal nets of every cell included), and its operating
+point holds them there, so the charge on every capacitor carries over. Only
+the internal nodes of the compact models (names with ``#``) are left to the
+operating point. The bench's own ``.ic`` lines set the first segment.
+``.option interp`` keeps 100 points a clock, so the boundary falls on a
+stored point.
+
+Where a loose segment stops, the record is cut at the last clock boundary it
+reached, and the next two clocks are run again from there with the tight
+set (trtol=1, reltol=1e-4), after which loose segments go on. A stop with
+the tight set fails the bench. The unit tests run an RC decay with a
+floating node through two and four segments against its exact answer and
+against one whole run, and walk the rerun order with a runner that stops
+where told. One more test stops every ngspice run 2.5 us after its start (a
+source takes the square root of a negative number) and checks that the
+segments stop at their last boundary, that the tight reruns go on from
+there, and that the decay still ends at its exact value. A stop could not
+be forced on the modulator itself: with reltol=1e-3 alone and with itl4=1 in
+place of trtol=1, 40 clocks at typ ran through without one (20 ones in 32
+counted clocks, 2 s a clock for reltol=1e-3).
+
+Run at every corner side by side on the 8-core machine (``signoff sim``,
+comparator extracted, other cells schematic), no segment stopped:
+
+==================  =========  =========  ==============  =============
+bench, corner       ones       seconds    s a clock       before
+==================  =========  =========  ==============  =============
+modulator typ       160        1047       3.85            2529 s, 160
+modulator slow      159        1042       3.83            2324 s, 159
+modulator slow_cold 160        1114       4.10            2208 s, 160
+modulator fast      160        1119       4.11            2360 s, 160
+modulator_negative  64         1017       3.74            2302 s, 64
+==================  =========  =========  ==============  =============
+
+The "before" column is the continuous run with the tight set in the whole
+sign-off run of the second cut. The counts are the same. The bit sequence at
+typ is the same as the continuous run's for the first 78 clocks and then
+differs in 68 of the remaining bits, because the looser step control moves
+decisions made on inputs of a few microvolts. The count of ones, which the
+rows judge, does not move. The five runs now take 89 minutes in sum against
+195.
+
 Guards against a short run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every whole-circuit bench checks the end time of its transient before it
 measures anything, and exits 1 without a figure when the run stopped early
-(count.spice for the two modulator benches, and startup itself). Before this
+(the segmented runner for the two modulator benches, which also fails when
+a tight rerun stops, and startup and selftest themselves). settling fails
+when the P2 edges of the clock that it measures are missing. Before this
 check, a startup run that stopped between clock 24 and clock 39 would have
 printed 0 mV of common-mode error. A copy of startup whose transient ends at
 60 us stopped with "startup: the transient stopped early" and exit code 1
 at typ, and signoff reported both startup rows as not measured.
 
-The startup and settling benches use method=gear on top of the shared
+The startup and settling benches use method=gear on top of the tight
 options, because with the trapezoidal method and the first PULSE clock the
 startup run stopped at typ as well. The same startup run at typ with the trapezoidal method and a 10 ns
 step limit gave 1.64 mV and 116.6 uW, so the two methods agree.
+
+Real-number model (jacmod_model)
+--------------------------------
+
+jacmod_model (model/jacmod_model.sv) models the modulator one clock at a
+time. It takes its parameters from block runs of ota1, ota2 and the comparator
+at the same corner, and it carries the noise of the first integrator as
+seeded sources sized from .noise runs. The SNDR, dynamic range and ones
+densities of the model rows come from it. The same source runs in Icarus 13
+(``iverilog -g2012``, no warnings) and in Verilator 5, and both give the same
+bitstream bit for bit. A 2^16-clock record takes 22 s in Icarus and 0.2 s in
+Verilator, so the model bench uses Verilator.
+
+Ports
+~~~~~
+
+======  =========  ==========================================================
+Port    Direction  Function
+======  =========  ==========================================================
+clk     in         CLK: P1 while high, P2 while low
+vin     in (real)  VINP - VINN in volts, full scale +/-0.5 V
+hold    in         HOLD: every input unit samples VCM
+unit    in         UNIT: unit 0 samples VREFP/VREFN (+0.5 V differential)
+dout    out        DOUT: 1 for a positive input, changes as CLK falls
+======  =========  ==========================================================
+
+HOLD and UNIT pass through a latch that is transparent while CLK is low, as
+in decision_logic, so the level at the end of P2 acts in the following P1.
+With UNIT high, unit 0 samples the references whatever HOLD is. Units 1 to 3
+sample VCM while HOLD is high and VIN otherwise. With HOLD and UNIT high the
+loop sees +0.25 FS (density 0.625), with HOLD alone 0 FS (0.5).
+
+Parameters are read at time zero from the file named by
+``+model_params=FILE``, one ``name value`` pair a line. A name the file
+leaves out keeps its typical default, and an unknown name ends the run with
+$fatal. ``+model_seed=N`` (default 1) seeds the noise. ``unit0_weight`` is
+the capacitance of unit 0 relative to each of the other three, so a bench
+can move count B of the self-test as a mismatched unit would. With
+unit0_weight = 1.2, HOLD and UNIT high the density is 0.644 (1024 clocks,
+noise off) where 1.2/4.2 of full scale predicts 0.643.
+
+Equations
+~~~~~~~~~
+
+Each clock runs in three steps.
+
+1. As CLK rises the comparator decides on the second integrator output y2
+   against its trip point (comparator_offset_mv). Its decision time is
+   t = t1mV + tau ln(1 mV/|y2 - offset|). If t exceeds the P1 time, both
+   latch outputs stay below the threshold inverters and the SR latch keeps
+   the previous bit.
+2. As CLK falls DOUT takes the bit, and the input units take their sampled
+   values. Unit k carries the charge C_k (x_k - vdac) with vdac = +/-0.5 V
+   by the bit, C_0 = unit0_weight x 0.5 pF and C_1..3 = 0.5 pF.
+3. The P2 transfer of both integrators, each by charge conservation on its
+   summing node with a finite OTA gain A:
+
+   y[n+1] = (y[n] (Ci + (Ci + Cp)/A) + q) / (Ci + (Ci + Cs + Cp)/A)
+
+   with Ci1 = 4 pF, Cp1 = 0.2 pF, Cs1 = the sum of the units, and Ci2 =
+   0.5 pF, Cs2 = 0.25 pF, Cp2 = 0.05 pF. The second integrator takes
+   q = Cs2 (y1 - vdac) with y1 as it was at the end of P1, so both stages
+   delay. OTA1's gain follows the fitted curve
+   gain_db(v) = g0 + c2 v^2 + c4 v^4 of the differential output, held at
+   its value at the edge of the fitted range (0.8 V). The step from y[n] to
+   the target then settles in the P2 time less p2_delay_ns (5 ns, the
+   switch delay) through a two-pole loop with the measured crossover wc and
+   phase margin. Where the linear rate |step| wc would exceed the slew rate,
+   the output first slews for |step|/SR - 1/wc. A phase margin of 90 degrees
+   or more is settled as one pole at wc. The output is clipped at the
+   largest differential level where ota1_swing still finds 20 dB of gain.
+
+Noise
+~~~~~
+
+Every noise source of the model is a .noise estimate, and so is every noise
+figure that the model produces (SNDR, DR). ngspice has no periodic noise
+analysis, and the kit's devices are silent in a transient. The model adds,
+each clock, to the sampled input of the first integrator:
+
+===========================  ===============================================
+Source                       Size
+===========================  ===============================================
+kT/C, sampling and transfer  4kT/Cs1 a sample (2 x 2kT/Cs1 differential),
+                             Cs1 from the unit capacitors, T of the corner
+OTA1 thermal                 thermal_sampled_v2 of ota1_noise times OSR 256
+                             a sample, white
+OTA1 flicker                 flicker_v2 of ota1_noise (8 Hz to 1 kHz), from
+                             a bank of 19 one-pole sections, three a decade
+                             from 0.1 Hz to 100 kHz, each started from its
+                             stationary spread
+kT/C of Cs2                  4kT/Cs2 at the second integrator's input
+===========================  ===============================================
+
+The flicker bank's drive is scaled at time zero by integrating its exact
+discrete-time density from 8 Hz to 1 kHz, so its in-band power equals the
+.noise figure. The generator is a 64-bit xorshift with Box-Muller, written in
+the model so that Icarus and Verilator give the same sequence. OTA2 noise and
+comparator noise are not modelled. Both are shaped by the first integrator,
+and the budget in the architecture (Budgets) gives them and the quantization
+noise 0.4e-11 V2 together.
+
+Parameter fit (model bench)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The command bench ``model`` (python/jacmod/model_bench.py) runs, at its
+corner, eight block decks through the corner's $SIGNOFF_HEADER and the
+cells in $SIGNOFF_NETLIST (schematic ota1 and ota2, the extracted
+comparator). Each deck runs in ngspice on one thread. It then fits the
+parameters, writes them to model_params.txt in the run folder, builds the
+model with Verilator and runs it.
+
+===================  ===============================  ==========================
+Deck                 Parameters                       Note
+===================  ===============================  ==========================
+ota1_loop            ota1_gain_db, ota1_unity_mhz,    the bench of the ota1 rows
+                     ota1_phase_margin_deg
+ota1_swing           ota1_gain_c2, ota1_gain_c4,      least squares of gain in
+                     ota1_swing_v, ota1_clip_v        dB over |vod| <= 0.8 V
+ota1_noise           noise_ota1_thermal_v2,           .noise estimates
+                     noise_ota1_flicker_v2
+model/ota1_slew      ota1_slew_v_us                   0.8 V output step
+ota2_loop            ota2_gain_db, ota2_unity_mhz,
+                     ota2_phase_margin_deg
+model/ota2_slew      ota2_slew_v_us                   0.8 V output step
+comparator_offset    comparator_offset_mv             nominal cell, no mismatch
+model/comparator_    comparator_decision_ns,          comparator alone, 5 fF
+decision             comparator_tau_ns                loads, 1 mV and 10 mV
+===================  ===============================  ==========================
+
+The slew decks step the Cs bottom plates by 1.6 V differential under the
+integration-phase load of ota1_loop and ota2_loop, so the output moves by
+0.8 V, more than any step in operation (0.5 V at most). The step first kicks
+the output the other way through Ci, so the figure is the largest slope
+toward the final value over 5 ns. Neither OTA slews at this step. The
+output recovers from the kick with the closed-loop time constant 1/wc
+(about 28 ns at typ), so the figure is a linear rate and a lower bound
+on the slew rate. The model therefore never slews in operation, which is
+what these benches show. tau is (t1mV - t10mV)/ln 10.
+
+A block run that exits non-zero, a missing figure, a figure that is not a
+number, the zeros and 1 V2 that the benches print from a bad operating
+point, an output step off by more than 10 %, a swing sweep with one sign
+and a model run that writes fewer bits than asked all stop the bench with
+exit code 1. The model itself stops with $fatal on an unknown parameter or
+an integrator state that is not a number.
+
+The bench prints density_quarter and density_negative_half (256 clocks
+counted after 16, integrators at zero, as modulator.sp and
+modulator_negative.sp count them), sndr_db for a -6 dBFS 250 Hz tone, dr_db,
+the sweep points, every fitted parameter under its own name, ota1_settle_ns
+(the model's own settling time of a 0.5 V step to 0.1 %, for comparison with
+the settling bench), and ktc_v2 and noise_total_v2 of ota1_noise.
+
+Spectrum, SNDR and dynamic range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+python/jacmod/spectrum.py windows the bitstream (+1 and -1 for 1 and 0) with
+a 4-term Blackman-Harris window over 2^16 clocks after 1024, which puts
+250 Hz exactly on bin 32 (7.8125 Hz a bin). The tone is its main lobe of
+nine bins. Noise and distortion are the bins from 39 Hz (the first clear of
+the DC lobe) to 1 kHz. The DC lobe and the tone lobe count at the mean noise
+per bin of the rest. The DC lobe is left out because it also gathers the
+flicker below 8 Hz, which is drift over a 0.128 s record and is outside the
+band of the ota1_noise estimate. With it counted, a run at slow_cold read
+81.4 dB, about 3 dB under ota1_noise's estimate of 84.7 dB. For a 1/f density the mean per bin undercounts the
+flicker from 8 to 39 Hz, which is about a third of the in-band flicker. At
+typ that is about 6 % of the total, or 0.3 dB of SNDR in the model's
+favour. A tone must peak within one bin of its place and stand 20 dB over
+the median bin, or the SNDR is refused.
+
+Dynamic range is taken from an amplitude sweep at -70, -60, -50, -40, -30
+and -20 dBFS. A line of unit slope is fitted through the points, and the
+range runs from the amplitude where it reaches 0 dB SNDR to full scale, so
+DR = mean(SNDR - amplitude). The sweep is refused if its slope is more than
+0.2 off unity, so a sweep that is not noise-limited gives no figure.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/jacmod.toml model --corner C -j 1``, ota1 and ota2
+schematic, comparator extracted, model seed 1. Every noise-dependent figure
+is a .noise estimate.
+
+======================  =========  =========  =========  =========
+figure                  typ        slow       slow_cold  fast
+======================  =========  =========  =========  =========
+density_quarter         0.621      0.625      0.625      0.625
+density_negative_half   0.250      0.250      0.250      0.246
+sndr_db (min 80)        84.6       83.3       85.6       85.3
+dr_db (stretch, 90)     90.6       89.9       91.5       91.4
+ota1_gain_db            72.7       63.9       69.0       76.3
+ota1_gain_c2 (dB/V2)    -2.25      8.58       5.27       -2.23
+ota1_gain_c4 (dB/V4)    -2.36      -52.1      -31.0      -0.17
+ota1_clip_v             0.850      0.849      0.850      0.850
+ota1_unity_mhz          5.58       4.12       5.74       7.33
+ota1_phase_margin_deg   68.8       72.6       73.4       63.7
+ota1_slew_v_us          56.8       42.6       49.0       74.0
+ota2_gain_db            65.4       57.3       64.8       69.8
+ota2_unity_mhz          3.59       2.63       3.93       4.79
+ota2_phase_margin_deg   80.0       88.6       104.1      74.4
+ota2_slew_v_us          64.6       47.3       46.9       61.3
+comparator_offset_mv    -0.50      -0.48      -0.50      -0.48
+comparator_decision_ns  4.83       4.73       4.20       5.07
+comparator_tau_ns       0.503      0.557      0.456      0.487
+noise_ota1_thermal_v2   6.71e-11   7.57e-11   5.54e-11   6.04e-11
+noise_ota1_flicker_v2   2.70e-11   3.78e-11   2.33e-11   1.97e-11
+ktc_v2 (ota1_noise)     3.24e-11   3.86e-11   2.73e-11   2.73e-11
+ota1_settle_ns          142        185        126        150
+bench time (s)          18.2       19.9       16.8       17.5
+======================  =========  =========  =========  =========
+
+ota1_noise's own estimate (sndr_estimate_db) is 83.9, 83.1, 84.7 and
+84.6 dB at the same corners. The -6 dBFS spectra at typ and at the worst
+corner (slow) are in doc/model_spectrum.png, drawn by ``make
+model-spectrum`` from the runs above.
+
+.. image:: model_spectrum.png
+
+Agreement with the transistors at typ: the modulator and modulator_negative
+benches count 160 (0.625) and 64 (0.250) ones in 256 clocks. The model
+gives 159 (0.621) and 64 (0.250), a difference of 0.004 and 0.000,
+within the 0.015 asked. No parameter was added for the
+agreement. The ideal loop from zero gives 159 to 161 and 63 to 66 over its
+start states (architecture, Loop), and the one or two counts of difference
+are the phase of the first decisions: the model starts with the bit at 0 and
+y2 exactly at 0, where the comparator stays undecided for one clock.
+
+The SNDR agrees with ota1_noise's estimate (sndr_estimate_db) to within
+about 1 dB at every corner. The dynamic range (stretch row, 90 dB) misses at
+the corners where the noise total is above 1.0e-10 V2.
+
+Planted fault
+~~~~~~~~~~~~~
+
+tests/faults/ota1_load_area.patch draws the ota1 loads M3 and M4 at
+24/0.6 um in 6 fingers where 240/6 um in 60 is meant, a hundredth of the
+area at the same W/L. Every block run and the fit complete at all four
+corners.
+
+=========  ==================  ==================  =========================
+corner     sndr_db good/fault  dr_db good/fault    flicker_v2 good/fault (V2)
+=========  ==================  ==================  =========================
+typ        84.6 / 74.1         90.6 / 80.1         2.70e-11 / 1.20e-9
+slow       83.3 / 71.9         89.9 / 78.4         3.78e-11 / 1.79e-9
+slow_cold  85.6 / 74.9         91.5 / 80.9         2.33e-11 / 1.01e-9
+fast       85.3 / 75.6         91.4 / 81.6         1.97e-11 / 8.42e-10
+=========  ==================  ==================  =========================
+
+The sndr row (at least 80 dB) fails at every corner. The load flicker grows
+with the lost area, and ota1's gain falls by 7 dB at typ (72.7 to 65.5 dB)
+and to 58.3 dB at slow. The densities stay at 0.625 and 0.246 to 0.250.
+
+Failures met
+~~~~~~~~~~~~
+
+- The first slew figure read 145 V/us at typ. The Cs step kicks the output
+  by 0.7 V the other way through Ci, and the largest slope was that kick.
+  The slope now counts only toward the final value.
+- At slow_cold the model wrote all zeros. ota2 has 104 degrees of phase
+  margin there, and the two-pole form (second pole at wc tan(PM)) turned
+  negative and gave NaN. A margin of 90 degrees or more is now settled as
+  one pole, and the model stops with $fatal on a state that is not a
+  number.
+- The first tone check asked for the tone to be the largest line in the
+  band. At slow_cold the flicker at 39 Hz stood over the -70 dBFS sweep
+  tone, and the SNDR was refused. The tone is now checked against the
+  median bin and its own lobe.
+- Icarus 13 compares strings in a case statement wrongly (VVP "operand
+  width mismatch"), so an unknown parameter name did not stop the run. The
+  names are now matched by an if chain.
+- The comparator offset was first added to y2. comparator_offset prints the
+  trip point, so the model now subtracts it. At DC the second-order loop
+  shapes the offset away, and the densities did not move.
+
+Not done
+~~~~~~~~
+
+The model has no OTA2 or comparator noise, no settling error in P1 (the
+load of Cs2 on the first integrator), no charge injection and no clock
+jitter. The densities compare with the transistors at typ only, as the rows
+ask.
+
+Test-mode logic
+---------------
+
+jacmod_test (rtl/jacmod_test.sv) runs the self-test. It is clocked by CLK, cleared while TEST is low, and drives HOLD and UNIT into the decision logic and the result onto SO. The decision logic passes HOLD and UNIT through latches that are transparent in P2, so a level set after a rising edge reaches the input units in the P1 after the next one.
+
+.. list-table:: jacmod_test
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - modulator clock, 512 kHz, high in P1
+   * - TEST
+     - input
+     - asynchronous, low clears the controller and a rising edge starts one test
+   * - DOUT
+     - input
+     - modulator output, changes as CLK falls
+   * - HOLD
+     - output
+     - every input unit samples VCM
+   * - UNIT
+     - output
+     - unit 0 samples VREFP and VREFN
+   * - SO
+     - output
+     - start bit, count A, count B and PASS, then PASS until TEST falls
+
+Sequence and frame
+~~~~~~~~~~~~~~~~~~
+
+TEST low clears every register at once, and its release passes a two-stage synchronizer, so the controller leaves reset on the second rising edge of CLK after TEST rises and asserts HOLD on the third. We number the rising edges from the first one after TEST rises. The controller samples DOUT on rising edges, half a clock after DOUT has changed.
+
+.. list-table:: one test, rising edges counted from the rise of TEST
+   :header-rows: 1
+
+   * - Edges
+     - State
+     - HOLD, UNIT
+   * - 1 to 2
+     - reset release
+     - 0, 0
+   * - 3
+     - start, HOLD set
+     - 0, 0
+   * - 4 to 19
+     - settling, every unit at VCM (16 clocks)
+     - 1, 0
+   * - 20 to 147
+     - count A over 128 clocks, UNIT set on edge 147
+     - 1, 0
+   * - 148 to 163
+     - settling, unit 0 on the references (16 clocks)
+     - 1, 1
+   * - 164 to 291
+     - count B over 128 clocks, HOLD and UNIT cleared on edge 291
+     - 1, 1
+   * - 292 to 309
+     - frame on SO
+     - 0, 0
+   * - 310 on
+     - PASS held on SO until TEST falls
+     - 0, 0
+
+SO changes on the falling edge, so a tester reads each bit on the next rising edge. The frame is 18 bits, first bit first:
+
+.. list-table:: frame on SO
+   :header-rows: 1
+
+   * - Bits
+     - Content
+   * - 1
+     - start bit, always 1
+   * - 2 to 9
+     - count A, MSB first
+   * - 10 to 17
+     - count B, MSB first
+   * - 18
+     - PASS: 1 when 12 <= B - A <= 20
+
+With a typical modulator, A is 64 and B is 80 (one unit of four on the references adds 0.25 FS, so 16 more ones in 128). The difference is taken in 9 bits with sign, so a B below A fails. A whole test takes 309 clocks to the end of the frame (604 us).
+
+The controller has no power-on reset. If TEST is high while VDDD rises, the registers start anywhere and SO can show anything, possibly PASS, until TEST has been low once. The datasheet therefore asks for TEST low while VDDD rises and for two clocks after, and a tester that cannot promise that pulses TEST low before a test.
+
+Logic benches
+~~~~~~~~~~~~~
+
+Two Icarus benches (iverilog -g2012) check the controller. tb/logic.sh compiles and runs both and prints failures (every failed check of both benches) and unknown_outputs (from the reset test). A bench that doesn't compile, stops before its last line or meets a runtime error of vvp fails the script.
+
+The reset test (tb/jacmod_test_reset_tb.sv) starts with TEST low and the clock running from time zero and every register unknown. TEST is low from its declaration, so no falling edge of TEST is ever seen and the clear must come from the level of TEST at the first clock edges. From the second rising edge on, HOLD, UNIT and SO are looked at 1 ns after every clock edge and at every change, and every x or z counts as one unknown output. TEST then rises at six phases of the clock (among them about 0.5 ns either side of the falling edge and about 1 ns before a rising one), each test runs to its end, and TEST is also dropped for 200 ns in the middle of a test. Every output must be 0 1 ns after TEST falls.
+
+The bench around the model (tb/jacmod_test_tb.sv) connects the controller to the real-number model of the modulator (model/jacmod_model.sv), or to a DOUT pattern that the bench drives on the falling edges where exact counts are needed. For every test it records HOLD, UNIT, SO and DOUT 1 ns before each rising edge and then checks:
+
+- HOLD high exactly from edge 4 to 291 and UNIT exactly from edge 148 to 291, as in the table above
+- SO low until the start bit on edge 292
+- A and B in the frame equal to the ones that the bench itself counted on DOUT at edges 20 to 147 and 164 to 291
+- PASS equal to 12 <= B - A <= 20 from the bench's own counts, and equal to the verdict listed for the case
+- SO held at PASS for the 16 clocks after the frame
+- HOLD, UNIT and SO all 0 1 ns after TEST falls, and no x or z on them or on DOUT
+
+The DOUT patterns put their ones at window positions 1 to N and drive 1 outside both windows, so a window moved by one edge either way changes its count. Windows of 127 or 128 ones get 0 outside instead.
+
+.. list-table:: cases of the bench around the model
+   :header-rows: 1
+
+   * - Case
+     - DOUT
+     - Expected PASS
+   * - power-up with TEST high, DOUT unknown for 3 clocks, 400 clocks unjudged, TEST low for half a clock, then one test
+     - pattern, A 64, B 80
+     - 1
+   * - VIN -0.45, -0.1, 0, +0.25 and +0.45 V for 64 clocks, then one test each
+     - model, typical parameters, seed 1
+     - 1
+   * - B - A of 11, 12, 20 and 21 (A 64)
+     - pattern
+     - 0, 1, 1, 0
+   * - A 85, B 101 and A 15, B 27 (other bit patterns in the frame)
+     - pattern
+     - 1, 1
+   * - A 80, B 68 (B below A), A 0, B 128 and A 128, B 0
+     - pattern
+     - 0
+   * - A 0, B 16 and A 112, B 128 (empty and full windows)
+     - pattern
+     - 1
+   * - TEST low for 300 ns after edge 2, 10, 60, 150, 200, 295 and 320 (every state), then a full test from its rise
+     - pattern, A 70, B 86
+     - 1
+   * - TEST low for 2.5 clocks after edge 100, then a full test
+     - pattern, A 70, B 86
+     - 1
+   * - unit0_weight 0.5 and 2.0 (separate runs), VIN 0 and +0.3 V
+     - model
+     - 0
+
+The power-up case is R6 of the design review (TEST high at power-up): whatever the controller does before TEST is pulsed low is not judged, but the test after the pulse must be clean, and the bench ends on a time-out of 40,000 clocks if anything hangs.
+
+Results (bench logic, no analog corner, netlist: RTL with the real-number model, signoff sim at typ): failures = 0 and unknown_outputs = 0 over 29 tests and the reset test. The model gave A = 64 and B = 80 at every input with typical parameters, A 64 and B 73 (VIN 0 V) or A 63 and B 73 (+0.3 V) with unit0_weight 0.5, and A 64 and B 89 or 90 with unit0_weight 2.0. Both benches run in about 4 s.
+
+The planted fault tests/faults/jacmod_test_pass_window.patch turns the lower PASS limit into B - A > 12. The bench catches it with failures = 4: the two tests with B - A of exactly 12 report PASS 0, against both the bench's own verdict and the listed one. signoff's faults check reports it caught by spec:logic_bench_failures with 4.
+
+Other slips were tried on a copy of the RTL while the bench was written, none of them kept: one synchronizer stage left out, count A one clock short, one clock more of settling, the upper PASS limit taken as B - A < 20, A and B swapped in the frame, SO launched on the rising edge and UNIT never set were each caught (2 to 175 failures). Leaving count A or the state out of the clear was caught as well, the first also by the reset test (573 unknown outputs).
+
+Two problems were met while writing the benches. In Icarus 13, $isunknown of a concatenation of elements of automatic arrays returns 1 for known values, so the first cut of the bench counted every edge of most tests as unknown. The bench now tests each signal with === instead. And the model's first version selected its parameters with a case statement on a string, which vvp cannot compare: every parameter file was ignored with a "VVP ERROR" while the run went on, so the unit0_weight runs passed the self-test. tb/logic.sh now fails on any vvp runtime error, and the model selects its parameters with an if chain.
+
+Flow
+~~~~
+
+jacmod_test goes through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 ($FLOW_HOME, make finish, then make drc), configured in flow/config.mk. flow/run.sh runs it in $SIGNOFF_DIR (build/flow without signoff), then times the routed design once at each corner in its own OpenROAD session (flow/timing.tcl), and python/jacmod/flow_report.py reads the figures from the reports.
+
+.. list-table:: flow settings
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - SYNTH_HDL_FRONTEND
+     - slang
+     - SystemVerilog source
+   * - DIE_AREA, CORE_AREA
+     - 120 x 120 um, core 20 to 100 um
+     - room for the stock power ring, about 66 % of the core for 4000 um2 of cells
+   * - PLACE_DENSITY
+     - 0.45
+     - fixed, for a quick placement
+   * - CORNERS
+     - slow fast
+     - repair at both corners, not only the typical one
+   * - HOLD_SLACK_MARGIN
+     - 0.1 ns
+     - hold margin left by the repair
+   * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
+     - 1, flow/post_cts.tcl
+     - the SDC is read again with the tree built, then the timing repair runs
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 um
+     - the Liberty fanout limit of 8 binds the clock tree too
+   * - MAKE_TRACKS
+     - 0.48 um across, 0.42 um up, Metal1 to Metal5
+     - the stock tracks miss the cells' grid
+   * - FASTROUTE_TCL
+     - layer adjustment 0.3
+     - routing on the cells' grid with less detour
+   * - FILL_CELLS
+     - sg13g2_fill_1, sg13g2_fill_2
+     - no decap cells in the fill
+
+The constraints (flow/jacmod_test.sdc) give a 1953.125 ns clock on CLK with 0.2 ns of setup and 0.05 ns of hold uncertainty, 5 % derates early and late, a sg13g2_buf_4 driving every input and 20 fF on every output.
+
+.. list-table:: port constraints
+   :header-rows: 1
+
+   * - Port
+     - Delay (ns)
+     - Reason
+   * - DOUT
+     - input, 0 to 20 after the falling edge
+     - the decision logic's latch drives it as CLK falls
+   * - HOLD, UNIT
+     - output, 0 to 20 before the rising edge
+     - the decision logic's latches close as CLK rises
+   * - SO
+     - output, 0 to 100 before the rising edge
+     - launched on the falling edge, read by the tester on the rising one
+   * - TEST
+     - at most 20 to the synchronizer, no hold or removal check
+     - asynchronous, and the synchronizer's first stage may go metastable by design
+
+The timing run loads one corner at a time (sg13g2_stdcell_slow_1p08V_125C, then sg13g2_stdcell_fast_1p32V_m40C), the routed database, the same SDC with a propagated clock, 5 % derates and the flow's own extraction of the routed design (6_final.spef, from the platform's single OpenRCX rules file, so the RC is nominal at both corners). Recovery and removal checks are on, because TEST and the synchronizer's output reach the reset pins. The slack of a corner is the worse of setup (with recovery and the TEST bound) and hold (with removal). check_setup must report nothing, and every driver must be annotated except the dummy loads that CTS leaves. violations adds the detailed router's DRC count, the antenna violations, the slew, capacitance and fanout violations at both corners and in the flow's final report, the flow's own setup and hold violation counts, and every item of the KLayout DRC (sg13g2_minimal) except the density and fill rules.
+
+The density and fill rules (AFil, GFil, M1Fil to M5Fil, M1.j/k to M5.j/k, TM1.c/d, TM2.c/d, 15 items) are printed apart as density_rules_open. They apply to the assembled chip with its fill and cannot be met by a 120 um block alone. A trial with the flow's metal fill (USE_FILL) still left 13 of them. They are not counted in violations and must be checked on the chip.
+
+.. list-table:: flow results (bench flow, run once, netlist: routed layout with extracted RC)
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - worst setup slack (ns)
+     - 19.81
+     - 19.81
+   * - worst hold slack (ns)
+     - 0.346
+     - 0.115
+   * - slack (ns)
+     - 0.346
+     - 0.115
+
+The setup figure is the 20 ns bound on TEST, because every clocked path has hundreds of ns of slack at 512 kHz. The worst hold path at fast is a register-to-register path of the state machine (state[0] to state[4]). The run gave violations = 0 (route_drc 0, antenna 0, limits 0, layout DRC 0) and 3971.7 um2 of standard cells (area_um2, of which 36 flip-flops take 1764 um2 and 18 hold buffers 140 um2). The whole bench, flow, DRC and both timing runs, took 1 min 32 s of wall time on two cores.
+
+The flow's make lvs fails as installed on this platform, so it is left out. The layout is not compared with the netlist here.
+
+Not run yet: signoff's own timing and layout checks of jacmod_test (the logic is judged by these command benches only), RC corners in the timing run, and any run of the controller on transistors other than the self-test bench in d_cosim.
 
 Crossings
 ---------
