@@ -12,9 +12,9 @@ CELLS := ota1 ota2 comparator input_unit branch2 phase_gen decision_logic bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RUNS := build/signoff
 
-.PHONY: all netlists layout layout-rules modulator test signoff comparator-sweep switch-ron ota-plots crossings clean
+.PHONY: all netlists layout cosim layout-rules modulator test signoff comparator-sweep switch-ron ota-plots model-spectrum crossings clean
 
-all: netlists layout
+all: netlists layout cosim
 
 netlists: $(NETLISTS)
 
@@ -26,6 +26,31 @@ build/xschem/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/xschem $(CURDIR)/$< > build/xschem/$*.log 2>&1
 	@grep -q '^\.ends' $@ || { echo "netlist $@ is cut off"; exit 1; }
+
+# jacmod_test as a d_cosim library for the selftest bench, built as ngspice's
+# vlnggen script builds it. vlnggen itself names its output after a .v file,
+# so the steps are spelled out here.
+NGSPICE_SHIM ?= $(shell dirname $$(dirname $$(command -v ngspice)))/share/ngspice/scripts/src
+COSIM := build/cosim
+COSIM_SOURCES := benches/selftest/jacmod_test_cosim.sv rtl/jacmod_test.sv
+VERILATE := verilator --Mdir $(COSIM)/obj --prefix Vlng --top-module jacmod_test_cosim
+
+cosim: $(COSIM)/jacmod_test.so
+
+$(COSIM)/jacmod_test.so: $(COSIM_SOURCES)
+	@test -f $(NGSPICE_SHIM)/verilator_shim.cpp || { echo "no verilator_shim.cpp in $(NGSPICE_SHIM)"; exit 1; }
+	rm -rf $(COSIM) && mkdir -p $(COSIM)/obj
+	$(VERILATE) --cc $(COSIM_SOURCES) > $(COSIM)/build.log 2>&1 || { tail -20 $(COSIM)/build.log; exit 1; }
+	sed -n 's/^ *VL_IN\([0-9]*\)(&\([^)]*)\).*/VL_DATA(\1,\2/p' $(COSIM)/obj/Vlng.h > $(COSIM)/obj/inputs.h
+	sed -n 's/^ *VL_OUT\([0-9]*\)(&\([^)]*)\).*/VL_DATA(\1,\2/p' $(COSIM)/obj/Vlng.h > $(COSIM)/obj/outputs.h
+	: > $(COSIM)/obj/inouts.h
+	@grep -q 'inputs,2,0' $(COSIM)/obj/inputs.h && grep -q 'outputs,2,0' $(COSIM)/obj/outputs.h \
+	  || { echo "jacmod_test_cosim ports not found in Vlng.h"; exit 1; }
+	$(VERILATE) -CFLAGS -fpic -CFLAGS -I$(NGSPICE_SHIM) --cc --build --exe \
+	  $(NGSPICE_SHIM)/verilator_main.cpp $(NGSPICE_SHIM)/verilator_shim.cpp $(COSIM_SOURCES) \
+	  >> $(COSIM)/build.log 2>&1 || { tail -20 $(COSIM)/build.log; exit 1; }
+	g++ --shared $(COSIM)/obj/verilator_shim.o $(COSIM)/obj/verilated.o $(COSIM)/obj/verilated_threads.o \
+	  $(COSIM)/obj/Vlng__ALL.a -pthread -o $@
 
 layout: build/layout/comparator.gds
 
@@ -66,6 +91,14 @@ ota-plots: netlists
 	signoff sim $(CONFIG) ota1_swing --corner typ,slow,slow_cold,fast
 	PYTHONPATH=python python3 -m jacmod.ota_plots loop --runs $(RUNS) --output doc/ota1_loop_gain.png
 	PYTHONPATH=python python3 -m jacmod.ota_plots swing --runs $(RUNS) --output doc/ota1_swing_gain.png
+
+MODEL_CORNERS := typ slow slow_cold fast
+model-spectrum: netlists layout
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(RUNS)/model-$$corner || exit 1; \
+	done
+	PYTHONPATH=python python3 -m jacmod.spectrum --worst --plot doc/model_spectrum.png \
+	  $(foreach corner,$(MODEL_CORNERS),$(corner)=$(RUNS)/model-$(corner)/spec/model/$(corner)/dout_sndr.txt)
 
 # each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ff_hot_low,ss_cold_high,ss_fast_passives,ff_slow_passives

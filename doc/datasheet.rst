@@ -236,7 +236,7 @@ noise analysis, and the model carries kT/C and first-OTA noise sized from
    * - Self-test count difference B - A
      - 12 to 20
      -
-     - see Self-test
+     - 16
      -
      - selftest, transistors with the logic in d_cosim, typ
    * - Test-mode logic, worst slack with 5 % derate
@@ -329,7 +329,31 @@ One unit of four on the references adds +0.25 FS, so B - A is 16 for a good
 part. A unit whose capacitor is half or twice its size gives B - A of about 9
 or 25 and fails (logic bench, model).
 
-SELFTEST_RESULT
+The selftest bench runs the whole test on transistors at typ, with the
+test-mode logic compiled from its RTL by Verilator and run in ngspice's
+d_cosim beside the analog core, and decodes the frame on SO.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ
+   * - count A
+     -
+     - 64
+   * - count B
+     -
+     - 80
+   * - B - A
+     - 12 to 20
+     - 16
+   * - PASS
+     -
+     - 1
+
+The whole test takes 309 clocks from the rise of TEST to the end of the
+frame, about 0.60 ms.
 
 Area
 ----

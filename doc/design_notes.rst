@@ -977,6 +977,12 @@ slow_cold  69.0    64.7    64.7    57.3    57.3
 fast       76.4    75.2    75.2    74.8    74.8
 =========  ======  ======  ======  ======  ======
 
+The output budget is a gain of at least 50 dB at the -6 dBFS peak of about
+0.34 V a side at slow (architecture, Budgets), which replaced its first
+budget of 60 mV of saturation voltage on the output devices. The second cut
+gives 55.7 dB at 0.35 V at slow, so it is met. The model carries the whole
+curve out to 0.40 V a side.
+
 First-stage conductance (``first_stage_us`` of ota1_loop, uS):
 
 =========  =====  ===============
@@ -1881,6 +1887,184 @@ The startup and settling benches use method=gear on top of the tight
 options, because with the trapezoidal method and the first PULSE clock the
 startup run stopped at typ as well. The same startup run at typ with the trapezoidal method and a 10 ns
 step limit gave 1.64 mV and 116.6 uW, so the two methods agree.
+
+Self-test bench
+---------------
+
+The selftest bench (benches/selftest.sp) runs the whole self-test as the chip
+would: jacmod_core on transistors, with HOLD and UNIT driven by the RTL of
+jacmod_test, and the result read back from SO. The controller runs inside
+ngspice through the d_cosim code model, compiled by Verilator, so the bench
+checks the RTL and the analog core together, down to the frame on the pin.
+
+Controller in d_cosim
+~~~~~~~~~~~~~~~~~~~~~
+
+ngspice's vlnggen script orders the ports of the top module by itself, so
+Verilator compiles a small wrapper (benches/selftest/jacmod_test_cosim.sv)
+that instantiates jacmod_test unchanged and gathers its ports into one input
+and one output vector. d_cosim maps the first node of each of its port lists
+to the most significant bit of the vector:
+
+=======  ==========  ===========
+Bit      inputs      outputs
+=======  ==========  ===========
+2        CLK         HOLD
+1        TEST        UNIT
+0        DOUT        SO
+=======  ==========  ===========
+
+``make cosim`` builds build/cosim/jacmod_test.so from the wrapper and
+rtl/jacmod_test.sv. It takes the steps of vlnggen: Verilator writes the model,
+its port declarations become the inputs.h and outputs.h tables of ngspice's
+own shim (verilator_shim.cpp, installed with ngspice under
+share/ngspice/scripts/src), and Verilator then compiles the model with the
+shim, which g++ links into a shared library. vlnggen itself could not be used
+as it stands, because it names its output after a ``.v`` source and our
+sources are ``.sv`` (it wrote a file called ``.so``). The build uses
+Verilator's default optimization (-Os) and -fpic, with no -march option, and
+stops if the two vectors are missing from the port tables. The deck reaches
+the library as ``$ROOT/build/cosim/jacmod_test.so``, which signoff resolves to
+the project root.
+
+Verilator simulates two states and starts every register at 0, so the
+controller is idle at time 0 with SO low, as after a TEST low. No event is
+needed to define it.
+
+Bridges
+~~~~~~~
+
+==========================  ===============================================
+Signal                      Bridge
+==========================  ===============================================
+CLK, TEST, DOUT             adc_bridge, threshold VDDD/2, 0.1 ns delay
+controller outputs          d_cosim delay of 0.3 ns
+HOLD, UNIT                  dac_bridge 0 to VDDD, 1 ns edges, 50 ohm
+SO                          dac_bridge 0 to VDDD, 1 ns edges, 50 ohm, 1 pF
+==========================  ===============================================
+
+The XSPICE default of 1 ns is set explicitly for every delay. None of them
+decides a result: the controller samples DOUT at the rising edge, half a
+clock after DOUT changes, and HOLD and UNIT change just after a rising edge,
+while the P2-transparent latch in decision_logic is closed. The input delay
+and the d_cosim delay stand for an input buffer and a flip-flop at VDDD. HOLD
+and UNIT get the 1 ns edges and 50 ohm of a bench pin rather than the faster
+edges of a standard cell, because the latch hides the edge anyway and every
+extra fast edge near a clock edge is one more chance for the timestep stop
+described under Whole circuit. The dac_bridge's undefined level is set to 0 V
+so that no select can start at mid-rail.
+
+Bench
+~~~~~
+
+The deck includes benches/sources.spice for the pin drive of the other whole-
+circuit benches (with the repeating PWL clock), sets their options (trtol=1,
+reltol=1e-4) and drives the inputs through 1 kohm a side at zero differential,
+since the held units do not see them. sources.spice also ties its own HOLD and
+UNIT nets low; they stay unconnected here, and the core's selects are the nets
+SEL_HOLD and SEL_UNIT from the controller. TEST is driven through 50 ohm with
+1 ns edges and rises at 3.75 clocks, in the low phase. A source VDDD at {vddd}
+gives the logic level to the bridges' models and to the frame decoder. The
+summing nodes and integrator outputs start as in the modulator bench (.ic).
+
+With the counts of the RTL (16 settling and 128 counted clocks) the sequence
+lies on these rising CLK edges, numbered from the first edge at 100 ns:
+
+==========================  ==================
+Event                       Rising edge
+==========================  ==================
+TEST synchronized (run)     5
+HOLD high                   6
+count A                     23 to 150
+UNIT high                   150
+count B                     167 to 294
+HOLD and UNIT low           294
+frame on SO                 295 to 312
+PASS held                   313 to 319
+==========================  ==================
+
+The transient runs 319.5 clocks (624.12 us), and the deck exits 1 if it ends
+early. CLK, SO, VDDA and VDDD are written to so.txt, and CLK, DOUT and the two
+selects to selects.txt for inspection.
+
+Frame decoder
+~~~~~~~~~~~~~
+
+python/jacmod/frame.py is the bench's post script. It finds the rising CLK
+edges at VDDA/2, samples SO there at VDDD/2 (half a clock after SO changes on
+the falling edge), and refuses a level within 20 % of VDDD of mid-rail. It
+then needs SO low at the first edge, a start bit, the whole 18-bit frame, a
+PASS bit that agrees with B - A and the window of 12 to 20, and PASS held for
+at least four more clocks. It prints
+
+====================  ====================================
+Figure                Meaning
+====================  ====================================
+count_a               ones over 128 clocks, units held
+count_b               ones with unit 0 on the references
+count_difference      count_b - count_a
+pass                  the PASS bit of the frame
+====================  ====================================
+
+Any other case (no start bit, a record that ends inside the frame or before
+the hold, a wrong PASS bit, SO leaving PASS, a missing column, an unparsed
+line) exits 1. A frame whose PASS is 0 but consistent is a valid frame, and
+the row on count_difference judges it. The tests (python/jacmod/test_frame.py)
+decode a known frame with SO ramps centred on the falling edges, so sampling
+on the wrong edge would be undecided, and catch a reversed bit order, swapped
+counts, each limit of the window, the threshold against VDDD and the short
+and garbled tables in tests/cases.
+
+Runs
+~~~~
+
+The whole bench ran twice at typ with ``signoff sim`` of signoff/jacmod.toml
+(comparator extracted, other cells schematic, the committed RTL), first
+with the options still in sources.spice and then with the deck as it stands,
+which sets them itself and checks for the library. Both gave the figures
+below. It was not run at slow, slow_cold or fast, and the locked row asks
+for typ alone.
+
+=========================  ======
+Figure (selftest, typ)     Value
+=========================  ======
+count_a                    64
+count_b                    80
+count_difference           16
+pass                       1
+=========================  ======
+
+The frame sits on rising edges 295 to 312 as planned, and SO holds 1 to the
+end of the record. HOLD crosses VDDD/2 at edge 6.004 and UNIT at 150.001,
+both fall at 294.004, and DOUT sampled from selects.txt over edges 23 to 150
+and 167 to 294 gives the same 64 and 80 ones, so the controller counted
+exactly the bits the core put out. The count of 64 in hold is the ideal 0.5
+density, and 80 is the ideal 0.625 of +0.25 FS.
+
+Before the whole run, a screen checked the plumbing with a copy of the RTL
+outside the tree whose counts were cut to 2 settling and 12 counted clocks
+(59.5 clocks in all, same deck otherwise). It gave count_a = 6, count_b = 7
+and pass = 0, a valid frame on edges 35 to 52, with the selects on edges 6, 20
+and 34, as the shortened sequence predicts. The short counts prove nothing
+about the difference.
+
+The first whole run took 2407 s for 319.5 clocks (7.5 s a clock on one thread,
+with the screen and other simulations beside it), and the second 2254 s (7.1 s
+a clock, almost alone on the machine), close to the modulator's 7.0 s a clock
+at typ. The d_cosim controller adds no visible cost. The bench sets ``minutes
+= 80`` against the 38 to 40 minutes measured. Like the other long benches it
+is over the 4.4 s a clock of the budget.
+
+Two problems were met on the way.
+
+- vlnggen wrote its library as a hidden file named ``.so``, because it takes
+  the output name from the first argument ending in ``.v``. The Makefile now
+  takes vlnggen's steps itself and names the library.
+- When d_cosim cannot load its library, ngspice prints a message and runs the
+  whole transient with the controller's outputs at their undefined level.
+  The frame decoder would then fail on a missing start bit, but only after
+  40 minutes, so the deck first checks that the library is readable and
+  exits 1 if not.
 
 Real-number model (jacmod_model)
 --------------------------------

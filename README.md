@@ -31,6 +31,8 @@ on the schematic, before the comparator was drawn.
                  +-----------------------------+---------- decision_logic <-------------+
                                                            BIT, DOUT (falling CLK), selects
  IBIAS -> bias -> 5 uA to ota1, ota2, comparator
+
+ TEST, CLK, DOUT -> jacmod_test (test-mode logic, VDDD) -> HOLD, UNIT to decision_logic; SO
 ```
 
 Both integrators are delaying and sample their input and the 1-bit DAC level
@@ -40,14 +42,17 @@ charge-path transmission gate conducts through its PMOS half at slow_cold.
 
 ## Results
 
-Figures from the whole `signoff run` of signoff/jacmod.toml, at the corners
-of the locked limits: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C),
-slow_cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C). The comparator
-is drawn, and every bench that contains it runs its extracted netlist
-(capacitance only). The other cells are schematic netlists with estimated
-wire loads. Figures at corners that a row does not ask for come from
-`signoff sim` of the same netlists. A row not shown as met here stands in
-`signoff/pending` with its reason.
+Transistor figures are from the whole `signoff run` of signoff/jacmod.toml,
+at the corners of the locked limits: typ (tt, 1.2 V, 27 C), slow (ss,
+1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
+The comparator is drawn, and every bench that contains it runs its extracted
+netlist (capacitance only). The other cells are schematic netlists with
+estimated wire loads. Figures at corners that a row does not ask for, the
+segmented modulator runs, and the model, logic, flow and selftest figures
+come from `signoff sim` of the same netlists. The model's noise, and the
+SNDR and dynamic range that follow from it, are .noise estimates. A row not
+shown as met here stands in `signoff/pending` with its reason. The datasheet
+(doc/datasheet.rst) gives the same figures as min, typ and max.
 
 | Row | Limit | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|---|
@@ -65,7 +70,16 @@ wire loads. Figures at corners that a row does not ask for come from
 | Output common mode after power-up | at most 50 mV | startup | 5.2 mV | 6.3 mV | 7.0 mV | 3.8 mV |
 | Analog supply power | at most 200 uW | startup | 174.2 uW | 157.3 uW | 142.4 uW | 192.0 uW |
 | Decision logic select errors (own row) | 0 | decision_logic | 0 | 0 | 0 | 0 |
-| SNDR, -6 dBFS, on the model | at least 80 dB | model | not built | | | |
+| SNDR, -6 dBFS 250 Hz tone, 1 kHz band | at least 80 dB | model | 84.6 dB | 83.3 dB | 85.6 dB | 85.3 dB |
+| Dynamic range, 1 kHz band (stretch) | at least 90 dB | model | 90.6 dB | 89.9 dB | 91.5 dB | 91.4 dB |
+| Model ones density at +0.25 FS | 0.605 to 0.645 | model | 0.621 (159 ones) | | | |
+| Model ones density at -0.5 FS | 0.23 to 0.27 | model | 0.250 (64 ones) | | | |
+| Model against transistors, +0.25 and -0.5 FS | at most 0.015 | model, modulator | 0.004, 0.000 | | | |
+| Self-test count difference B - A | 12 to 20 | selftest | 16 (A 64, B 80) | | | |
+| Test-mode logic bench failures | 0 | logic | 0 | | | |
+| Test-mode logic unknown outputs after reset | 0 | logic | 0 | | | |
+| Test-mode logic worst slack, slow and fast, 5 % derate | at least 0 ns | flow | 0.346 ns, 0.115 ns | | | |
+| Test-mode logic routing and DRC violations | 0 | flow | 0 | | | |
 
 The phase-margin column of the own input common-mode row is the worse of
 0.80 and 0.85 V, which is 0.80 V at fast (63.4 degrees).
@@ -77,7 +91,9 @@ Design benches without a row:
 | ota1 in-band noise, flicker + sampled thermal + kT/C (.noise estimate) | 1.26e-10 V^2 | 1.52e-10 V^2 | 1.06e-10 V^2 | 1.07e-10 V^2 | ota1_noise |
 | SNDR that this noise leaves at -6 dBFS | 83.9 dB | 83.1 dB | 84.7 dB | 84.6 dB | ota1_noise |
 | ota1 unity gain under integrator load | 5.58 MHz | 4.12 MHz | 5.73 MHz | 7.33 MHz | ota1_loop |
+| ota1 DC gain at +/-0.35 V a side, the -6 dBFS peak (budget 50 dB at slow) | 70.9 dB | 55.7 dB | 64.7 dB | 75.1 dB | ota1_swing |
 | ota1 DC gain at +/-0.40 V a side | 70.1 dB | 46.7 dB | 57.3 dB | 74.8 dB | ota1_swing |
+| Test-mode logic, standard-cell area | 3972 um2 | | | | flow |
 
 At the crossings of the specification's ranges (fast transistors hot at
 1.08 V, slow transistors cold at 1.32 V, passives at the other end) every
@@ -86,23 +102,32 @@ block's shortest bench meets its limits (design notes, Crossings).
 ## Using it
 
 The project needs `signoff`, the sign-off command of this workplace, with
-ngspice 45, xschem and the IHP SG13G2 kit under `PDK_ROOT` (default
+ngspice 45, xschem, Magic, Icarus Verilog, Verilator, Yosys, OpenROAD with
+OpenROAD-flow-scripts (ihp-sg13g2 platform, under `FLOW_HOME`, default
+`/opt/orfs/flow`) and the IHP SG13G2 kit under `PDK_ROOT` (default
 `/opt/pdk`). The Python measurements, the layout rule script and the tests
 need numpy, matplotlib, pytest and klayout (the KLayout Python module), which
 `.ci/run` installs with pip. Only a run whose last line reads SIGNOFF PASS is
-signed off.
-Until then `signoff run` ends in SIGNOFF OPEN, and `signoff/pending` lists
-every figure that is not met and every part that is not built yet, with its
-reason.
+signed off. Until then `signoff run` ends in SIGNOFF OPEN, and
+`signoff/pending` lists every figure that is not met and every part that is
+not built yet, with its reason.
+
+Build the netlists, the comparator layout and the d_cosim library of the
+test-mode logic:
+
+```
+make
+```
 
 Run the main job, the whole modulator on transistors at the typical corner
-(272 clocks, about half an hour on one ngspice thread):
+(272 clocks in segments, about 18 minutes on one ngspice thread):
 
 ```
 make modulator
 ```
 
-Run the tests (netlists, the Python measurements and the layout rule script):
+Run the tests (netlists, the Python measurements, the segmented transient
+and the layout rule script):
 
 ```
 make test
@@ -120,13 +145,21 @@ through their PMOS half. The DAC gates to VREFN (0.35 V) conduct through
 their NMOS half, which is therefore the wider one (4 um against 2 um of PMOS
 in input_unit, 3 um against 1 um in branch2).
 
+The real-number model (model/jacmod_model.sv) is run by the model bench,
+which first simulates ota1, ota2 and the comparator at its corner and fits
+the model's parameters to them. `make model-spectrum` runs it at every
+corner and draws doc/model_spectrum.png. The test-mode logic
+(rtl/jacmod_test.sv) has its benches in tb/ (`bash tb/logic.sh`) and its
+stock OpenROAD flow in flow/ (`bash flow/run.sh`, about two minutes).
+
 `make signoff` runs the whole sign-off, which takes many minutes. `.ci/run`
-installs what it uses, builds every netlist from the schematics and the
-comparator's layout from its Magic script, runs the tests and the layout rule
-script, and then `signoff run` on each configuration in `signoff/`
-(jacmod.toml for the whole modulator, comparator.toml for the drawn
-comparator alone). `make crossings` runs each block's shortest bench at the
-crossings of the specification's ranges, outside CI.
+installs what it uses, builds every netlist from the schematics, the
+comparator's layout from its Magic script and the d_cosim library, runs the
+tests and the layout rule script, and then `signoff run` on each
+configuration in `signoff/` (jacmod.toml for the whole modulator, the model
+and the logic, comparator.toml for the drawn comparator alone).
+`make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges, outside CI.
 
 ## Layout of the repository
 
@@ -135,8 +168,12 @@ crossings of the specification's ranges, outside CI.
 | cells/ | xschem leaf cells; each .sch is the source of its netlist |
 | layout/ | Magic Tcl script of the comparator layout, and the script that draws its picture |
 | spice/ | integrator1, integrator2 and jacmod_core, hand-written SPICE |
-| benches/ | one ngspice deck a bench, and the shared pin sources |
-| python/jacmod/ | bitstream counting, sweep, switch and OTA plots, the layout rule script, with their tests |
+| benches/ | one ngspice deck a bench, the shared pin sources, the model's block decks and the self-test's d_cosim wrapper |
+| rtl/ | jacmod_test, the test-mode controller |
+| model/ | jacmod_model, the real-number model of the modulator |
+| tb/ | SystemVerilog benches of the controller and of the model |
+| flow/ | the stock OpenROAD flow of jacmod_test and its script |
+| python/jacmod/ | bitstream counting, segmented transient, model fit and bench, spectrum and SNDR, self-test frame, flow reports, sweep, switch and OTA plots, the layout rule script, with their tests |
 | signoff/ | the sign-off configurations, the copies of the locked limits, pending |
 | crossings/ | configuration of the crossing corners, run outside CI |
 | doc/ | datasheet, design notes, design review, plots |
