@@ -1870,6 +1870,16 @@ decisions made on inputs of a few microvolts. The count of ones, which the
 rows judge, does not move. The five runs now take 89 minutes in sum against
 195.
 
+In CI (``.ci/run`` on a clean clone, whole ``signoff run`` on 8 cores) the
+modulator took 1117 to 1216 s over the corners (4.1 to 4.5 s a clock) and
+modulator_negative 1091 s, with the same counts and no tight rerun. The
+selftest bench, which cannot be cut into segments because ngspice cannot set
+the state of the logic in d_cosim, took 2372 s (7.4 s a clock), and startup
+357 to 395 s. Summed over every bench, corner, mismatch sample and fault
+rerun the run took 10318 s (172 minutes), under the 200 minutes that a
+2-core machine allows inside CI's 120-minute limit. The whole CI run ended
+after about 52 minutes, set by the selftest bench.
+
 Guards against a short run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
