@@ -12,7 +12,7 @@ CELLS := ota1 ota2 comparator input_unit branch2 phase_gen decision_logic bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RUNS := build/signoff
 
-.PHONY: all netlists layout cosim layout-rules modulator test signoff comparator-sweep switch-ron ota-plots model-spectrum crossings clean
+.PHONY: all netlists layout cosim layout-rules layout-png modulator test signoff comparator-sweep switch-ron ota-plots model-spectrum crossings power-hot overload references clean
 
 all: netlists layout cosim
 
@@ -62,8 +62,10 @@ build/layout/comparator.gds: layout/comparator.tcl
 layout-rules: layout
 	PYTHONPATH=python python3 -m jacmod.layout_rules build/layout/comparator.gds
 
+layout-png: doc/comparator_layout.png
+
 doc/comparator_layout.png: build/layout/comparator.gds layout/render.py
-	$(PYTHON_EXE) layout/render.py $< $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp $@
+	python3 layout/render.py $< $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp $@
 
 modulator: netlists
 	signoff sim $(CONFIG) modulator --corner typ
@@ -74,10 +76,14 @@ test: netlists
 signoff: netlists
 	signoff run $(CONFIG)
 
-comparator-sweep: netlists
-	signoff sim $(CONFIG) comparator_sweep --corner typ
-	python3 python/jacmod/comparator_sweep.py \
-	  $(RUNS)/jacmod.sim.comparator_sweep/spec/comparator_sweep/typ/run.log \
+# the same bench on the schematic and on the extracted comparator, drawn together
+SWEEP_LOG := spec/comparator_sweep/typ/run.log
+comparator-sweep: netlists layout
+	signoff sim $(CONFIG) comparator_sweep --corner typ --schematic -j 1 --out $(RUNS)/comparator-sweep-schematic
+	signoff sim $(CONFIG) comparator_sweep --corner typ -j 1 --out $(RUNS)/comparator-sweep-extracted
+	PYTHONPATH=python python3 -m jacmod.comparator_sweep \
+	  --schematic $(RUNS)/comparator-sweep-schematic/$(SWEEP_LOG) \
+	  --extracted $(RUNS)/comparator-sweep-extracted/$(SWEEP_LOG) \
 	  --output doc/comparator_sweep.png
 
 switch-ron: netlists
@@ -106,6 +112,18 @@ crossings: netlists layout
 	for bench in phases switch_ron decision_logic comparator_delay ota1_loop ota2_loop settling; do \
 	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; \
 	done
+
+# analog power at the hottest fast case (ff, 1.32 V, 85 C), about 6 minutes
+power-hot: netlists layout
+	signoff sim $(CONFIG) startup --corner fast --at temp=85 -j 1 --out $(RUNS)/power-hot
+
+# 1.0 FS for 64 clocks, then +0.25 FS, on transistors at slow_cold (about 14 minutes)
+overload: netlists layout
+	signoff sim integration/integration.toml overload --corner slow_cold -j 1 --out $(RUNS)/overload
+
+# reference, VCM and input currents and DOUT delay, about 4 minutes a corner
+references: netlists layout
+	signoff sim integration/integration.toml references --corner typ,slow,fast -j 1 --out $(RUNS)/references
 
 clean:
 	rm -rf build

@@ -29,6 +29,7 @@ Cloadn outn 0 5f
 .control
 * Decision time here is the comparator's own: reset falling through VDDA/2 to the winning latch output
 * crossing VDDA/2. The latch current Idc is taken from the supply current while the reset is held.
+* A failed meas keeps its old value, so every event is preset to -1 and checked before a figure is printed.
 
 * latch current, IBN in nA, at 1 mV
 foreach na 1250 2500 5000 10000 20000
@@ -37,9 +38,19 @@ foreach na 1250 2500 5000 10000 20000
   alterparam vin = 1e-3
   reset
   tran 0.05n 150n
+  if time[length(time) - 1] < 149.9n
+    echo "comparator_sweep: the transient stopped early at IBN $na nA"
+    quit 1
+  end
   let half = v(vdda)[0]/2
+  let trst = -1
+  let tout = -1
   meas tran trst when v(rst)=$&half fall=1
   meas tran tout when v(outp)=$&half rise=1 td=$&trst
+  if trst <= 0 | tout <= trst
+    echo "comparator_sweep: no reset edge or no OUTP decision at IBN $na nA"
+    quit 1
+  end
   meas tran supply find i(Vsupply) at=15n
   let decision = 1e9*(tout - trst)
   let idc = 1e6*(supply - current)/2
@@ -54,9 +65,19 @@ foreach uv 100 1000 10000 100000
   alterparam vin = $&difference
   reset
   tran 0.05n 150n
+  if time[length(time) - 1] < 149.9n
+    echo "comparator_sweep: the transient stopped early at $uv uV"
+    quit 1
+  end
   let half = v(vdda)[0]/2
+  let trst = -1
+  let tout = -1
   meas tran trst when v(rst)=$&half fall=1
   meas tran tout when v(outp)=$&half rise=1 td=$&trst
+  if trst <= 0 | tout <= trst
+    echo "comparator_sweep: no reset edge or no OUTP decision at $uv uV"
+    quit 1
+  end
   let decision = 1e9*(tout - trst)
   echo "decision_ns_vin$uv = $&decision"
 end
@@ -66,10 +87,21 @@ end
 alterparam vin = 1e-3
 reset
 tran 0.05n 150n
+if time[length(time) - 1] < 149.9n
+  echo "comparator_sweep: the transient stopped early at 5 uA and 1 mV"
+  quit 1
+end
 let half = v(vdda)[0]/2
+let trst = -1
+let ta = -1
+let tb = -1
 meas tran trst when v(rst)=$&half fall=1
 meas tran ta when v(outp)=0.1 rise=1 td=$&trst
 meas tran tb when v(outp)=0.2 rise=1 td=$&trst
+if trst <= 0 | ta <= trst | tb <= ta
+  echo "comparator_sweep: OUTP does not rise through 0.1 V and 0.2 V at 5 uA and 1 mV"
+  quit 1
+end
 meas tran held find i(Vsupply) at=15n
 meas tran decided find i(Vsupply) at=140n
 let idc = (held - 5e-6)/2

@@ -3,13 +3,18 @@ JACMOD datasheet
 
 JACMOD is a second-order, single-bit, fully differential switched-capacitor
 delta-sigma modulator for the biopotential channel of a wearable sensing
-chip. It digitizes a 1 kHz band at a 512 kHz clock (OSR 256) and reaches
-at least 80 dB SNDR for a -6 dBFS tone on IHP SG13G2 sg13_lv devices, from
-1.08 to 1.32 V and -20 to 85 C. Full scale is VREFP - VREFN = 0.5 V
+chip. It digitizes a 1 kHz band at a 512 kHz clock (OSR 256) on IHP SG13G2
+sg13_lv devices, from 1.08 to 1.32 V and -20 to 85 C, and is designed for at
+least 80 dB SNDR with a -6 dBFS tone. Full scale is VREFP - VREFN = 0.5 V
 differential, so an input of +0.25 FS (+125 mV) gives a ones density of
 0.625 on DOUT. A self-test that a production tester runs through one pin
 (TEST) checks one of the four input capacitor units and returns two counts
 and a verdict on SO.
+
+Transistor runs show the ones densities of the loop, its settling, start-up
+and power, and every block figure. The SNDR and the dynamic range are
+predictions of the real-number model, whose noise is sized from .noise runs.
+No transistor run measures them.
 
 Two delaying integrators (Cs/Ci = 0.5 each) feed a clocked comparator, and
 the 1-bit DAC level is sampled on the same capacitors as the input. The
@@ -57,13 +62,37 @@ Pins
    * - DOUT
      - output
      - VDDA levels
-     - bitstream, 1 when the input is positive, changes on the falling CLK
-       edge, drives 1 pF
+     - bitstream, 1 when the input is positive, changes after the falling
+       CLK edge, drives 1 pF
    * - SO
      - output
      - VDDD levels
      - self-test frame, then PASS while TEST stays high; low while TEST is
        low
+
+Top netlist
+~~~~~~~~~~~
+
+Today the IP's top netlist is jacmod_core (spice/jacmod_core.spice), the
+analog core. Its ports are VDDA, VSSA, VINP, VINN, VREFP, VREFN, VCM, IBIAS,
+CLK, HOLD, UNIT and DOUT. VDDD, VSSD, TEST and SO belong to the test-mode
+logic, jacmod_test (rtl/jacmod_test.sv), a separate standard-cell block on
+VDDD. It reads CLK, TEST and DOUT and drives HOLD and UNIT of jacmod_core,
+which are internal nets of the part. The selftest bench joins the two, with
+jacmod_test in d_cosim. A top netlist with every pin of the table above is
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - Netlist
+   * - VDDA, VSSA, VINP, VINN, VREFP, VREFN, VCM, IBIAS, CLK, DOUT
+     - jacmod_core
+   * - VDDD, VSSD, TEST, SO
+     - jacmod_test (CLK and DOUT are its inputs too)
+   * - HOLD, UNIT (internal)
+     - driven by jacmod_test, inputs of jacmod_core
 
 Operating conditions
 --------------------
@@ -113,20 +142,103 @@ slow, schematic).
 Results
 -------
 
-Each figure gives its bench, the corners it was taken at and the netlist:
-transistors with the comparator extracted (capacitance only) and every other
-analog cell a schematic with estimated wire loads, the schematic of one
-block, or the real-number model. Min, typ and max are taken over the corners
-of the specification: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 85 C),
-slow_cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C), with slow and
-fast passives at the slow and fast corners. Transistor figures are from the
-whole sign-off run of signoff/jacmod.toml, except those in brackets, which
-come from ``signoff sim`` of the same netlists at corners that the row does
-not ask for. Model and logic figures are from ``signoff sim`` of the model,
-logic, flow and selftest benches. Noise figures, and the SNDR and dynamic
-range that follow from them, are .noise estimates: ngspice has no periodic
-noise analysis, and the model carries kT/C and first-OTA noise sized from
-.noise runs.
+Each figure gives its bench and its netlist: transistors (the comparator
+extracted, capacitance only, and every other analog cell a schematic with
+estimated wire loads), the schematic of one block, or the real-number model.
+The corners are those of the specification:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDDA
+     - Temperature
+     - Passives
+   * - typ
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow
+     - ss
+     - 1.08 V
+     - 85 C
+     - slow (wcs)
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -20 C
+     - slow (wcs)
+   * - fast
+     - ff
+     - 1.32 V
+     - -20 C
+     - fast (bcs)
+
+Typ is the typ corner. Min and max are the lowest and the highest figure
+over the four corners, and each names its corner. A row that a bench ran at
+typ alone has no min or max. Transistor figures are from the whole sign-off
+run of signoff/jacmod.toml, except where a row says ``signoff sim`` (a corner
+that the locked row does not ask for). Model and logic figures are from
+``signoff sim`` of the model, logic, flow and selftest benches. Noise
+figures, and the SNDR and dynamic range that follow from them, are .noise
+estimates: ngspice has no periodic noise analysis, and the model carries
+kT/C and first-OTA noise sized from .noise runs.
+
+The figures of the modulator on transistors and of the first OTA depend on
+ota1, and the model's on ota1 and on the model's own measurement, so each
+group has a table of its own.
+
+Modulator on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Bench
+   * - Ones density at +0.25 FS, 256 clocks
+     - 0.605 to 0.645
+     - 0.621 (slow)
+     - 0.625 (typ)
+     - 0.625 (typ, slow_cold, fast)
+     - modulator
+   * - Ones density at -0.5 FS, 256 clocks
+     - 0.23 to 0.27
+     -
+     - 0.250 (typ)
+     -
+     - modulator_negative, typ only
+   * - First integrator settling to 0.1 %, full-scale step
+     - at most 400 ns at slow and slow_cold
+     - 106 ns (fast)
+     - 174 ns (typ)
+     - 174 ns (typ)
+     - settling; typ and fast from ``signoff sim``
+   * - Output common mode after power-up
+     - at most 50 mV
+     - 3.8 mV (fast)
+     - 5.2 mV (typ)
+     - 7.0 mV (slow_cold)
+     - startup
+   * - Analog supply power in operation
+     - at most 200 uW at typ
+     - 142.4 uW (slow_cold)
+     - 174.2 uW (typ)
+     - 192.0 uW (fast)
+     - startup; slow, slow_cold and fast from ``signoff sim``
+
+Settling is slowest at typ (174 ns), ahead of slow (155 ns) and slow_cold
+(148 ns), and the cause has not been looked into. The power at the hottest
+fast case is under Integration.
+
+Blocks
+~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -137,124 +249,377 @@ noise analysis, and the model carries kT/C and first-OTA noise sized from
      - Typ
      - Max
      - Bench, netlist
-   * - Ones density at +0.25 FS, 256 clocks
-     - 0.605 to 0.645
-     - 0.621 (slow)
-     - 0.625
-     - 0.625
-     - modulator, transistors
-   * - Ones density at -0.5 FS, 256 clocks
-     - 0.23 to 0.27
-     -
-     - 0.250
-     -
-     - modulator_negative, transistors, typ only
-   * - SNDR, -6 dBFS 250 Hz tone, 1 kHz band (.noise estimate)
-     - at least 80 dB
-     - 83.3 dB (slow)
-     - 84.6 dB
-     - 85.6 dB (slow_cold)
-     - model
-   * - Dynamic range, 1 kHz band (.noise estimate)
-     - stretch 90 dB
-     - 89.9 dB (slow)
-     - 90.6 dB
-     - 91.5 dB (slow_cold)
-     - model
-   * - Model ones density at +0.25 FS and -0.5 FS
-     - 0.605 to 0.645, 0.23 to 0.27
-     -
-     - 0.621, 0.250
-     -
-     - model, typ only
-   * - Model against transistors, ones density
-     - at most 0.015
-     -
-     - 0.004, 0.000
-     -
-     - model and modulator benches, typ
    * - Comparator decision time at 1 mV
-     - at most 20 ns (stretch 10 ns)
+     - at most 20 ns at slow and slow_cold (stretch 10 ns)
      - 6.68 ns (slow_cold)
-     - (6.80 ns)
+     - 6.80 ns (typ)
      - 6.99 ns (slow)
-     - comparator_delay, extracted; the fast corner gave (6.94 ns)
+     - comparator_delay, extracted; typ and fast from ``signoff sim``
    * - Comparator offset, sigma of 30 samples
      - at most 8 mV
      -
-     - 2.43 mV
+     - 2.43 mV (typ)
      -
-     - comparator_offset, extracted, typ
-   * - First OTA DC gain under integrator load
-     - at least 60 dB
-     - 63.9 dB (slow)
-     - 72.7 dB
-     - 76.3 dB (fast)
-     - ota1_loop, schematic
-   * - First OTA phase margin
-     - at least 60 deg
-     - 63.7 (fast)
-     - 68.8
-     - 73.4 (slow_cold)
-     - ota1_loop, schematic
-   * - First OTA common-mode phase margin
-     - at least 45 deg
-     - 49.3 (fast)
-     - 61.4
-     - 76.4 (slow_cold)
-     - ota1_loop, schematic
+     - comparator_offset, extracted, typ only
    * - Second OTA phase margin
      - at least 45 deg
      - 74.4 (fast)
-     - 80.0
+     - 80.0 (typ)
      - 104.1 (slow_cold)
      - ota2_loop, schematic
    * - Second OTA common-mode phase margin
      - at least 45 deg
      - 58.1 (fast)
-     - 60.6
+     - 60.6 (typ)
      - 79.5 (slow_cold)
      - ota2_loop, schematic
-   * - First integrator settling to 0.1 %, full-scale step
-     - at most 400 ns
-     - 148 ns (slow_cold)
-     - (174 ns)
-     - 155 ns (slow)
-     - settling, transistors; the fast corner gave (106 ns)
-   * - Output common mode after power-up
-     - at most 50 mV
-     - 3.8 mV (fast)
-     - 5.2 mV
-     - 7.0 mV (slow_cold)
-     - startup, transistors
-   * - Analog supply power in operation
-     - at most 200 uW
-     - (142.4 uW, slow_cold)
-     - 174.2 uW
-     - (192.0 uW, fast)
-     - startup, transistors
+
+First OTA
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Bench, netlist
+   * - DC gain under integrator load, summing nodes at 0.85 V
+     - at least 60 dB
+     - 63.9 dB (slow)
+     - 72.7 dB (typ)
+     - 76.3 dB (fast)
+     - ota1_loop, schematic
+   * - Phase margin
+     - at least 60 deg
+     - 63.7 (fast)
+     - 68.8 (typ)
+     - 73.4 (slow_cold)
+     - ota1_loop, schematic
+   * - Common-mode phase margin, summing nodes at 0.85 V
+     - at least 45 deg
+     - 49.3 (fast)
+     - 61.4 (typ)
+     - 76.4 (slow_cold)
+     - ota1_loop, schematic
+   * - Common-mode phase margin, summing nodes at 0.80 V
+     - at least 45 deg
+     - 45.6 (fast)
+     - 58.4 (typ)
+     - 74.1 (slow_cold)
+     - ota1_loop, schematic before the start-up detectors went in
+   * - In-band noise, flicker + sampled thermal + kT/C (.noise estimate)
+     -
+     - 1.06e-10 V2 (slow_cold)
+     - 1.26e-10 V2 (typ)
+     - 1.52e-10 V2 (slow)
+     - ota1_noise, schematic
+
+The common-mode margins come from a continuous stand-in for the switched
+common-mode feedback (a behavioural source through an inductor in
+ota1_loop).
+
+Model
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Bench
+   * - SNDR, -6 dBFS 250 Hz tone, 1 kHz band (.noise estimate)
+     - at least 80 dB
+     - 83.3 dB (slow)
+     - 84.6 dB (typ)
+     - 85.6 dB (slow_cold)
+     - model
+   * - Dynamic range, 1 kHz band (.noise estimate)
+     - stretch 90 dB
+     - 89.9 dB (slow)
+     - 90.6 dB (typ)
+     - 91.5 dB (slow_cold)
+     - model
+   * - Model ones density at +0.25 FS and -0.5 FS
+     - 0.605 to 0.645, 0.23 to 0.27
+     -
+     - 0.621, 0.250 (typ)
+     -
+     - model, typ only
+   * - Model against transistors, ones density
+     - at most 0.015
+     -
+     - 0.004, 0.000 (typ)
+     -
+     - model and modulator benches, typ only
+
+The model's SNDR, dynamic range and spectrum assume an ideal band limit at
+1 kHz (Decimation, under Integration).
+
+Test-mode logic
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Slow corner
+     - Fast corner
+     - Bench
+   * - Worst slack with 5 % derate
+     - at least 0 ns
+     - 0.346 ns
+     - 0.115 ns
+     - flow, routed layout with RC extracted at nominal [#rc]_
+   * - Routing and DRC violations
+     - 0
+     - 0 [#drc]_
+     -
+     - flow [#lvs]_
    * - Self-test count difference B - A
      - 12 to 20
+     - 16 (typ)
      -
-     - 16
-     -
-     - selftest, transistors with the logic in d_cosim, typ
-   * - Test-mode logic, worst slack with 5 % derate
-     - at least 0 ns
-     - 0.115 ns (fast)
-     -
-     - 0.346 ns (slow)
-     - flow, routed layout with extracted RC
-   * - Test-mode logic, routing and DRC violations
-     - 0
-     -
-     - 0
-     -
-     - flow
+     - selftest, transistors with the logic in d_cosim, typ only
 
-The first OTA's in-band noise from ota1_noise (flicker, sampled thermal and
-kT/C, .noise estimate) is 1.06e-10 to 1.52e-10 V2 over the corners, the
-highest at slow.
+The flow times the slow corner with sg13g2_stdcell_slow_1p08V_125C and the
+fast corner with sg13g2_stdcell_fast_1p32V_m40C.
+
+.. [#rc] Both corners are timed on one nominal-RC SPEF, because the
+   platform has one RCX rules file (signoff/pending, flow_nominal_rc).
+.. [#drc] The flow's 15 density and fill DRC items are printed apart and
+   are not counted, because they are chip-level rules (signoff/pending,
+   flow_density_rules).
+.. [#lvs] The logic has no LVS, because the flow's make lvs fails as
+   installed (signoff/pending, flow_no_lvs).
+
+Integration
+-----------
+
+A chip that places JACMOD must drive its pins as described here, give it a
+clock within the stated limits, read DOUT on the rising edge and follow it
+with a decimation filter. Each figure names its run. The integration runs
+are in integration/integration.toml and run outside sign-off (design notes,
+Integration runs).
+
+Supplies and power
+~~~~~~~~~~~~~~~~~~
+
+VDDA must stay within 1.08 to 1.32 V. The benches drive it through 1 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Analog supply power at ff, 1.32 V, 85 C (fast passives)
+     - 200.5 uW (VDDA current 151.9 uA)
+     - startup at fast with temp=85 (``make power-hot``), transistors
+   * - Output common mode after power-up at the same case
+     - 4.5 mV
+     - same run
+
+The specification's limit of 200 uW applies at typ (174.2 uW). The hottest
+fast case draws more than the fast corner (192.0 uW at -20 C) and lies
+0.5 uW over 200 uW, so a supply budget for the whole range must allow
+about 201 uW.
+
+References, VCM and bias
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each of VREFP, VREFN and VCM must come from a source of 100 ohm or less,
+with 10 pF at the pin, as every whole-circuit bench drives them. VREFP also
+sets the summing-node level VCMI of both integrators. The references
+deliver charge in every P2 (the DAC) and VREFP also in every P1 (the top
+plates), so they carry fast pulses with a small average. The run below is
+the references bench at +0.25 FS (transistors, average over 16 clocks after
+8); a positive current flows out of the source into the part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - VREFP, average current out of the source
+     - 0.290 uA
+     - 0.307 uA
+     - 0.261 uA
+   * - VREFP, charge a clock
+     - 0.566 pC
+     - 0.599 pC
+     - 0.510 pC
+   * - VREFN, average current into the source
+     - 0.275 uA
+     - 0.305 uA
+     - 0.250 uA
+   * - VREFN, charge a clock
+     - 0.538 pC
+     - 0.595 pC
+     - 0.489 pC
+   * - VCM, average current out of the source
+     - -0.24 nA
+     - -0.21 nA
+     - -0.18 nA
+   * - Largest current through the 100 ohm, VREFP and VREFN
+     - 0.188, 0.182 mA
+     - 0.172, 0.162 mA
+     - 0.209, 0.208 mA
+   * - Largest pin movement, VREFP, VREFN and VCM
+     - 18.8, 18.2, 0.31 mV
+     - 17.2, 16.2, 0.32 mV
+     - 20.9, 20.8, 0.38 mV
+   * - VINP and VINN, average current out of the source
+     - -0.7, -2.5 nA
+     - 38.5, -36.6 nA
+     - -30.5, 28.2 nA
+
+The pin movement is the largest step of the pin away from its source level,
+the drop across the 100 ohm at the largest current. The ones densities of
+the modulator benches are taken with this drive. The averages hold for
++0.25 FS and move with the input, because the DAC charge follows the ones
+density.
+
+IBIAS takes 5 uA from a high-impedance source (the benches use 10 Mohm and
+2 pF). The pin sits at 0.55 to 0.72 V over the corners.
+
+Input
+~~~~~
+
+Each input samples onto Cs1 = 2 pF (four 0.5 pF units of input_unit) in P1,
+through an input gate of 7.33 kohm or less at slow_cold (switch_ron). With
+the 1 kohm source of the benches the sampling time constant is about 6 ns
+against a P1 of about 970 ns. In P2 the same capacitors carry the DAC level,
+so each clock the source must recharge Cs1 from the last DAC level to the
+input. The average input current is close to zero, because the ones density
+follows the input (at most 38 nA over typ, slow and fast in the references bench). The input common mode must lie from 0.60 to
+0.65 V (Operating conditions).
+
+Clock
+~~~~~
+
+CLK is 512 kHz at VDDA levels. P1, the comparator decision and the input
+sampling, runs while CLK is high, and P2, the charge transfer into the
+integrators, while CLK is low. phase_gen makes its own non-overlap (2.41 ns
+at fast to 5.26 ns at slow, phases) and the delayed phases, and P2 closes
+about 10 ns after the falling edge at slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Need
+     - Value
+     - Basis
+   * - Frequency
+     - 512 kHz
+     - OSR 256 for the 1 kHz band
+   * - Duty cycle
+     - 40 to 60 %
+     - each phase then lasts at least 781 ns, about twice the 400 ns of the
+       settling row and four times the slowest settling measured (174 ns,
+       settling at typ); only 50 % was simulated
+   * - Rise and fall time
+     - 1 ns through 50 ohm
+     - the edges of every whole-circuit bench; slower edges were not run
+   * - Jitter, white, rms
+     - at most 10 ns (estimate)
+     - see below
+
+The jitter figure is an estimate from the usual argument for a sampled
+input, not a run. The first integrator samples the input once a clock, so a
+timing error dt gives an error of the input's slope times dt. For a
+full-scale sine at the band edge (1 kHz) and white jitter of rms sigma, the
+error power relative to the tone is (2 pi f sigma)^2, spread evenly up to
+fs/2, so only 1/OSR of it falls in the band:
+
+  SNR_jitter = -20 log10(2 pi f sigma) + 10 log10(OSR)
+
+10 ns rms gives 108 dB, about 28 dB under the noise of the 80 dB target,
+and 80 ns rms would give 90 dB. The DAC charge is set by the reference
+levels, not by the time, so jitter does not enter through the feedback.
+
+DOUT timing
+~~~~~~~~~~~
+
+DOUT changes after the falling CLK edge and holds for a whole clock, so a
+receiver samples it on the rising edge, half a period away. The delay below
+runs from CLK falling through VDDA/2 at the pin to DOUT crossing VDDA/2 into
+1 pF, over every change of DOUT in the last 16 of 24 clocks of the
+references bench (transistors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK falling to DOUT
+   * - typ
+     - 1.35 to 1.45 ns (10 changes)
+   * - slow
+     - 2.11 to 2.25 ns (9 changes)
+   * - fast
+     - 0.91 to 0.97 ns (7 changes)
+
+Decimation
+~~~~~~~~~~
+
+DOUT is the 512 kHz single-bit stream. A decimation filter must follow,
+outside JACMOD, to remove the shaped quantization noise above 1 kHz and
+lower the rate. For this second-order loop the first stage must be at least
+third order, for example a third-order CIC decimating by 32 (to 16 kHz)
+followed by half-band FIR stages that halve the rate down to 4 kHz, with the
+band edge set by the last stage. Every SNDR and dynamic-range figure in this
+datasheet assumes an ideal band limit at 1 kHz: the spectrum counts the bins
+up to 1 kHz and nothing above, so the filter's own noise, ripple and alias
+rejection come on top.
+
+Overload
+~~~~~~~~
+
+The overload run holds the input at 1.0 FS (0.5 V differential) for 64
+clocks and then steps it to +0.25 FS, on transistors at slow_cold (overload
+of integration/integration.toml, ``make overload``, comparator extracted,
+other cells schematic). The recovery count is the number of clocks from the
+step to the first clock from which every window of 16 clocks holds 10 +/- 1
+ones, the +0.25 FS density of 0.625 (python/jacmod/recovery.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+   * - Ones in the 64 clocks at 1.0 FS
+     - 61
+   * - Clocks from the step to the +0.25 FS density (recovery_clocks)
+     - 11
+   * - Ones density after recovery, 117 clocks
+     - 0.615
+
+Model predictions
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - SNDR against input amplitude
+     - not run yet
+     - model bench
+   * - Largest stable input
+     - not run yet
+     - model bench
+   * - Overload recovery on the model
+     - not run yet
+     - model bench
 
 Spectrum
 --------
@@ -272,12 +637,17 @@ Decision time
 -------------
 
 comparator_sweep sets the latch DC current Idc and measures the decision
-time at several input differences (typ, schematic, before the comparator was
-drawn). The time falls as 1/Idc, and a tenfold larger input saves only a
-constant.
+time, from RST falling to OUTP at VDDA/2, at several input differences. It
+runs at typ on the schematic and on the extracted comparator
+(``make comparator-sweep``). The time falls as 1/Idc, and a tenfold larger
+input saves only a constant. At 1 mV and 4.11 uA of Idc the schematic decides
+in 3.08 ns and the extracted cell in 4.73 ns. The dotted lines are the
+prediction from the latch's three transient phases with each run's own latch
+capacitance (11.6 fF schematic, 15.5 fF extracted). The decision time of the
+rows, to BIT behind the decision logic, is in the Blocks table.
 
 .. image:: comparator_sweep.png
-   :alt: decision time against 1/Idc
+   :alt: decision time against 1/Idc and input, schematic and extracted
 
 Self-test
 ---------

@@ -1,14 +1,814 @@
 Design notes
 ============
 
-These notes explain how each block of JACMOD was sized and what went wrong on
-the way. Every figure names its bench, its corner and its netlist. The
-comparator is drawn, and every bench that contains it runs its extracted
-netlist (capacitance only). The other cells are schematic netlists with an
-estimated wire load on every internal node.
+These notes describe the current design of JACMOD block by block: how each
+block works, why it has its sizes, and which bench shows it. Every figure
+names its bench, its corner and its netlist. The comparator is drawn, and
+every bench that contains it runs its extracted netlist (capacitance only),
+because signoff/jacmod.toml, crossings/crossings.toml and
+integration/integration.toml give it its layout.
+The other cells are schematic netlists with an estimated wire load on every
+internal node. What went wrong on the way, and how it was mended, is kept
+apart in the design failures (doc/design_failures.rst). Documents that the
+repository does not hold are cited by title and section (References, at
+the end).
 
-Comparator
-----------
+Loop
+----
+
+JACMOD is a second-order, single-bit, fully differential modulator with two
+delaying integrators and the 1-bit DAC fed back to both. Each integrator
+samples its input and its DAC level on the same capacitor, so a stage's input
+gain equals its feedback gain, and the noise transfer function
+(1 - z^-1)^2 needs Cs1/Ci1 = 0.5. The second stage has Cs2/Ci2 = 0.5 as
+well. Full scale is VREFP - VREFN = 0.5 V differential, so +0.25 FS is
++125 mV and gives a ones density of 0.625.
+
+.. list-table:: loop capacitors, a side
+   :header-rows: 1
+
+   * - Capacitor
+     - Value
+     - Made of
+   * - Cs1
+     - 2 pF
+     - four input_unit cells of 0.5 pF each
+   * - Ci1
+     - 4 pF
+     - eight 0.5 pF units in integrator1
+   * - Cs2
+     - 0.25 pF
+     - branch2
+   * - Ci2
+     - 0.5 pF
+     - two 0.25 pF units in integrator2
+
+The summing nodes of both OTAs sit at VCMI = VREFP = 0.85 V, so the OTAs
+have NMOS input pairs and the top-plate gates conduct through their PMOS
+half. The input, the outputs and VCM sit at 0.6 V.
+
+A clock runs in two phases. P1 is high while CLK is high: the comparator
+decides on the second integrator output as P1 rises, the Cs1 bottom plates
+sample the input (VCM in hold, the references on unit 0 in the self-test) and
+Cs2 samples the first integrator output. In P2 both DACs put VREFP or VREFN
+on the bottom plates by the bit, and the charge moves into Ci1 and Ci2. The
+bottom plates switch on the delayed phases P1D and P2D, 2 to 5 ns after the
+top plates. DOUT takes the bit as CLK falls.
+
+The ideal loop from zero gives 158 to 161 ones in 256 clocks at +0.25 FS and
+63 to 66 at -0.5 FS over its start states (JACMOD architecture, Loop).
+
+.. list-table:: netlists
+   :header-rows: 1
+
+   * - Level
+     - Source
+     - Contents
+   * - leaf cells
+     - ``cells/*.sch``
+     - ota1, ota2, comparator, input_unit, branch2, phase_gen, decision_logic, bias
+   * - integrator1, integrator2
+     - spice/
+     - input units or branch2, Ci, the OTA, estimated routing
+   * - jacmod_core
+     - spice/jacmod_core.spice
+     - both integrators, phase_gen, bias, comparator, decision_logic, routing between blocks
+   * - jacmod_test
+     - rtl/jacmod_test.sv
+     - test-mode logic, through the stock flow (Flow)
+
+Phase generator (phase_gen)
+---------------------------
+
+phase_gen and decision_logic are built from sg13_lv devices drawn one by
+one, with no kit standard cells. Every gate is a plain static CMOS gate.
+Each delay is a single starved stage, so a clock edge runs through about
+fifteen gate stages from CLK to the last delayed phase, two of them slow
+ramps. Both schematics connect their devices by net labels on a grid, and
+each device's note gives the reason for its size. The flattened modulator
+holds 355 PSP devices, 50 of them in phase_gen and 106 in decision_logic.
+
+Each side has one enable gate, a NOR of the clock and the other side's
+delayed phase. P1 is enabled by CLK high and P2D low, P2 by CLK low and P1D
+low. The NOR pulls down at full strength, so a phase falls within a few
+hundred picoseconds of its clock edge. It pulls up through a starved PMOS
+(0.3 um by 0.5 um) into a PMOS gate capacitor, and that slow rise sets the
+non-overlap. Two inverters after the NOR sharpen the ramp, and large
+inverters (6 um NMOS, 9 um PMOS) drive P1 and P1B, or P2 and P2B, from them.
+The phase and its complement are one small inverter apart.
+
+The delayed phase comes from a second starved stage on the same side. It is
+driven by the sharpened enable, pulls down at full strength and pulls up
+through another starved PMOS into a PMOS gate capacitor. P1D therefore rises
+four small stages after P1 and falls one ramp later. P1D is driven one
+inverter after P1DB, so the other side's NOR waits for the later of the two.
+
+A clock edge then runs as follows (falling CLK as the example): P1 and P1B
+switch, the lag ramp runs, P1DB and P1D switch, the non-overlap ramp runs,
+P2 and P2B switch, and P2DB and P2D follow three and four stages later.
+
+The lag window of 2 to 5 ns is narrow against the corner spread of any MOS
+delay. A starved stage into cap_cmim spread by a factor of 2.8 from fast to
+slow in a side run (one stage, 5 um by 5 um cap_cmim), because the
+capacitor's own corner moves with the process corner. Into a MOS gate
+capacitor the same stage spread by 2.0 to 2.1, and the whole lag path spreads
+by 2.15. The gate capacitors were sized for equal margins at both ends
+(about 0.2 ns), and layout will use some of that margin. Note that the P1D
+and P2D loads move the lag, so rerun the phases testbench at fast and slow
+after any change to them.
+
+.. list-table:: phases, netlist: schematic with 2 fF on every internal node
+   :header-rows: 1
+
+   * - Corner
+     - nonoverlap_ns
+     - p1d_lag_ns
+     - p2d_lag_ns
+     - edge_ns
+     - idd_ua
+   * - fast
+     - 2.41
+     - 2.20
+     - 2.20
+     - 0.25
+     - 1.26
+   * - typ
+     - 3.48
+     - 3.15
+     - 3.16
+     - 0.36
+     - 1.07
+   * - slow_cold
+     - 4.66
+     - 4.08
+     - 4.08
+     - 0.37
+     - 0.91
+   * - slow
+     - 5.26
+     - 4.76
+     - 4.77
+     - 0.52
+     - 0.93
+
+The phases testbench loads P1D and P2D with 45 fF each for the select gates
+and their wiring.
+
+At the slow corner P2 closes about 10 ns after the falling clock edge
+(0.3 ns for P1, 4.8 ns of lag and 5.3 ns of non-overlap), which is within the
+settling allowance.
+
+Input units and switches (input_unit, branch2)
+----------------------------------------------
+
+Every switch in the modulator is a CMOS transmission gate. The first sampling
+capacitor Cs1 is made of four identical input_unit cells, each with a 0.5 pF
+cap_cmim a side, and branch2 holds Cs2 (0.25 pF a side) of the second
+integrator.
+
+Transmission gates
+~~~~~~~~~~~~~~~~~~
+
+The hard corner for the switches is slow_cold (ss, -20 C, 1.08 V). There a
+minimum-length gate is nearly off on both halves around mid-rail, and the
+switch_ron sweep shows a 0.13 um gate peaking at about 33 kohm near 0.55 V
+against 1.2 kohm at 0.85 V. We therefore split the gates into two kinds.
+
+Charge-path gates (top plate to VCMI and to the summing node, DAC gates to
+VREFP and VREFN) work at a fixed voltage, so they use L = 0.13 um and are
+sized on the conducting half. At 0.85 V that is the PMOS, and at 0.35 V the
+NMOS. The sizing case is the charge-sharing step at the start of P2. The
+floating plate sits 0.14 V above or below the driven side, and the gate must
+carry at least 30 uA in the worse of the two directions. The worse direction is
+always the one where the floating plate is below 0.85 V (PMOS source on the
+driven side) or above 0.35 V (NMOS source on the driven side).
+
+Mid-rail gates (input to VINP/VINN, hold to VCM, Cs2 sampling from the first
+integrator) use L = 0.35 um. The kit's NMOS has a strong reverse short-channel
+effect. At slow_cold with the source at 0.6 V its Vt is 0.60 V at 0.13 um,
+0.46 V at 0.35 um and 0.36 V at 2 um, and the PMOS follows the same trend
+(0.62, 0.54, 0.51 V). Most of the drop is reached at 0.35 um, and the worst-case
+on-resistance per width is lowest there (24.7 kohm um for a 1:1 gate, against
+117 at 0.13 um and 26 at 0.5 um). A PMOS twice as wide as the NMOS balances
+the curve and puts the peak at 15.4 kohm for 1 um of NMOS and 2 um of PMOS.
+These Vt and on-resistance points come from short sweeps outside the
+project's benches (Vt at 100 nA W/L and 50 mV across).
+
+The cap_cmim terminal c0 (PLUS) is the TopMetal1 plate. The Metal5 plate (c1,
+MINUS) is larger and closer to the substrate, so c0 is placed toward the
+summing node in both cells. The kit model carries no plate parasitic, so the
+estimated wire loads (2 to 3 fF on the plates and the summing nodes) are the
+only parasitics in the schematic.
+
+.. list-table:: Gate sizes (NMOS / PMOS, W in um, L in um)
+   :header-rows: 1
+
+   * - Gate
+     - input_unit
+     - branch2
+     - Control
+   * - top plate to VCMI
+     - 2 / 4, L 0.13
+     - 1 / 2, L 0.13
+     - P1, P1B
+   * - top plate to SUMP/SUMN
+     - 2 / 4, L 0.13
+     - 1 / 2, L 0.13
+     - P2, P2B
+   * - bottom plate to VREFP
+     - 2 / 4, L 0.13
+     - 1 / 2, L 0.13
+     - SP on the p side, SN on the n side
+   * - bottom plate to VREFN
+     - 4 / 2, L 0.13
+     - 3 / 1, L 0.13
+     - SN on the p side, SP on the n side
+   * - bottom plate to VINP/VINN
+     - 2 / 4, L 0.35
+     -
+     - SIN, SINB
+   * - bottom plate to VCM
+     - 2 / 4, L 0.35
+     -
+     - SCM, SCMB
+   * - bottom plate to INP/INN
+     -
+     - 1 / 2, L 0.35
+     - P1D, P1DB
+
+Input sampling settles easily. At slow_cold one side sees the 1 kohm source,
+four input gates of 7.3 kohm in parallel and four top-plate gates of
+1.2 kohm, about 3 kohm into 2 pF, so 6 ns against a 950 ns phase. Cs2 sees
+15.4 kohm into 0.25 pF, about 4 ns. In P2 the four units put about 0.6 kohm of
+switch (top plate and DAC gate) in series with each 2 pF side, which adds
+1.2 ns to a loop whose time constant is near 29 ns.
+
+The gates load the phases lightly. P1 and P2 each drive 18 um of NMOS gate,
+P1B and P2B 36 um of PMOS gate, all at L = 0.13 um, and the OTAs' CMFB
+switches add about 0.2 pF. The top-plate gates open at 0.85 V where only the
+PMOS channel holds charge, about 2 fC for a 4 um device. The same charge lands
+on every unit and both sides, so it shows up as a common-mode step of a few mV
+and not as a signal-dependent error.
+
+Ports
+~~~~~
+
+.. list-table:: input_unit
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - analog supply, PMOS and NMOS bodies
+   * - VINP, VINN
+     - input
+     - modulator input, 0.35 to 0.85 V a side
+   * - VCM
+     - input
+     - 0.6 V, sampled in hold
+   * - VREFP, VREFN
+     - input
+     - 0.85 V and 0.35 V DAC levels
+   * - VCMI
+     - input
+     - top-plate level during P1 (the VREFP net at top level)
+   * - SUMP, SUMN
+     - inout
+     - OTA1 summing nodes, top plates join them during P2
+   * - P1, P1B
+     - input
+     - top plates to VCMI
+   * - P2, P2B
+     - input
+     - top plates to SUMP and SUMN
+   * - SIN, SINB
+     - input
+     - bottom plates to VINP and VINN
+   * - SCM, SCMB
+     - input
+     - bottom plates to VCM
+   * - SP, SPB
+     - input
+     - p side to VREFP, n side to VREFN
+   * - SN, SNB
+     - input
+     - p side to VREFN, n side to VREFP
+
+.. list-table:: branch2
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - analog supply
+   * - INP, INN
+     - input
+     - first integrator outputs, 0.2 to 1.0 V
+   * - VREFP, VREFN
+     - input
+     - DAC levels
+   * - VCMI
+     - input
+     - top-plate level during P1
+   * - SUMP, SUMN
+     - inout
+     - OTA2 summing nodes
+   * - P1, P1B
+     - input
+     - top plates to VCMI
+   * - P2, P2B
+     - input
+     - top plates to SUMP and SUMN
+   * - P1D, P1DB
+     - input
+     - bottom plates to INP and INN
+   * - SP, SPB, SN, SNB
+     - input
+     - DAC selects (DP, DPB, DN, DNB at top level)
+
+Results
+~~~~~~~
+
+All figures are on the schematic netlists of these cells.
+
+.. list-table:: switch_ron at slow_cold (ss, -20 C, 1.08 V)
+   :header-rows: 1
+
+   * - Figure
+     - input_unit
+     - branch2
+     - Need
+   * - top plate to summing node (uA)
+     - 79.3
+     - 39.7
+     - 30 min
+   * - top plate to VCMI (uA)
+     - 79.3
+     - 39.7
+     - 30 min
+   * - DAC gate to VREFP (uA)
+     - 79.3
+     - 39.7
+     - 30 min
+   * - DAC gate to VREFN (uA)
+     - 67.3
+     - 56.1
+     - 30 min
+   * - input gate, worst Ron over 0.35 to 0.85 V (kohm)
+     - 7.33
+     -
+     -
+   * - VCM gate Ron at 0.6 V (kohm)
+     - 7.33
+     -
+     -
+   * - Cs2 sampling gate, worst Ron over 0.2 to 1.0 V (kohm)
+     -
+     - 15.4
+     -
+
+The weakest charge-path figure at any other corner is 42.8 uA (branch2 top
+plate at slow). doc/switch_ron.png shows every gate against the passed
+voltage at slow_cold.
+
+Integrators and OTAs
+--------------------
+
+Integrators
+~~~~~~~~~~~
+
+The SPICE levels above the leaf cells are short. integrator1 holds the four
+input units, Ci1 as eight copies of the 0.5 pF unit capacitor a side (so the
+Cs1/Ci1 ratio of 0.5 tracks the unit), ota1 and estimated summing-node and
+output routing. integrator2 holds branch2, Ci2 as two copies of the 0.25 pF
+unit and ota2. Both integrators name their outputs in their own sense, so
+OUTP - OUTN grows by Cs/Ci times the input minus the DAC level in every P2.
+Ci therefore runs from each summing node to the output of the same name,
+which is the opposite-sign output of the OTA.
+
+Both integrators use the same fully differential two-stage Miller OTA. An NMOS
+pair (M1, M2) with its summing nodes at VCMI = 0.85 V drives PMOS loads (M3,
+M4). The first-stage outputs FP and FN drive the PMOS common-source output
+devices (M5, M6), whose NMOS sinks (M7, M8) take their gate from the
+switched-capacitor CMFB. The Miller capacitors (cap_cmim) run from FP and FN to
+OUTP and OUTN through a PMOS triode nulling resistor (MZ1, MZ2). The OTA takes
+its 5 uA at IBN in a diode-connected NMOS (MB). Every NMOS mirror (diode,
+tail, sinks) has L = 2 um, so the sinks track the diode over the corners and
+the CMFB only trims a few millivolts.
+
+Both cells have the same ports, in this order.
+
+======  ======  ==========================================================
+Port    Dir     Function
+======  ======  ==========================================================
+VDDA    inout   analog supply
+VSSA    inout   analog ground
+INP     in      non-inverting input (summing node, 0.85 V)
+INN     in      inverting input
+OUTP    out     OUTP - OUTN = +A (INP - INN), common mode 0.6 V
+OUTN    out     complementary output
+VCM     in      output common-mode reference, 0.6 V
+IBN     in      5 uA bias current into a diode-connected NMOS
+CMS     inout   joint of the CMFB sense capacitors
+CMG     in      gate of the output sinks; joined to CMS one level up
+P1      in      CMFB phase 1 (sense and refresh capacitors in parallel)
+P1B     in      complement of P1
+P2      in      CMFB phase 2 (refresh capacitors to VCM and VBN)
+P2B     in      complement of P2
+======  ======  ==========================================================
+
+Common-mode feedback
+~~~~~~~~~~~~~~~~~~~~
+
+Two 0.1 pF sense capacitors (CS1, CS2) join the outputs at CMS. Two 0.1 pF
+refresh capacitors (CR1, CR2) are charged between VCM and VBN (the IBN node)
+in P2 and put in parallel with the sense capacitors in P1. All eight switches
+are minimum transmission gates. In steady state OUT - CMS = VCM - VBN, so the
+output common-mode error equals the difference between the sink gate voltage
+that balances M5 and the diode voltage. In ota1 it is 0 to -4 mV over the
+corners (out_cm_v in ota1_loop).
+
+Loop testbenches
+~~~~~~~~~~~~~~~~
+
+ota1_loop and ota2_loop hold the CMFB switches in P2 with DC levels and load
+the OTA with its integration-phase network. The summing nodes get their DC
+through 1e12 H inductors from a vsum source. CMS gets its DC through an
+inductor from a behavioural source that imposes OUT - CMS = VCM - VBN, which
+is where the switched-capacitor CMFB settles. The inductors are open at every
+analysed frequency, so the common-mode margin is that of a continuous
+stand-in for the switched feedback. Both loops are broken with Middlebrook's
+double injection: a differential pair of probes between the summing nodes
+and the OTA inputs, and one probe between CMS and CMG. The combination
+T = (Tv Ti - 1)/(Tv + Ti + 2) was checked on a test loop with a known gain
+of 25 and finite impedances on both sides of the break. DC gain is the OTA's
+loaded gain from the pair gates to the outputs at 10 Hz. The benches fold the
+crossover phase into (-360, 0], because the broken common-mode loop of ota1
+has a sharp resonance near 110 kHz across which unwrapping is unreliable.
+
+First OTA (ota1)
+~~~~~~~~~~~~~~~~
+
+This section describes the second cut of ota1, which the figures of this
+document come from.
+
+In ota1 the nulling resistor's gate follows a replica of the output stage, so
+that it tracks 1/gm5.
+
+The headroom at 1.08 V sets most of the first stage. The kit's
+low-voltage NMOS has a low threshold, so the pair needs a high Vgs (a low
+W/L) to keep its sources low, and the weak-inversion PMOS loads need a low
+Vsg (a high W/L) to keep FP high. The first-stage common mode is set locally:
+two long PMOS triode devices (MR1, MR2) tie the load gates (XCM) to the mean
+of FP and FN at DC, and two capacitors (CX1, CX2) do the same at high
+frequency. The kit's NMOS has a poor output resistance in weak inversion, so
+a small cross-coupled PMOS pair (MX1, MX2) cancels part of the first-stage
+output conductance. The output devices see the load Vsg on their gates, so
+their current is a ratio of the tail current.
+
+ota1 sizes
+^^^^^^^^^^
+
+==========  ============  =====  ==========================================================
+Device      W/L (um)      ng     Reason
+==========  ============  =====  ==========================================================
+M1, M2      20/10         10     200 um2 for flicker. W/L 2 keeps Vgs high, so the pair has
+                                 36 mV over vdss at slow with the summing nodes at 0.85 V
+MT1..MT4    12/2          2      tail about 20 uA, gm1 for the crossover
+M3, M4      240/6         60     W/L 40 keeps FP high enough for the pair, 1440 um2 a side
+                                 cuts the load flicker
+MX1, MX2    2.5/6         1      about 1 % of the load width. The longer loads have less
+                                 gds, so 1.75 % turned the first-stage conductance negative
+MR1, MR2    0.3/40        1      unchanged, XCM at the mean of FP and FN at DC
+CX1, CX2    28 x 28       -      1.2 pF, needed for the common-mode margin with the larger
+                                 load gates on XCM
+M5, M6      72/0.5        18     about 27 uA, gm5 for the second pole at the fast corner
+M7, M8      60/2          15     sinks, six times the IBN diode
+MZ1, MZ2    16/0.5        4      nulling resistor, triode, gate at ZG, body on FP
+MZA         4.5/0.5       1      diode at the current density of M5, so ZA sits at the FP
+                                 level
+MZD         4/1           1      diode in its own well between ZA and ZG, its Vsg is the Vsg
+                                 of MZ1 and MZ2
+MZB         5/2           1      about 2.2 uA from IBN for the ZA-ZG chain
+CC1, CC2    34 x 34       -      Miller capacitors, about 1.7 pF
+MSP1, MSP2  0.3/10        1      start-up detectors on FP and FN, weak PMOS so the trip sits
+                                 near the NMOS threshold
+MSN1, MSN2  1/0.5         1      detector NMOS
+MST1, MST2  0.3/4         1      pull XCM down while a detector fires; long and narrow, so
+                                 their leakage at ff and 85 C moves XCM by little
+==========  ============  =====  ==========================================================
+
+The CMFB (CS1, CS2, CR1, CR2 and the eight transmission gates) and the bias
+diode MB are unchanged.
+
+Nulling resistor
+^^^^^^^^^^^^^^^^
+
+MZ1 sees the Vsg of the diode MZD, because ZA sits at the FP level (MZA runs
+at the current density of M5) and MZD and MZ1 both have their body on their
+source. In weak inversion the channel conductance of a triode device at zero
+Vds is its saturation current at that Vsg over kT/q, so
+
+  Rz gm5 = (I5 / I_ZB) (W/L)_ZD / (n (W/L)_Z)
+
+which depends only on a current ratio and two aspect ratios. The same holds
+in strong inversion with a square root. The schematic gives Rz gm5 = 1.7
+(fast), 1.9 (typ), 2.0 (slow) and 2.4 (slow_cold) from the operating point of
+ota1_loop, where a fixed gate at VSSA gives 3.5 at slow and over 5 at
+slow_cold. A smaller Rz also cut the sampled thermal noise: at slow, with the
+rest fixed, Rz gm5 of 4.7 gave 1.0e-10 V2 and 2.0 gave 6e-11 V2, because the first-stage noise current through Rz is amplified by
+gm5 Rz above the zero.
+
+Noise testbench
+^^^^^^^^^^^^^^^
+
+ota1_noise uses an open-loop copy of ota1 for the low-frequency densities,
+with INN grounded through 1 F and a DC servo on the outputs. The closed loop
+cannot be used there, because below a few hundred hertz its floating summing
+nodes follow the gate leakage of the pair. The sampled thermal noise is the
+closed-loop summing-node noise of the integration phase, integrated from
+100 kHz to 1 GHz, over OSR = 256 (derivation below). kT/C is 4kT/(Cs1 OSR)
+with Cs1 = 2 pF a side, at the corner temperature. The bench prints the
+three parts, their sum and the SNDR that the sum leaves for a -6 dBFS tone
+(0.03125 V2). Every noise figure is a .noise estimate.
+
+Summing-node noise and Cs1
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+During P2 the island at the summing node X holds the top plate of Cs1, the
+left plate of Ci1, Cp and the pair gates, and its total charge is conserved.
+When the top-plate switch opens at the end of P2, Cs1 leaves with the charge
+Cs1 (vx - vdac). With an OTA noise vn the summing node carries a sampled error
+vx_n, so the charge left on the island (Ci1 and Cp) changes by -Cs1 vx_n. In
+the following P1 the OTA restores X, and the output moves by Cs1 vx_n / Ci1.
+The signal enters as Cs1 vin / Ci1, so the input-referred error is exactly
+vx_n, whatever Cp is:
+
+  input-referred sampled noise = var(vx) / OSR
+
+Cp sets how much of the OTA noise reaches X (through the feedback factor
+Ci1/(Ci1 + Cs1 + Cp)), but the bench simulates X itself, so Cp and the pair's
+Cgs are already in var(vx). The ((Cs1 + Cp)/Cs1)^2 factor that ota1_noise
+applied belongs to a referral of the OTA's own input noise vn to the output in
+a parasitic-sensitive form and over-counts the node noise by 1.21 with
+Cp = 0.2 pF, so ota1_noise uses a factor of 1.
+Note that the bench leaves out the top-plate switch resistance, whose low-pass
+with Cs1 (about 0.6 ns) would remove a little more of the noise above 100 MHz,
+so the figure stays on the safe side.
+
+Sign of the ota1 gain
+^^^^^^^^^^^^^^^^^^^^^
+
+ota1_loop reports the gain as a magnitude, so a first stage whose cross-coupled
+pair MX1/MX2 overcompensates the load conductance would read as high gain.
+The bench runs one more AC point at 0.01 Hz with the differential probe
+and fails, with no figure, when
+
+* the input pair's gm cannot be read from the operating point,
+* the low-frequency gain (OUTP - OUTN)/(INP - INN) at 0.01 Hz or the loop
+  gain at 10 Hz has a negative real part, or
+* the first-stage DC conductance is negative.
+
+The first-stage conductance is gm1 over the first-stage gain
+(FP - FN)/(INP - INN) at 0.01 Hz, and it is printed as ``first_stage_us`` (table under Results). It
+takes in everything on FP and FN (the pair, the loads, MX, MR and the
+nulling resistor chain), so it reads a little above the device-sum figures of
+the redesign notes (2.03 uS at slow, 1.01 uS at typ, 0.88 uS at fast).
+
+ota1_swing holds the differential output at a target with a DC servo on the
+summing nodes and sweeps the target outward from zero in both directions.
+The gain is the slope of the DC transfer from the pair gates. A fresh
+operating point at +0.4 V a side does not converge at slow_cold, which is
+why the bench sweeps.
+
+Results
+^^^^^^^
+
+All figures are from ``signoff sim`` and the whole ``signoff run`` on the
+schematic netlist of the second cut with its start-up detectors, with the
+summing nodes at 0.85 V unless stated. The common-mode phase margins at
+vsum = 0.80 V are from the second cut just before the detectors went in,
+which moved the other loop figures by at most 0.3 dB and 0.4 degrees.
+
+============================  ======  ======  =========  ======
+ota1_loop                     typ     slow    slow_cold  fast
+============================  ======  ======  =========  ======
+dc_gain_db (min 60)           72.7    63.9    69.0       76.3
+phase_margin_deg (min 60)     68.8    72.6    73.4       63.7
+cm_phase_margin_deg (min 45)  61.4    71.0    76.4       49.3
+unity_gain_mhz                5.58    4.12    5.73       7.33
+cm_unity_gain_mhz             0.26    0.23    0.32       0.27
+out_cm_v                      0.604   0.607   0.601      0.601
+supply_ua (with IBN)          107.9   107.5   100.2      107.3
+============================  ======  ======  =========  ======
+
+Own rows (ota1_loop at vsum = 0.80 and 0.85):
+
+=========  =====  =========  ==================  =====================
+corner     vsum   gain (dB)  phase margin (deg)  cm phase margin (deg)
+=========  =====  =========  ==================  =====================
+typ        0.80   74.3       68.5                58.4
+slow       0.80   68.8       72.4                67.7
+slow_cold  0.80   71.8       72.9                74.1
+fast       0.80   77.8       63.4                45.6
+=========  =====  =========  ==================  =====================
+
+ota1_gain_input_cm asks for 63 dB, 3 dB over the specification's 60 dB.
+The slow corner at 0.85 V is the worst case at 63.9 dB.
+
+ota1_noise (input-referred, differential, .noise estimates):
+
+==========================  ========  ========  =========  ========
+figure                      typ       slow      slow_cold  fast
+==========================  ========  ========  =========  ========
+flicker_v2 (8 Hz to 1 kHz)  2.7e-11   3.8e-11   2.3e-11    2.0e-11
+thermal_sampled_v2          6.7e-11   7.6e-11   5.5e-11    6.0e-11
+ktc_v2                      3.2e-11   3.9e-11   2.7e-11    2.7e-11
+total_v2                    1.27e-10  1.52e-10  1.06e-10   1.07e-10
+sndr_estimate_db            83.9      83.1      84.7       84.6
+white_nv_rthz at 100 kHz    29.8      37.0      25.8       24.6
+==========================  ========  ========  =========  ========
+
+The SNDR estimate is the -6 dBFS tone (0.03125 V2) over the total. At slow
+the flicker splits as follows (a run of the noise deck at slow with the
+24/10 pair of an earlier step, per-device totals from ngspice): loads M3 and
+M4 about 70 %, pair about 26 %, the rest under 4 %. The loads still lead
+because gm3/gm1 is near 1.8. The pair must keep a high Vgs to stay out of
+triode at 0.85 V and 1.08 V, and the loads must keep a low Vsg for the same
+reason, so the gm ratio cannot fall below 1 in this topology. Area is the
+lever that is left.
+
+ota1_swing (DC gain against output, dB):
+
+=========  ======  ======  ======  ======  ======
+corner     0       +0.35   -0.35   +0.40   -0.40
+=========  ======  ======  ======  ======  ======
+typ        72.8    71.0    71.0    70.1    70.1
+slow       63.9    55.7    55.7    46.7    46.7
+slow_cold  69.0    64.7    64.7    57.3    57.3
+fast       76.4    75.2    75.2    74.8    74.8
+=========  ======  ======  ======  ======  ======
+
+The output budget is a gain of at least 50 dB at the -6 dBFS peak of about
+0.34 V a side at slow (JACMOD architecture, Budgets), which replaced its first
+budget of 60 mV of saturation voltage on the output devices. The second cut
+gives 55.7 dB at 0.35 V at slow, so it is met. The model carries the whole
+curve out to 0.40 V a side.
+
+First-stage conductance (``first_stage_us`` of ota1_loop, uS):
+
+=========  =====  ===============
+corner     vsum   first_stage_us
+=========  =====  ===============
+typ        0.80   0.83
+typ        0.85   1.01
+slow       0.80   1.14
+slow       0.85   2.03
+slow_cold  0.80   1.19
+slow_cold  0.85   1.64
+fast       0.80   0.73
+fast       0.85   0.88
+=========  =====  ===============
+
+The check was tried once on a copy of the tree with MX1 and MX2 at 1.75 %
+of the load width (4.2/6). ota1_loop then exits
+with "the low-frequency gain has the wrong sign" at typ (every vsum), at fast
+(every vsum) and at slow with vsum = 0.80, and no row gets a figure. Note
+that the extra AC point must run with the common-mode probe switched off,
+or the 1 A probe current swamps the differential reading.
+
+The loop-gain and swing plots (doc/ota1_loop_gain.png, doc/ota1_swing_gain.png)
+are drawn by ``make ota-plots`` from the runs of the second cut. ota1_loop writes the differential loop gain (``ota1_loop_gain.dat``:
+frequency, magnitude in dB, phase) and ota1_swing writes both halves of its
+DC sweep (``ota1_swing_pos.dat`` and ``ota1_swing_neg.dat``: differential
+output and gain in dB) into the run folder. The module ``jacmod.ota_plots``
+draws them. It reads columns by name, refuses a missing column, a ragged row,
+a value that is not a finite number, a frequency that doesn't rise, and a
+swing sweep that covers only one output sign. For each loop curve it finds
+the first falling 0 dB crossing and folds the phase margin as ota1_loop does.
+
+doc/ota1_loop_gain.png shows ota1_loop at typ, slow and fast and
+doc/ota1_swing_gain.png shows ota1_swing at all four corners, both on the
+schematic netlist of the kept design. The legend's unity gain and phase
+margin agree with the bench (5.58 MHz and 69.0 deg at typ, 4.12 and 72.9 at
+slow, 7.33 and 63.9 at fast). The loop gain also falls below about 100 Hz,
+which was not looked into. At slow the DC gain falls through 60 dB near
+0.3 V a side (55.5 dB at 0.35 V, as in the ota1_swing table).
+
+With the summing nodes at 0.90 V, outside the stated input common-mode
+range, ota1_loop at slow gives 53.3 dB.
+
+Unity gain of ota1 at slow
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The target was at least 5.5 MHz at slow and slow_cold. slow_cold already
+meets it (5.66 and 5.74 MHz). At slow the design gives 4.12 MHz because
+the pair runs in moderate inversion (gm/Id about 10 at 85 C) from a fixed
+5 uA IBN. Two limits leave little room. The estimated SNDR at slow is 83.1 dB
+against 83 dB, and the sampled thermal noise scales with 1/Cc, so Cc can't
+shrink. The startup bench at fast gives 191.8 uW against 200 uW, and the
+output-stage current follows the tail through the load-to-M5 ratio. Three
+attempts were simulated on copies of the netlist (ota1_loop on the
+schematic netlist, both vsum values):
+
+.. list-table:: ota1_loop on the schematic, both vsum values
+   :header-rows: 1
+
+   * - Attempt
+     - UGF slow (MHz)
+     - UGF slow_cold (MHz)
+     - gain slow, 0.85 V (dB)
+     - PM fast (deg)
+     - CM PM fast (deg)
+     - other
+   * - kept design
+     - 4.12
+     - 5.74
+     - 63.9
+     - 63.9
+     - 45.6
+     - SNDR 83.1 dB
+   * - 1: fifth tail device, loads 300/6 ng 75
+     - 4.61
+     - 6.44
+     - 63.5
+     - 61.4
+     - 19.4
+     - +6 uA at slow
+   * - 2: Cc 1.5 pF (32 x 32)
+     - 4.59
+     - 6.38
+     - 63.9
+     - 59.4
+     - 46.6
+     - SNDR 82.9 dB
+   * - 3: pair 24/10 ng 12
+     - 4.31
+     - 6.01
+     - 62.6
+     - 61.5
+     - 47.3
+     -
+
+Attempt 1 raises gm1 by a quarter, and the wider loads keep FP, and so the
+M5 current, where they were. The larger load gates on XCM, however, cut the
+common-mode phase margin at fast to 19.4 degrees (25.6 at vsum 0.85), and
+the extra 6 uA leaves too little of the power margin to buy it back with CX.
+Attempt 2 gives 59.4 degrees of phase margin at fast, and ota1_noise at slow
+gives 1.59e-10 V2 (82.9 dB). Attempt 3 lowers the pair's Vgs and with it the
+pair's Vds at slow, so the gain at vsum 0.85 falls to 62.6 dB. None reaches 5.5 MHz, and
+each fails another row, so the design is kept as it was. Settling at slow is
+155 ns against 400 ns (table under Whole circuit).
+
+Power
+^^^^^
+
+ota1 draws 108 uA at typ with its 5 uA IBN branch (ota1_loop), against
+45 uA in the budget. Most of it is in the output stage (about 27 uA a side),
+the rest in the four tail devices and the 2.2 uA chain of the nulling
+resistor. The analog supply power of the whole modulator is in the table
+under Whole circuit.
+
+Second OTA (ota2)
+~~~~~~~~~~~~~~~~~
+
+ota2 has the topology of ota1 with smaller devices, a 1 pF Miller capacitor
+and a nulling resistor with its gate at VSSA. The signal runs from left to
+right in its schematic (gain boost, first stage, Miller compensation, output
+stage), and the reason for each size is written beside the device. The
+capacitor sizes are written as 6e-6 rather than 6u so that xschem can print
+each capacitance on the drawing. Every internal node has an estimated wire
+load:
+
+=============================  =======
+Node                           Cw
+=============================  =======
+FP, FN, OUTP, OUTN             5 fF
+TAIL, XCM                      3 fF
+ZP, ZN                         2 fF
+RPT, RPB, RNT, RNB             1 fF
+=============================  =======
+
+ota2_loop on the schematic netlist, summing nodes at 0.85 V:
+
+============================  ======  ======  =========  ======
+ota2_loop                     typ     slow    slow_cold  fast
+============================  ======  ======  =========  ======
+dc_gain_db                    65.4    57.3    64.8       69.8
+phase_margin_deg (min 45)     80.0    88.6    104.1      74.4
+cm_phase_margin_deg (min 45)  60.6    69.3    79.5       58.1
+unity_gain_mhz                3.59    2.63    3.92       4.79
+supply_ua (with IBN)          22.5    22.7    20.8       22.3
+============================  ======  ======  =========  ======
+
+ota2 draws 22.5 uA at typ with its IBN branch, against 20 uA in the budget.
+
+Comparator (comparator)
+-----------------------
 
 The comparator is a clocked current-mode latch. An NMOS pair (M1, M2) at 5 uA of tail current drives two PMOS diodes, and each diode is mirrored 1:1.6 into one node of a cross-coupled NMOS latch (ML1, ML2). The mirror outputs are the latch's current sources, so each latch node is fed about 4 uA plus half the differential current. NMOS reset switches (MR1, MR2) hold both outputs low while RST is high. When RST falls at the start of P1, the outputs charge, meet the latch threshold, split and regenerate, and OUTP goes high when INP > INN.
 
@@ -36,7 +836,6 @@ Ports
    * - IBN
      - input
      - 5 uA from the bias cell into the reference diode MB
-
 
 Device sizes
 ~~~~~~~~~~~~
@@ -74,7 +873,7 @@ The gm/I values are from a DC operating point of single devices at tt and 27 C (
 Comparator sizing from the latch transients
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-We size the latch from its three transient phases, as in the MIDAS transient-design report (chapter 5, the simple latch and its three phases). After the reset is released both outputs charge at Idc/C. Once they reach the latch threshold the devices start to conduct and the outputs approach the diode voltage along the tanh curve (square law) or, for our weak-inversion latch, along an exponential with the constant C nUT/Idc. Then the differential current Idiff starts the regeneration with pole (gm - go)/C, and the voltage difference grows as (Idiff/(gm - go)) exp(t (gm - go)/C). An NMOS-only latch pulls the winning output up with the mirror current alone, so we add a fourth term for that output slewing from the diode level to VDDA/2.
+We size the latch from its three transient phases, as in the MIDAS transient-design report (chapter 5, the simple latch and its three transient phases). After the reset is released both outputs charge at Idc/C. Once they reach the latch threshold the devices start to conduct and the outputs approach the diode voltage along the tanh curve (square law) or, for our weak-inversion latch, along an exponential with the constant C nUT/Idc. Then the differential current Idiff starts the regeneration with pole (gm - go)/C, and the voltage difference grows as (Idiff/(gm - go)) exp(t (gm - go)/C). An NMOS-only latch pulls the winning output up with the mirror current alone, so we add a fourth term for that output slewing from the diode level to VDDA/2.
 
 In weak inversion gm = Idc/(nUT), so every term is C/Idc times a voltage:
 
@@ -83,7 +882,7 @@ In weak inversion gm = Idc/(nUT), so every term is C/Idc times a voltage:
 - regeneration until the losing side is 2 nUT down: t3 = (C/(gm - go)) ln(1 + 2 Idc/Idiff)
 - slew of the winner: t4 = C (VDDA/2 - Vd)/Idc
 
-Idiff/Idc = 2 tanh((gm/I)pair Vin/2) does not depend on Idc, so the decision time falls as 1/Idc, and it rises by 2 (C/gm) ln 10 for every decade less of input. go is a few percent of gm at the diode point and is left out. The table uses C from the first rise of OUTP (Idc/C between 0.1 V and 0.2 V) and Vd from the highest level that both outputs reach together, both from comparator_sweep (netlist: schematic).
+Idiff/Idc = 2 tanh((gm/I)pair Vin/2) does not depend on Idc, so the decision time falls as 1/Idc, and it rises by 2 (C/gm) ln 10 for every decade less of input. go is a few percent of gm at the diode point and is left out. The table uses C from the first rise of OUTP (Idc/C between 0.1 V and 0.2 V) and Vd from the highest level that both outputs reach together, both from comparator_sweep on the schematic as it was before the layout, with an estimated 3 fF on OUTP and OUTN.
 
 .. list-table:: 1 mV input, Idc 4 uA
    :header-rows: 1
@@ -124,7 +923,38 @@ Idiff/Idc = 2 tanh((gm/I)pair Vin/2) does not depend on Idc, so the decision tim
 
 The slow column uses the gm/I of the slow corner (15.4 /V latch, 24.8 /V pair). The prediction is 4 % high at typical and 20 % high at slow. From OUTP at VDDA/2 to BIT takes another 1.0 to 1.2 ns, mostly the winning output climbing at Idc/C to the trip point of the threshold inverter.
 
-comparator_sweep at typ (doc/comparator_sweep.png) shows both dependences. Against the bias, 1.17 to 14.9 uA of Idc, the decision time runs from 12.6 ns to 1.00 ns on a straight line through the origin of 1/Idc, and the prediction lies within 5 %. Against the input, from 0.1 mV to 10 mV, it falls by about 0.8 ns a decade (4.37, 3.59, 2.71 ns), against 0.9 ns a decade predicted. At 100 mV the pair is saturated and the simulation (1.53 ns) is faster than the model (2.24 ns).
+``make comparator-sweep`` runs comparator_sweep at typ on today's schematic, which has no wire loads, and on the extracted comparator, and draws both in doc/comparator_sweep.png. Each prediction uses the C and Vd of its own run.
+
+.. list-table:: comparator_sweep at typ
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - C a latch node (cap_ff)
+     - 11.6 fF
+     - 15.5 fF
+   * - Idc at 5 uA of IBN
+     - 4.11 uA
+     - 4.11 uA
+   * - decision at 1 mV, to OUTP at VDDA/2
+     - 3.08 ns (predicted 3.00)
+     - 4.73 ns (predicted 4.03)
+   * - Idc from 1.17 to 14.9 uA, 1 mV
+     - 10.79 to 0.86 ns
+     - 16.49 to 1.35 ns
+   * - 0.1, 1, 10 and 100 mV at 5 uA
+     - 3.75, 3.08, 2.32, 1.30 ns
+     - 5.21, 4.73, 3.59, 1.98 ns
+
+Both netlists lie on straight lines through the origin of 1/Idc. On the schematic the prediction is within 5 % over the whole bias range. On the extracted cell it is 14 to 18 % low, because C is taken from the first rise of OUTP, while in regeneration the latch sees the 5.1 fF between OUTP and OUTN about twice. A decade less input costs 0.7 to 0.8 ns on the schematic and 0.5 to 1.1 ns extracted. At 100 mV the pair is saturated and both runs are faster than the prediction.
+
+A failed measure keeps its old value, so the bench sets every event to -1
+before it measures and checks each one before it prints a figure, and it
+checks that every transient reached its end. A copy of the schematic run
+with the 1 mV input point turned into -1 mV stopped with "comparator_sweep:
+no reset edge or no OUTP decision at -1000 uV" and exit code 1, and the plot
+then refuses the missing figure.
 
 Because time goes as 1/Idc and only as the log of Idiff, we spend current on the latch and none on preamplification, as the report's design knowledge recommends (chapter 5, remarks on the simple latch, and chapter 6, design knowledge). The design goal of 10 ns at the slow corners would allow about half of today's Idc, but the comparator current is already inside its 15 uA budget and the margin covers the extracted layout.
 
@@ -177,22 +1007,8 @@ right. VDDA runs along the top and VSSA along the bottom. Every internal net is
 a wire, and only the input pair's bodies are tied by label. The reason for each
 size stands beside its device.
 
-The estimated wire loads CwP and CwN (3 fF each on OUTP and OUTN) are gone,
-because the extracted layout now carries the wiring and LVS refuses ideal
-elements. The new netlist (build/xschem/comparator.spice) was compared device
-by device with the last generated one:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Devices
-     - Result
-   * - XM1, XM2, XMB, XMT, XMPD1, XMPD2, XMPO1, XMPO2, XML1, XML2, XMR1, XMR2
-     - same nets, model and sizes
-   * - CwP, CwN
-     - only in the generated netlist (removed wire loads)
-
-The port order (VDDA VSSA INP INN RST OUTP OUTN IBN) is unchanged.
+The schematic carries no estimated wire load, because the extracted layout
+carries the wiring and LVS refuses ideal elements.
 
 Layout
 ^^^^^^
@@ -373,10 +1189,8 @@ for the master latch's pass gate. The rest of decision_logic is left out.
      - 4.35 ns
      - 6.99 ns
 
-The jacmod run with the extracted comparator used a copy of
-signoff/jacmod.toml with a [[cell]] entry that gives the comparator its
-layout, so decision_logic stayed a schematic. DOUT and BIT showed no glitch in
-either run. The extracted comparator is about 60 % slower than the bare
+In the jacmod run decision_logic is its schematic with wire loads, and the
+comparator is extracted. DOUT and BIT show no glitch in either run. The extracted comparator is about 60 % slower than the bare
 schematic. The increase comes mostly from the latch nodes, which carry 6 fF
 more wiring than estimated, close to half of it as coupling between OUTP and
 OUTN. It keeps 13 ns of margin to the 20 ns row and 3 ns to
@@ -384,13 +1198,16 @@ the 10 ns stretch row. Cutting the OUTP to OUTN coupling (wider spacing of the
 output buses and risers) is the first step if more margin is needed.
 
 comparator_offset over the 30 mismatch samples at typ, with the extracted
-comparator in the jacmod configuration, gives a sigma of 2.43 mV (-4.38 to
+comparator, gives a sigma of 2.43 mV (-4.38 to
 +4.56 mV), against 3.18 mV on the schematic and 8 mV allowed. The two runs do
 not draw the same mismatch, because the extracted netlist has one device a
 finger.
 
-Not run on the extracted comparator: comparator_sweep, the whole-modulator
-benches and the crossings.
+Every bench of signoff/jacmod.toml and crossings/crossings.toml that holds
+the comparator runs its extracted netlist, because both give the comparator
+its layout: the whole-circuit benches, settling, comparator_delay,
+comparator_offset, comparator_sweep and the model's block runs.
+``make comparator-sweep`` runs comparator_sweep on both netlists.
 
 Results
 ~~~~~~~
@@ -399,127 +1216,9 @@ The decision_time row (at most 20 ns at slow and slow_cold) and its stretch row 
 
 The comparator draws 13.2 uA while held in reset and 9.1 uA after a decision at typ (comparator_sweep), about 11 uA or 13 uW over a clock, against 15 uA. The 5 uA at IBN is counted in the bias cell.
 
-Design failures
-~~~~~~~~~~~~~~~
+Decision logic (decision_logic)
+-------------------------------
 
-- The first DOUT glitch counter integrated abs(d DOUT/dt) in a behavioural source, and a clean run read one extra transition because of integration error. Edges are now counted on the saved waveform at 30 % and 70 % of VDDA, so a pulse that reaches either level counts.
-- Measures in the control block cannot read .param values such as vdd, so the first comparator_delay found nothing. Levels now come from v(vdda) and the time windows from the measured reset edges.
-- comparator_delay with method=gear stopped with "timestep too small" at ff, 85 C and 1.08 V, 3.6 ns into a decision. A decoupling capacitor and a smaller gmin did not help. The default trapezoidal method with reltol=1e-4 runs at every corner and crossing.
-- With decision_logic in the loop, comparator_offset took 18 s a sample and comparator_sweep 52 s, almost all in the operating points of the standard cells of the first decision_logic. Both benches now load the comparator with 5 fF a side for the threshold inverter gates.
-- The latch capacitance was first taken from the 0.05 V to 0.15 V rise at every bias, and the measure failed at 10 and 20 uA, where the reset switches no longer hold the outputs below 0.05 V. It is now taken once, at 5 uA, between 0.1 V and 0.2 V.
-- The diode row was first placed 1.3 um from the left edge, like the input
-  pair. Its DP strap at x = 7.1 um would have run 0.04 um from the pair's DN
-  strap at 6.9 um, where both pass between the DP and DN buses, shorting DP to
-  DN. The row was moved to 2.1 um, which also puts the diodes' DN straps on top
-  of the pair's and keeps same-net pads from sitting 0.1 um apart.
-- The SVG that xschem exports lost every wire and label when converted with
-  ImageMagick, so the first look at the drawing showed only the devices.
-  rsvg-convert renders it completely.
-
-Phase generator and decision logic (phase_gen, decision_logic)
---------------------------------------------------------------
-
-Both cells are built from sg13_lv devices drawn one by one, with no kit
-standard cells. Every gate is a plain static CMOS gate. Each delay is a
-single starved stage, so a clock edge runs through about fifteen gate stages
-from CLK to the last delayed phase, two of them slow ramps. Both schematics
-connect their devices by net labels on a grid, and each device's note gives
-the reason for its size.
-
-.. list-table:: PSP devices in the flattened modulator
-   :header-rows: 1
-
-   * - Cell
-     - Standard-cell version
-     - This version
-   * - phase_gen
-     - 332
-     - 50
-   * - decision_logic
-     - 188
-     - 106
-   * - whole modulator
-     - 719
-     - 355
-
-Phase generator
-~~~~~~~~~~~~~~~
-
-Each side has one enable gate, a NOR of the clock and the other side's
-delayed phase. P1 is enabled by CLK high and P2D low, P2 by CLK low and P1D
-low. The NOR pulls down at full strength, so a phase falls within a few
-hundred picoseconds of its clock edge. It pulls up through a starved PMOS
-(0.3 um by 0.5 um) into a PMOS gate capacitor, and that slow rise sets the
-non-overlap. Two inverters after the NOR sharpen the ramp, and large
-inverters (6 um NMOS, 9 um PMOS) drive P1 and P1B, or P2 and P2B, from them.
-The phase and its complement are one small inverter apart.
-
-The delayed phase comes from a second starved stage on the same side. It is
-driven by the sharpened enable, pulls down at full strength and pulls up
-through another starved PMOS into a PMOS gate capacitor. P1D therefore rises
-four small stages after P1 and falls one ramp later. P1D is driven one
-inverter after P1DB, so the other side's NOR waits for the later of the two.
-
-A clock edge then runs as follows (falling CLK as the example): P1 and P1B
-switch, the lag ramp runs, P1DB and P1D switch, the non-overlap ramp runs,
-P2 and P2B switch, and P2DB and P2D follow three and four stages later.
-
-The lag window of 2 to 5 ns is narrow against the corner spread of any MOS
-delay. A starved stage into cap_cmim spread by a factor of 2.8 from fast to
-slow in a side run (one stage, 5 um by 5 um cap_cmim), because the
-capacitor's own corner moves with the process corner. Into a MOS gate
-capacitor the same stage spread by 2.0 to 2.1, and the whole lag path spreads
-by 2.15. The gate capacitors were sized for equal margins at both ends
-(about 0.2 ns), and layout will use some of that margin. Note that the P1D
-and P2D loads move the lag, so rerun the phases testbench at fast and slow
-after any change to them.
-
-.. list-table:: phases, netlist: schematic with 2 fF on every internal node
-   :header-rows: 1
-
-   * - Corner
-     - nonoverlap_ns
-     - p1d_lag_ns
-     - p2d_lag_ns
-     - edge_ns
-     - idd_ua
-   * - fast
-     - 2.41
-     - 2.20
-     - 2.20
-     - 0.25
-     - 1.26
-   * - typ
-     - 3.48
-     - 3.15
-     - 3.16
-     - 0.36
-     - 1.07
-   * - slow_cold
-     - 4.66
-     - 4.08
-     - 4.08
-     - 0.37
-     - 0.91
-   * - slow
-     - 5.26
-     - 4.76
-     - 4.77
-     - 0.52
-     - 0.93
-
-The phases testbench loads P1D and P2D with 45 fF each for the select gates
-and their wiring.
-
-At the slow corner P2 closes about 10 ns after the falling clock edge
-(0.3 ns for P1, 4.8 ns of lag and 5.3 ns of non-overlap), which is within the
-settling allowance.
-
-Decision logic
-~~~~~~~~~~~~~~
-
-The comparator outputs first pass through two threshold inverters (2 um PMOS
-against a 0.3 um NMOS at minimum length), whose trip point stays above the
 0.30 to 0.39 V that both latch outputs reach before they split. Their outputs
 set and reset a NAND latch that gives BIT, high when OUTP wins.
 
@@ -603,7 +1302,7 @@ takes about 20 s.
    * - typ, slow, slow_cold, fast
      - 0
 
-A side run before the bench existed gave the slowest 10 to 90 % select edge
+A side run gave the slowest 10 to 90 % select edge
 under these loads as 0.80 ns at slow, 0.76 ns at slow_cold, 0.54 ns at typ
 and 0.36 ns at fast, and DOUT took 2.2 ns into 1 pF at slow.
 
@@ -689,725 +1388,8 @@ a negative glitch count. A copy of the bench with DOUT tied to ground through
 1" and exit code 1 at typ, and signoff reported the decision_time row as not
 measured.
 
-Design failures
-~~~~~~~~~~~~~~~
-
-- The first gate capacitors (2 um by 1.5 um) gave a lag of 1.40 ns and a
-  non-overlap of 1.54 ns at fast. Both capacitors were made about 1.7 times
-  larger (2 um by 2.7 um for the non-overlap, 2 um by 2.5 um for the lag), and
-  the lag, then 2.04 ns at fast, was moved to 2.8 um to balance the margins.
-- The 2 fF wire loads on every internal node pushed the lag at slow to
-  5.03 ns, over its 5 ns window (phases at slow). The lag capacitor went back
-  from 2.8 um to 2.6 um, which gives 2.20 ns at fast and 4.77 ns at slow.
-- With the first select drivers the DP and DN complements took 1.04 ns to
-  rise at slow. The PMOS of those NAND gates went from 5 um to 7 um.
-- A kit poly resistor (rppd) was considered for the delays, since its corner
-  spread is only about 1.25, but it was not tried, because the MOS gate
-  capacitors met the lag window at every corner. cap_cmim spread too much,
-  as described above.
-- The whole modulator with both new cells stopped with a timestep failure
-  under default options. The clock source and the wire loads described under
-  Whole circuit mend it at every corner.
-
-Integrator OTAs (ota1, ota2)
-----------------------------
-
-Both integrators use the same fully differential two-stage Miller OTA. An NMOS
-pair (M1, M2) with its summing nodes at VCMI = 0.85 V drives PMOS loads (M3,
-M4). The first-stage outputs FP and FN drive the PMOS common-source output
-devices (M5, M6), whose NMOS sinks (M7, M8) take their gate from the
-switched-capacitor CMFB. The Miller capacitors (cap_cmim) run from FP and FN to
-OUTP and OUTN through a PMOS triode nulling resistor (MZ1, MZ2). In ota1 the
-nulling resistor's gate follows a replica of the output stage, so that it
-tracks 1/gm5. ota2 is the first-cut circuit with smaller devices, a 1 pF
-Miller capacitor and a nulling resistor with its gate at VSSA.
-
-The OTA takes its 5 uA at IBN in a diode-connected NMOS (MB). Every NMOS
-mirror (diode, tail, sinks) has L = 2 um, so the sinks track the diode over
-the corners and the CMFB only trims a few millivolts.
-
-Ports
-~~~~~
-
-Both cells have the same ports, in this order.
-
-======  ======  ==========================================================
-Port    Dir     Function
-======  ======  ==========================================================
-VDDA    inout   analog supply
-VSSA    inout   analog ground
-INP     in      non-inverting input (summing node, 0.85 V)
-INN     in      inverting input
-OUTP    out     OUTP - OUTN = +A (INP - INN), common mode 0.6 V
-OUTN    out     complementary output
-VCM     in      output common-mode reference, 0.6 V
-IBN     in      5 uA bias current into a diode-connected NMOS
-CMS     inout   joint of the CMFB sense capacitors
-CMG     in      gate of the output sinks; joined to CMS one level up
-P1      in      CMFB phase 1 (sense and refresh capacitors in parallel)
-P1B     in      complement of P1
-P2      in      CMFB phase 2 (refresh capacitors to VCM and VBN)
-P2B     in      complement of P2
-======  ======  ==========================================================
-
-The second cut of ota1 keeps the topology and the ports of the first and
-changes the sizes that set its noise, its gain at the slow corner and its
-compensation. The first cut left the SNDR row 0.4 dB (2.8e-10 V2 in band at
-slow), with three quarters of the flicker from the weak-inversion loads, and
-a nulling resistor with its gate at VSSA that spread the unity gain to
-16 MHz at slow_cold. Its pair also sat 15 mV from triode at slow, so the gain
-fell below 60 dB above a summing-node voltage of 0.857 V.
-
-The headroom at 1.08 V still sets most of the first stage. The kit's
-low-voltage NMOS has a low threshold, so the pair needs a high Vgs (a low
-W/L) to keep its sources low, and the weak-inversion PMOS loads need a low
-Vsg (a high W/L) to keep FP high. The first-stage common mode is set locally:
-two long PMOS triode devices (MR1, MR2) tie the load gates (XCM) to the mean
-of FP and FN at DC, and two capacitors (CX1, CX2) do the same at high
-frequency. The kit's NMOS has a poor output resistance in weak inversion, so
-a small cross-coupled PMOS pair (MX1, MX2) cancels part of the first-stage
-output conductance. The output devices see the load Vsg on their gates, so
-their current is a ratio of the tail current.
-
-ota1 sizes
-~~~~~~~~~~
-
-==========  ============  =====  ==========================================================
-Device      W/L (um)      ng     Reason
-==========  ============  =====  ==========================================================
-M1, M2      20/10         10     200 um2 for flicker. W/L 2 keeps Vgs high, so the pair has
-                                 36 mV over vdss at slow with the summing nodes at 0.85 V
-MT1..MT4    12/2          2      tail about 20 uA (14 uA before), gm1 for the crossover
-M3, M4      240/6         60     W/L 40 keeps FP high enough for the pair, 1440 um2 a side
-                                 (120 before) cuts the load flicker
-MX1, MX2    2.5/6         1      about 1 % of the load width. The longer loads have less
-                                 gds, so 1.75 % turned the first-stage conductance negative
-MR1, MR2    0.3/40        1      unchanged, XCM at the mean of FP and FN at DC
-CX1, CX2    28 x 28       -      1.2 pF, needed for the common-mode margin with the larger
-                                 load gates on XCM
-M5, M6      72/0.5        18     about 27 uA, gm5 for the second pole at the fast corner
-M7, M8      60/2          15     sinks, six times the IBN diode
-MZ1, MZ2    16/0.5        4      nulling resistor, triode, gate at ZG, body on FP
-MZA         4.5/0.5       1      diode at the current density of M5, so ZA sits at the FP
-                                 level
-MZD         4/1           1      diode in its own well between ZA and ZG, its Vsg is the Vsg
-                                 of MZ1 and MZ2
-MZB         5/2           1      about 2.2 uA from IBN for the ZA-ZG chain
-CC1, CC2    34 x 34       -      Miller capacitors, about 1.7 pF (1.3 pF before)
-MSP1, MSP2  0.3/10        1      start-up detectors on FP and FN, weak PMOS so the trip sits
-                                 near the NMOS threshold
-MSN1, MSN2  1/0.5         1      detector NMOS
-MST1, MST2  0.3/4         1      pull XCM down while a detector fires; long and narrow, so
-                                 their leakage at ff and 85 C moves XCM by little
-==========  ============  =====  ==========================================================
-
-The CMFB (CS1, CS2, CR1, CR2 and the eight transmission gates) and the bias
-diode MB are unchanged.
-
-Nulling resistor
-~~~~~~~~~~~~~~~~
-
-MZ1 sees the Vsg of the diode MZD, because ZA sits at the FP level (MZA runs
-at the current density of M5) and MZD and MZ1 both have their body on their
-source. In weak inversion the channel conductance of a triode device at zero
-Vds is its saturation current at that Vsg over kT/q, so
-
-  Rz gm5 = (I5 / I_ZB) (W/L)_ZD / (n (W/L)_Z)
-
-which depends only on a current ratio and two aspect ratios. The same holds
-in strong inversion with a square root. The schematic gives Rz gm5 = 1.7
-(fast), 1.9 (typ), 2.0 (slow) and 2.4 (slow_cold) from the operating point of
-ota1_loop, where the first cut's fixed gate gave 3.5 at slow and over 5 at
-slow_cold. A smaller Rz also cut the sampled thermal noise: at slow, with the
-rest fixed, Rz gm5 of 4.7 gave 1.0e-10 V2 and 2.0 gave 6e-11 V2 (old
-formula), because the first-stage noise current through Rz is amplified by
-gm5 Rz above the zero.
-
-Common-mode feedback
-~~~~~~~~~~~~~~~~~~~~
-
-Two 0.1 pF sense capacitors (CS1, CS2) join the outputs at CMS. Two 0.1 pF
-refresh capacitors (CR1, CR2) are charged between VCM and VBN (the IBN node)
-in P2 and put in parallel with the sense capacitors in P1. All eight switches
-are minimum transmission gates. In steady state OUT - CMS = VCM - VBN, so the
-output common-mode error equals the difference between the sink gate voltage
-that balances M5 and the diode voltage. It is 0 to -4 mV over the corners
-(out_cm_v in ota1_loop).
-
-Testbenches
-~~~~~~~~~~~
-
-ota1_loop and ota2_loop hold the CMFB switches in P2 with DC levels and load
-the OTA with its integration-phase network. The summing nodes get their DC
-through 1e12 H inductors from a vsum source. CMS gets its DC through an
-inductor from a behavioural source that imposes OUT - CMS = VCM - VBN, which
-is where the switched-capacitor CMFB settles. The inductors are open at every
-analysed frequency. Both loops are broken with Middlebrook's double
-injection: a differential pair of probes between the summing nodes and the
-OTA inputs, and one probe between CMS and CMG. The combination
-T = (Tv Ti - 1)/(Tv + Ti + 2) was checked on a test loop with a known gain
-of 25 and finite impedances on both sides of the break. DC gain is the OTA's
-loaded gain from the pair gates to the outputs at 10 Hz.
-
-ota1_noise uses an open-loop copy of ota1 for the low-frequency densities,
-with INN grounded through 1 F and a DC servo on the outputs. The closed loop
-cannot be used there, because below a few hundred hertz its floating summing
-nodes follow the gate leakage of the pair. The sampled thermal noise is the
-closed-loop summing-node noise of the integration phase, integrated from
-100 kHz to 1 GHz, over OSR = 256 (derivation below). kT/C is 4kT/(Cs1 OSR)
-with Cs1 = 2 pF a side, at the corner temperature. The bench prints the
-three parts, their sum and the SNDR that the sum leaves for a -6 dBFS tone
-(0.03125 V2). Every noise figure is a .noise estimate.
-
-Summing-node noise and Cs1
-^^^^^^^^^^^^^^^^^^^^^^^^^^
-
-During P2 the island at the summing node X holds the top plate of Cs1, the
-left plate of Ci1, Cp and the pair gates, and its total charge is conserved.
-When the top-plate switch opens at the end of P2, Cs1 leaves with the charge
-Cs1 (vx - vdac). With an OTA noise vn the summing node carries a sampled error
-vx_n, so the charge left on the island (Ci1 and Cp) changes by -Cs1 vx_n. In
-the following P1 the OTA restores X, and the output moves by Cs1 vx_n / Ci1.
-The signal enters as Cs1 vin / Ci1, so the input-referred error is exactly
-vx_n, whatever Cp is:
-
-  input-referred sampled noise = var(vx) / OSR
-
-Cp sets how much of the OTA noise reaches X (through the feedback factor
-Ci1/(Ci1 + Cs1 + Cp)), but the bench simulates X itself, so Cp and the pair's
-Cgs are already in var(vx). The ((Cs1 + Cp)/Cs1)^2 factor that ota1_noise
-applied belongs to a referral of the OTA's own input noise vn to the output in
-a parasitic-sensitive form and over-counts the node noise by 1.21 with
-Cp = 0.2 pF. ota1_noise now uses a factor of 1. With the old factor the slow total of the second cut would be 1.68e-10 V2
-(82.7 dB).
-Note that the bench leaves out the top-plate switch resistance, whose low-pass
-with Cs1 (about 0.6 ns) would remove a little more of the noise above 100 MHz,
-so the figure stays on the safe side.
-
-Sign of the ota1 gain
-^^^^^^^^^^^^^^^^^^^^^
-
-ota1_loop reports the gain as a magnitude, so a first stage whose cross-coupled
-pair MX1/MX2 overcompensates the load conductance would read as high gain.
-The bench now runs one more AC point at 0.01 Hz with the differential probe
-and fails, with no figure, when
-
-* the input pair's gm cannot be read from the operating point,
-* the low-frequency gain (OUTP - OUTN)/(INP - INN) at 0.01 Hz or the loop
-  gain at 10 Hz has a negative real part, or
-* the first-stage DC conductance is negative.
-
-The first-stage conductance is gm1 over the first-stage gain
-(FP - FN)/(INP - INN) at 0.01 Hz, and it is printed as ``first_stage_us`` (table under Results). It
-takes in everything on FP and FN (the pair, the loads, MX, MR and the
-nulling resistor chain), so it reads a little above the device-sum figures of
-the redesign notes (2.03 uS at slow, 1.01 uS at typ, 0.88 uS at fast).
-
-ota1_swing holds the differential output at a target with a DC servo on the
-summing nodes and sweeps the target outward from zero in both directions.
-The gain is the slope of the DC transfer from the pair gates. A fresh
-operating point at +0.4 V a side does not converge at slow_cold, which is
-why the bench sweeps.
-
-Results
-~~~~~~~
-
-All figures are from ``signoff sim`` and the whole ``signoff run`` on the
-schematic netlist of the second cut with its start-up detectors, with the
-summing nodes at 0.85 V unless stated. The common-mode phase margins at
-vsum = 0.80 V are from the second cut just before the detectors went in,
-which moved the other loop figures by at most 0.3 dB and 0.4 degrees.
-
-============================  ======  ======  =========  ======
-ota1_loop                     typ     slow    slow_cold  fast
-============================  ======  ======  =========  ======
-dc_gain_db (min 60)           72.7    63.9    69.0       76.3
-phase_margin_deg (min 60)     68.8    72.6    73.4       63.7
-cm_phase_margin_deg (min 45)  61.4    71.0    76.4       49.3
-unity_gain_mhz                5.58    4.12    5.73       7.33
-cm_unity_gain_mhz             0.26    0.23    0.32       0.27
-out_cm_v                      0.604   0.607   0.601      0.601
-supply_ua (with IBN)          107.9   107.5   100.2      107.3
-============================  ======  ======  =========  ======
-
-Own rows (ota1_loop at vsum = 0.80 and 0.85):
-
-=========  =====  =========  ==================  =====================
-corner     vsum   gain (dB)  phase margin (deg)  cm phase margin (deg)
-=========  =====  =========  ==================  =====================
-typ        0.80   74.3       68.5                58.4
-slow       0.80   68.8       72.4                67.7
-slow_cold  0.80   71.8       72.9                74.1
-fast       0.80   77.8       63.4                45.6
-=========  =====  =========  ==================  =====================
-
-ota1_gain_input_cm now asks for 63 dB, 3 dB over the specification's 60 dB.
-The slow corner at 0.85 V is the worst case at 63.9 dB.
-
-ota1_noise (input-referred, differential, .noise estimates):
-
-==========================  ========  ========  =========  ========
-figure                      typ       slow      slow_cold  fast
-==========================  ========  ========  =========  ========
-flicker_v2 (8 Hz to 1 kHz)  2.7e-11   3.8e-11   2.3e-11    2.0e-11
-thermal_sampled_v2          6.7e-11   7.6e-11   5.5e-11    6.0e-11
-ktc_v2                      3.2e-11   3.9e-11   2.7e-11    2.7e-11
-total_v2                    1.27e-10  1.52e-10  1.06e-10   1.07e-10
-sndr_estimate_db            83.9      83.1      84.7       84.6
-white_nv_rthz at 100 kHz    29.8      37.0      25.8       24.6
-==========================  ========  ========  =========  ========
-
-The SNDR estimate is the -6 dBFS tone (0.03125 V2) over the total. At slow
-the flicker splits as follows (a run of the noise deck at slow with the
-24/10 pair of an earlier step, per-device totals from ngspice): loads M3 and
-M4 about 70 %, pair about 26 %, the rest under 4 %. The loads still lead
-because gm3/gm1 is near 1.8. The pair must keep a high Vgs to stay out of
-triode at 0.85 V and 1.08 V, and the loads must keep a low Vsg for the same
-reason, so the gm ratio cannot fall below 1 in this topology. Area is the
-lever that is left.
-
-ota1_swing (DC gain against output, dB):
-
-=========  ======  ======  ======  ======  ======
-corner     0       +0.35   -0.35   +0.40   -0.40
-=========  ======  ======  ======  ======  ======
-typ        72.8    71.0    71.0    70.1    70.1
-slow       63.9    55.7    55.7    46.7    46.7
-slow_cold  69.0    64.7    64.7    57.3    57.3
-fast       76.4    75.2    75.2    74.8    74.8
-=========  ======  ======  ======  ======  ======
-
-The output budget is a gain of at least 50 dB at the -6 dBFS peak of about
-0.34 V a side at slow (architecture, Budgets), which replaced its first
-budget of 60 mV of saturation voltage on the output devices. The second cut
-gives 55.7 dB at 0.35 V at slow, so it is met. The model carries the whole
-curve out to 0.40 V a side.
-
-First-stage conductance (``first_stage_us`` of ota1_loop, uS):
-
-=========  =====  ===============
-corner     vsum   first_stage_us
-=========  =====  ===============
-typ        0.80   0.83
-typ        0.85   1.01
-slow       0.80   1.14
-slow       0.85   2.03
-slow_cold  0.80   1.19
-slow_cold  0.85   1.64
-fast       0.80   0.73
-fast       0.85   0.88
-=========  =====  ===============
-
-The check was tried once on a copy of the tree outside the project with
-MX1 and MX2 at the old 1.75 % of the load width (4.2/6). ota1_loop then exits
-with "the low-frequency gain has the wrong sign" at typ (every vsum), at fast
-(every vsum) and at slow with vsum = 0.80, and no row gets a figure. Note
-that the extra AC point must run with the common-mode probe switched off.
-A first version left it on from the common-mode loop, so the 1 A probe
-current swamped the differential reading and slow failed on the good design.
-
-ota2_loop on the schematic netlist, summing nodes at 0.85 V:
-
-============================  ======  ======  =========  ======
-ota2_loop                     typ     slow    slow_cold  fast
-============================  ======  ======  =========  ======
-dc_gain_db                    65.4    57.3    64.8       69.8
-phase_margin_deg (min 45)     80.0    88.6    104.1      74.4
-cm_phase_margin_deg (min 45)  60.6    69.3    79.5       58.1
-unity_gain_mhz                3.59    2.63    3.92       4.79
-supply_ua (with IBN)          22.5    22.7    20.8       22.3
-============================  ======  ======  =========  ======
-
-The wire loads move the phase margins by less than 0.2 degrees from the
-first cut (80.1, 88.7, 104.2 and 74.5 degrees).
-
-The loop-gain and swing plots (doc/ota1_loop_gain.png, doc/ota1_swing_gain.png)
-are drawn by ``make ota-plots`` from the runs of the second cut. ota1_loop writes the differential loop gain (``ota1_loop_gain.dat``:
-frequency, magnitude in dB, phase) and ota1_swing writes both halves of its
-DC sweep (``ota1_swing_pos.dat`` and ``ota1_swing_neg.dat``: differential
-output and gain in dB) into the run folder. The module ``jacmod.ota_plots``
-draws them. It reads columns by name, refuses a missing column, a ragged row,
-a value that is not a finite number, a frequency that doesn't rise, and a
-swing sweep that covers only one output sign. For each loop curve it finds
-the first falling 0 dB crossing and folds the phase margin as ota1_loop does.
-
-doc/ota1_loop_gain.png shows ota1_loop at typ, slow and fast and
-doc/ota1_swing_gain.png shows ota1_swing at all four corners, both on the
-schematic netlist of the kept design. The legend's unity gain and phase
-margin agree with the bench (5.58 MHz and 69.0 deg at typ, 4.12 and 72.9 at
-slow, 7.33 and 63.9 at fast). The loop gain also falls below about 100 Hz,
-which was not looked into. At slow the DC gain falls through 60 dB near
-0.3 V a side (55.5 dB at 0.35 V, as in the ota1_swing table).
-
-With the summing nodes at 0.90 V, outside the stated input common-mode
-range, ota1_loop at slow gives 53.3 dB (49.9 dB with the first cut).
-
-Netlists against the first cut
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The drawn ota1 was compared device by device (model, W, L, ng, m and
-connections by net name) with the first cut's netlist. 29 of 45 devices are
-identical. The differences are exactly the intended ones::
-
-    added    CWRNB: RNB VSSA 1f m=1
-    added    CWRNT: RNT VSSA 1f m=1
-    added    CWRPB: RPB VSSA 1f m=1
-    added    CWRPT: RPT VSSA 1f m=1
-    added    CWTAIL: TAIL VSSA 3f m=1
-    added    CWXCM: XCM VSSA 3f m=1
-    added    CWZA: ZA VSSA 1f m=1
-    added    CWZG: ZG VSSA 3f m=1
-    added    CWZN: ZN VSSA 2f m=1
-    added    CWZP: ZP VSSA 2f m=1
-    changed  XCC1: ZP OUTP cap_cmim l=29.4u m=1 w=29.4u
-          -> XCC1: ZP OUTP cap_cmim l=34u m=1 w=34u
-    changed  XCC2: ZN OUTN cap_cmim l=29.4u m=1 w=29.4u
-          -> XCC2: ZN OUTN cap_cmim l=34u m=1 w=34u
-    changed  XCX1: FP XCM cap_cmim l=10u m=1 w=10u
-          -> XCX1: FP XCM cap_cmim l=28u m=1 w=28u
-    changed  XCX2: FN XCM cap_cmim l=10u m=1 w=10u
-          -> XCX2: FN XCM cap_cmim l=28u m=1 w=28u
-    changed  XM1: FP INP TAIL VSSA sg13_lv_nmos l=5u m=1 ng=5 w=20u
-          -> XM1: FP INP TAIL VSSA sg13_lv_nmos l=10u m=1 ng=10 w=20u
-    changed  XM2: FN INN TAIL VSSA sg13_lv_nmos l=5u m=1 ng=5 w=20u
-          -> XM2: FN INN TAIL VSSA sg13_lv_nmos l=10u m=1 ng=10 w=20u
-    changed  XM3: FP XCM VDDA VDDA sg13_lv_pmos l=2u m=1 ng=15 w=60u
-          -> XM3: FP XCM VDDA VDDA sg13_lv_pmos l=6u m=1 ng=60 w=240u
-    changed  XM4: FN XCM VDDA VDDA sg13_lv_pmos l=2u m=1 ng=15 w=60u
-          -> XM4: FN XCM VDDA VDDA sg13_lv_pmos l=6u m=1 ng=60 w=240u
-    changed  XM5: OUTP FP VDDA VDDA sg13_lv_pmos l=0.5u m=1 ng=14 w=56u
-          -> XM5: OUTP FP VDDA VDDA sg13_lv_pmos l=0.5u m=1 ng=18 w=72u
-    changed  XM6: OUTN FN VDDA VDDA sg13_lv_pmos l=0.5u m=1 ng=14 w=56u
-          -> XM6: OUTN FN VDDA VDDA sg13_lv_pmos l=0.5u m=1 ng=18 w=72u
-    changed  XM7: OUTP CMG VSSA VSSA sg13_lv_nmos l=2u m=1 ng=9 w=36u
-          -> XM7: OUTP CMG VSSA VSSA sg13_lv_nmos l=2u m=1 ng=15 w=60u
-    changed  XM8: OUTN CMG VSSA VSSA sg13_lv_nmos l=2u m=1 ng=9 w=36u
-          -> XM8: OUTN CMG VSSA VSSA sg13_lv_nmos l=2u m=1 ng=15 w=60u
-    added    XMT3: TAIL IBN VSSA VSSA sg13_lv_nmos l=2u m=1 ng=2 w=12u
-    added    XMT4: TAIL IBN VSSA VSSA sg13_lv_nmos l=2u m=1 ng=2 w=12u
-    changed  XMX1: FP FN VDDA VDDA sg13_lv_pmos l=2u m=1 ng=1 w=1.05u
-          -> XMX1: FP FN VDDA VDDA sg13_lv_pmos l=6u m=1 ng=1 w=2.5u
-    changed  XMX2: FN FP VDDA VDDA sg13_lv_pmos l=2u m=1 ng=1 w=1.05u
-          -> XMX2: FN FP VDDA VDDA sg13_lv_pmos l=6u m=1 ng=1 w=2.5u
-    changed  XMZ1: FP VSSA ZP VDDA sg13_lv_pmos l=0.5u m=1 ng=1 w=3u
-          -> XMZ1: ZP ZG FP FP sg13_lv_pmos l=0.5u m=1 ng=4 w=16u
-    changed  XMZ2: FN VSSA ZN VDDA sg13_lv_pmos l=0.5u m=1 ng=1 w=3u
-          -> XMZ2: ZN ZG FN FN sg13_lv_pmos l=0.5u m=1 ng=4 w=16u
-    added    XMZA: ZA ZA VDDA VDDA sg13_lv_pmos l=0.5u m=1 ng=1 w=4.5u
-    added    XMZB: ZG IBN VSSA VSSA sg13_lv_nmos l=2u m=1 ng=1 w=5u
-    added    XMZD: ZG ZG ZA ZA sg13_lv_pmos l=1u m=1 ng=1 w=4u
-    45 devices before, 60 after, 29 identical
-
-MZ1 and MZ2 now have their source on FP and their body on FP, which is why
-their pin order changed.
-
-ota2 drawn
-~~~~~~~~~~
-
-ota2 is now drawn in xschem in the same manner as ota1. The signal runs from
-left to right (gain boost, first stage, Miller compensation, output stage),
-supplies are at the top and bottom of each stage, matched devices sit side by
-side, and the reason for each size is written beside the device. The ports
-and their order are unchanged, and so are all sizes. The capacitor sizes are
-written as 6e-6 rather than 6u so that xschem can print each capacitance on
-the drawing. Every internal node now has an estimated wire load:
-
-=============================  =======
-Node                           Cw
-=============================  =======
-FP, FN, OUTP, OUTN             5 fF
-TAIL, XCM                      3 fF
-ZP, ZN                         2 fF
-RPT, RPB, RNT, RNB             1 fF
-=============================  =======
-
-The drawn netlist was compared device by device with the netlist of the
-first cut (model, connections by net name, and every parameter by value)::
-
-    added    CWFN: FN VSSA 5f
-    added    CWFP: FP VSSA 5f
-    changed  CWOUTN: OUTN VSSA 2f -> 5f
-    changed  CWOUTP: OUTP VSSA 2f -> 5f
-    added    CWRNB: RNB VSSA 1f
-    added    CWRNT: RNT VSSA 1f
-    added    CWRPB: RPB VSSA 1f
-    added    CWRPT: RPT VSSA 1f
-    added    CWTAIL: TAIL VSSA 3f
-    added    CWXCM: XCM VSSA 3f
-    added    CWZN: ZN VSSA 2f
-    added    CWZP: ZP VSSA 2f
-    42 devices before, 52 after, 40 identical
-
-Every transistor and MIM capacitor is identical. ota1's caps were rewritten
-the same way, and the same comparison gives 60 of 60 devices identical.
-
-Unity gain of ota1 at slow
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The target was at least 5.5 MHz at slow and slow_cold. slow_cold already
-meets it (5.66 and 5.74 MHz). At slow the design gives 4.12 MHz because
-the pair runs in moderate inversion (gm/Id about 10 at 85 C) from a fixed
-5 uA IBN. Two limits leave little room. The estimated SNDR at slow is 83.1 dB
-against 83 dB, and the sampled thermal noise scales with 1/Cc, so Cc can't
-shrink. The startup bench at fast gives 191.8 uW against 200 uW, and the
-output-stage current follows the tail through the load-to-M5 ratio. Three
-attempts were simulated on netlist copies outside the tree (ota1_loop on the
-schematic netlist, both vsum values):
-
-.. list-table:: ota1_loop on the schematic, both vsum values
-   :header-rows: 1
-
-   * - Attempt
-     - UGF slow (MHz)
-     - UGF slow_cold (MHz)
-     - gain slow, 0.85 V (dB)
-     - PM fast (deg)
-     - CM PM fast (deg)
-     - other
-   * - kept design
-     - 4.12
-     - 5.74
-     - 63.9
-     - 63.9
-     - 45.6
-     - SNDR 83.1 dB
-   * - 1: fifth tail device, loads 300/6 ng 75
-     - 4.61
-     - 6.44
-     - 63.5
-     - 61.4
-     - 19.4
-     - +6 uA at slow
-   * - 2: Cc 1.5 pF (32 x 32)
-     - 4.59
-     - 6.38
-     - 63.9
-     - 59.4
-     - 46.6
-     - SNDR 82.9 dB
-   * - 3: pair 24/10 ng 12
-     - 4.31
-     - 6.01
-     - 62.6
-     - 61.5
-     - 47.3
-     -
-
-Attempt 1 raises gm1 by a quarter, and the wider loads keep FP, and so the
-M5 current, where they were. The larger load gates on XCM, however, cut the
-common-mode phase margin at fast to 19.4 degrees (25.6 at vsum 0.85), and
-the extra 6 uA leaves too little of the power margin to buy it back with CX.
-Attempt 2 gives 59.4 degrees of phase margin at fast, and ota1_noise at slow
-gives 1.59e-10 V2 (82.9 dB). Attempt 3 lowers the pair's Vgs and with it the
-pair's Vds at slow, so the gain at vsum 0.85 falls to 62.6 dB. None reaches 5.5 MHz, and
-each fails another row, so the design is kept as it was. Settling at slow is
-155 ns against 400 ns (table under Whole circuit).
-
-Problems met
-~~~~~~~~~~~~
-
-The second cut:
-
-
-Larger pair out of Vds
-    The 40/10 pair with 120/4 loads left the pair 10 mV in triode at slow
-    (54.8 dB), because the longer pair has a lower Vth and so a higher tail.
-    A 20/10 pair (W/L 2) raises Vgs, and 240/6 loads (W/L 40) lower Vsg.
-
-Sampled thermal noise from the nulling resistor
-    With the tracking chain first sized for Rz gm5 of 4.7 the sampled thermal
-    noise stayed at 1.0e-10 V2. Rz gm5 near 2 brought it to 6e-11 V2.
-
-Common-mode loop with large loads
-    The 240/6 load gates put several picofarads on XCM, and the common-mode
-    phase margin fell to 26 to 40 degrees (negative with 0.35 pF CX). CX of
-    1.2 pF a side restores it, at some cost to the differential margin at the
-    fast corner, because CX loads FP for the differential signal.
-
-Phase margin at the fast corner
-    With 56/0.5 output devices the fast corner gave 49 to 56 degrees. 72/0.5
-    output devices (27 uA) and 1.7 pF Miller capacitors give 63.9.
-
-Negative first-stage conductance
-    With 1.75 % cross-coupling on the longer loads the gain at typ and fast
-    changed sign (ota1_swing printed "argument out of range for db", and the
-    slope was about -16000), while ota1_loop still read 84 dB because it takes
-    the magnitude. At 2.5/6 (about 1 %) the net first-stage conductance is
-    +0.31 uS at fast, +0.68 at typ and +1.88 at slow.
-
-Slow start with the large loads
-    In the whole sign-off run the startup bench missed its row at slow_cold
-    (316 mV of common-mode error, 2.0 mW) and gave 106 mV at slow. The supply
-    ramp couples XCM upward through the gates of the 240/6 loads (0.87 V at
-    slow_cold when VDDA reached 1.08 V), which shuts the loads off. The pair
-    then holds FP and FN near 0.05 V, M5 and M6 drive the outputs to the rail
-    and the CMFB raises CMG, and MR alone pulls XCM down with a time constant
-    of about 50 us on some 20 pF of load gates (the first cut had 3 pF). Two
-    diode clamps from XCM to FP and FN (0.5/4 PMOS) helped at slow (2.2 mV)
-    but not at slow_cold (163 mV with the body at VDDA, 126 mV with the body
-    at XCM), because a clamp holds XCM a threshold above FP, which still
-    leaves the loads weak when cold. The start-up detectors (MSP, MSN, MST)
-    instead pull XCM down while FP or FN sits under the NMOS threshold, and
-    gave 7.2 mV and 141 uW at slow_cold in a run with the clamps still in.
-    The clamps were then removed, because they leaked at ff, 85 C and 1.08 V
-    and cost 9 degrees of phase margin there (57.8 degrees). A 1/1 MST did
-    the same through its own leakage, and the 0.3/4 MST gives 64.6 degrees
-    (ota1_loop at ff_hot_low). The final figures are in the table under
-    Whole circuit.
-
-The first cut:
-
-Pair wired for positive feedback
-    The first netlist had M1 (INP) on the FP side that drives OUTN. The loop
-    gain phase read -183 degrees at 1 kHz. M1 now drains into FP, which
-    drives M5 and OUTP.
-
-Wide fingers shift the threshold
-    A PMOS drawn as 200 um in two fingers of 100 um showed an absolute Vth of 0.64 V
-    against 0.36 V for the same width in twenty fingers. Every device now has
-    fingers of 5 um or less.
-
-Pair out of Vds at the slow corner
-    A 50/2 pair, or 24/2 loads, left the pair 0.07 to 0.10 V of Vds at 85 C
-    and 1.08 V, and the gain fell to 35 to 45 dB. The fix is a 20/5 pair and
-    60/2 loads, as described above.
-
-Low NMOS output resistance
-    Sinks of 40/4 to 240/8 at 15 uA all showed 5 to 9 uS. Longer sinks do not
-    help, so the gain comes from the cross-coupled pair in the first stage.
-
-Nulling resistor too large when cold
-    With a 2/0.5 triode the zero fell near 10 MHz at slow_cold and the loop
-    gain flattened between 2 and 20 MHz. At 3/0.5 the zero stays above the
-    crossover at the other corners.
-
-Resonance of the broken common-mode loop
-    With CMG held (CMS to CMG broken), the first-stage common-mode network
-    gives a sharp peak near 110 kHz, 66 dB high at slow_cold, and the phase
-    rises through it. The closed loop has no such mode: a 1 uA, 200 ns
-    common-mode kick at the outputs settles within 2 us without ringing at
-    slow_cold and fast (transient run by hand, not in CI). The benches fold
-    the crossover phase into (-360, 0] because unwrapping across the peak
-    is unreliable.
-
-Diode and cross-coupled loads
-    Loads made of a mirrored current source plus an equal diode and
-    cross-coupled pair removed the common-mode RC network, but the output
-    current then depended on the difference of two mirrors (50 to 68 uA over
-    the corners) and slow_cold found a dead operating point. That version was
-    dropped.
-
-Operating point
-    Newton landed on dead states (IBN near -0.9 V) at slow_cold in the loop
-    and noise benches. Node sets on CMS, CMG, IBN, the summing nodes, FP, FN
-    and XCM fix it, and every bench checks its operating point and prints
-    failing figures when it is off.
-
-Power
-~~~~~
-
-ota1 draws 108 uA and ota2 22.5 uA at typ, each with its 5 uA IBN branch
-(ota1_loop and ota2_loop), against 45 uA and 20 uA in the budget. ota1 draws
-49 uA more than in the first cut. Most of it is in the wider output stage,
-the rest in the fourth tail device and the 2.2 uA chain of the nulling
-resistor. The analog supply power of the whole modulator is in the table
-under Whole circuit.
-
-Switches and bias (input_unit, branch2, bias)
----------------------------------------------
-
-Every switch in the modulator is a CMOS transmission gate. The first sampling
-capacitor Cs1 is made of four identical input_unit cells, each with a 0.5 pF
-cap_cmim a side, and branch2 holds Cs2 (0.25 pF a side) of the second
-integrator, and bias mirrors the bench current to the OTAs and the
-comparator.
-
-Transmission gates
-~~~~~~~~~~~~~~~~~~
-
-The hard corner for the switches is slow_cold (ss, -20 C, 1.08 V). There a
-minimum-length gate is nearly off on both halves around mid-rail, and the
-switch_ron sweep shows a 0.13 um gate peaking at about 33 kohm near 0.55 V
-against 1.2 kohm at 0.85 V. We therefore split the gates into two kinds.
-
-Charge-path gates (top plate to VCMI and to the summing node, DAC gates to
-VREFP and VREFN) work at a fixed voltage, so they use L = 0.13 um and are
-sized on the conducting half. At 0.85 V that is the PMOS, and at 0.35 V the
-NMOS. The sizing case is the charge-sharing step at the start of P2. The
-floating plate sits 0.14 V above or below the driven side, and the gate must
-carry at least 30 uA in the worse of the two directions. The worse direction is
-always the one where the floating plate is below 0.85 V (PMOS source on the
-driven side) or above 0.35 V (NMOS source on the driven side).
-
-Mid-rail gates (input to VINP/VINN, hold to VCM, Cs2 sampling from the first
-integrator) use L = 0.35 um. The kit's NMOS has a strong reverse short-channel
-effect. At slow_cold with the source at 0.6 V its Vt is 0.60 V at 0.13 um,
-0.46 V at 0.35 um and 0.36 V at 2 um, and the PMOS follows the same trend
-(0.62, 0.54, 0.51 V). Most of the drop is reached at 0.35 um, and the worst-case
-on-resistance per width is lowest there (24.7 kohm um for a 1:1 gate, against
-117 at 0.13 um and 26 at 0.5 um). A PMOS twice as wide as the NMOS balances
-the curve and puts the peak at 15.4 kohm for 1 um of NMOS and 2 um of PMOS.
-These Vt and on-resistance points come from short sweeps outside the
-project's benches (Vt at 100 nA W/L and 50 mV across).
-
-The cap_cmim terminal c0 (PLUS) is the TopMetal1 plate. The Metal5 plate (c1,
-MINUS) is larger and closer to the substrate, so c0 is placed toward the
-summing node in both cells. The kit model carries no plate parasitic, so the
-estimated wire loads (2 to 3 fF on the plates and the summing nodes) are the
-only parasitics in the schematic.
-
-.. list-table:: Gate sizes (NMOS / PMOS, W in um, L in um)
-   :header-rows: 1
-
-   * - Gate
-     - input_unit
-     - branch2
-     - Control
-   * - top plate to VCMI
-     - 2 / 4, L 0.13
-     - 1 / 2, L 0.13
-     - P1, P1B
-   * - top plate to SUMP/SUMN
-     - 2 / 4, L 0.13
-     - 1 / 2, L 0.13
-     - P2, P2B
-   * - bottom plate to VREFP
-     - 2 / 4, L 0.13
-     - 1 / 2, L 0.13
-     - SP on the p side, SN on the n side
-   * - bottom plate to VREFN
-     - 4 / 2, L 0.13
-     - 3 / 1, L 0.13
-     - SN on the p side, SP on the n side
-   * - bottom plate to VINP/VINN
-     - 2 / 4, L 0.35
-     -
-     - SIN, SINB
-   * - bottom plate to VCM
-     - 2 / 4, L 0.35
-     -
-     - SCM, SCMB
-   * - bottom plate to INP/INN
-     -
-     - 1 / 2, L 0.35
-     - P1D, P1DB
-
-Input sampling settles easily. At slow_cold one side sees the 1 kohm source,
-four input gates of 7.3 kohm in parallel and four top-plate gates of
-1.2 kohm, about 3 kohm into 2 pF, so 6 ns against a 950 ns phase. Cs2 sees
-15.4 kohm into 0.25 pF, about 4 ns. In P2 the four units put about 0.6 kohm of
-switch (top plate and DAC gate) in series with each 2 pF side, which adds
-1.2 ns to a loop whose time constant is near 29 ns.
-
-The gates load the phases lightly. P1 and P2 each drive 18 um of NMOS gate,
-P1B and P2B 36 um of PMOS gate, all at L = 0.13 um, and the OTAs' CMFB
-switches add about 0.2 pF. The top-plate gates open at 0.85 V where only the
-PMOS channel holds charge, about 2 fC for a 4 um device. The same charge lands
-on every unit and both sides, so it shows up as a common-mode step of a few mV
-and not as a signal-dependent error.
-
-Bias
-~~~~
+Bias (bias)
+-----------
 
 IBIAS enters in a diode-connected NMOS stack (MNIN with the cascode MNCIN,
 five fingers each), which is mirrored with one finger into a 1 uA leg. That
@@ -1419,87 +1401,6 @@ The NMOS cascodes hold the drain of the 1 uA leg at the input diode's drain
 voltage. Without them the leg sees 0.3 to 0.5 V more drain voltage than the
 diode, and even at L = 4 um the outputs ran 4 to 19% high over the corners.
 IBIAS sits at 0.55 to 0.72 V.
-
-Ports
-~~~~~
-
-.. list-table:: input_unit
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Function
-   * - VDDA, VSSA
-     - supply
-     - analog supply, PMOS and NMOS bodies
-   * - VINP, VINN
-     - input
-     - modulator input, 0.35 to 0.85 V a side
-   * - VCM
-     - input
-     - 0.6 V, sampled in hold
-   * - VREFP, VREFN
-     - input
-     - 0.85 V and 0.35 V DAC levels
-   * - VCMI
-     - input
-     - top-plate level during P1 (the VREFP net at top level)
-   * - SUMP, SUMN
-     - inout
-     - OTA1 summing nodes, top plates join them during P2
-   * - P1, P1B
-     - input
-     - top plates to VCMI
-   * - P2, P2B
-     - input
-     - top plates to SUMP and SUMN
-   * - SIN, SINB
-     - input
-     - bottom plates to VINP and VINN
-   * - SCM, SCMB
-     - input
-     - bottom plates to VCM
-   * - SP, SPB
-     - input
-     - p side to VREFP, n side to VREFN
-   * - SN, SNB
-     - input
-     - p side to VREFN, n side to VREFP
-
-.. list-table:: branch2
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Function
-   * - VDDA, VSSA
-     - supply
-     - analog supply
-   * - INP, INN
-     - input
-     - first integrator outputs, 0.2 to 1.0 V
-   * - VREFP, VREFN
-     - input
-     - DAC levels
-   * - VCMI
-     - input
-     - top-plate level during P1
-   * - SUMP, SUMN
-     - inout
-     - OTA2 summing nodes
-   * - P1, P1B
-     - input
-     - top plates to VCMI
-   * - P2, P2B
-     - input
-     - top plates to SUMP and SUMN
-   * - P1D, P1DB
-     - input
-     - bottom plates to INP and INN
-   * - SP, SPB, SN, SNB
-     - input
-     - DAC selects (DP, DPB, DN, DNB at top level)
-
 
 .. list-table:: bias
    :header-rows: 1
@@ -1516,52 +1417,6 @@ Ports
    * - IB_OTA1, IB_OTA2, IB_CMP
      - output
      - 5 uA each into the blocks' NMOS diodes
-
-Results
-~~~~~~~
-
-All figures are on the schematic netlists of these cells.
-
-.. list-table:: switch_ron at slow_cold (ss, -20 C, 1.08 V)
-   :header-rows: 1
-
-   * - Figure
-     - input_unit
-     - branch2
-     - Need
-   * - top plate to summing node (uA)
-     - 79.3
-     - 39.7
-     - 30 min
-   * - top plate to VCMI (uA)
-     - 79.3
-     - 39.7
-     - 30 min
-   * - DAC gate to VREFP (uA)
-     - 79.3
-     - 39.7
-     - 30 min
-   * - DAC gate to VREFN (uA)
-     - 67.3
-     - 56.1
-     - 30 min
-   * - input gate, worst Ron over 0.35 to 0.85 V (kohm)
-     - 7.33
-     -
-     -
-   * - VCM gate Ron at 0.6 V (kohm)
-     - 7.33
-     -
-     -
-   * - Cs2 sampling gate, worst Ron over 0.2 to 1.0 V (kohm)
-     -
-     - 15.4
-     -
-
-The weakest charge-path figure at any other corner is 42.8 uA (branch2 top
-plate at slow). doc/switch_ron.png shows every gate against the passed
-voltage at slow_cold.
-
 
 .. list-table:: bias outputs into the OTA's 10/2 um diode (IB_OTA2 forced to 0.6 V)
    :header-rows: 1
@@ -1595,768 +1450,6 @@ voltage at slow_cold.
 The bias figures come from a short operating-point run outside the project's
 benches, with the bench's IBIAS source (5 uA, 10 Mohm, 2 pF). IB_CMP fed a
 4/2 um diode like the comparator's.
-
-Simulation notes
-~~~~~~~~~~~~~~~~
-
-- ngspice's default truncation error control (trtol = 7) put the P1D lag
-  0.4 ns long at slow, with the maximum step at 0.2 ns. The phases bench sets
-  trtol = 0.5, which agrees with a 50 ps maximum step within 30 ps and runs
-  in under a minute.
-- A 20 ps maximum step over 4 us with every node saved took more than
-  10 minutes and 1.4 GB. The bench now saves only the phases and the supply.
-- xschem exits with code 10 and no message when a symbol is missing (inpin.sym
-  for ipin.sym). The netlist is still written, without the missing pins.
-- In a .control block a vector made after one analysis is not visible after
-  the next, and destroy removes plots, not vectors. switch_ron keeps the
-  charge-path currents in variables between its operating points.
-
-Whole circuit
--------------
-
-The SPICE levels above the leaf cells are short. integrator1 holds the four
-input units, Ci1 as eight copies of the 0.5 pF unit capacitor a side (so the
-Cs1/Ci1 ratio of 0.5 tracks the unit), ota1 and estimated summing-node and
-output routing. integrator2 holds branch2, Ci2 as two copies of the 0.25 pF
-unit and ota2. Both integrators name their outputs in their own sense, so
-OUTP - OUTN grows by Cs/Ci times the input minus the DAC level in every P2.
-Ci therefore runs from each summing node to the output of the same name,
-which is the opposite-sign output of the OTA. jacmod_core joins the phase
-generator, the bias, both integrators, the comparator (reset by P1B) and
-decision_logic, and adds estimated routing on the long nets between blocks.
-HOLD and UNIT are core inputs, held low by the benches until the test-mode
-controller drives them.
-
-The whole-circuit benches (modulator, modulator_negative, startup) drive the
-core pins as the chip is driven: supplies through 1 ohm, references through
-100 ohm with 10 pF at the pin, the bias current from a source with 10 Mohm and
-2 pF, the inputs through 1 kohm a side, CLK through 50 ohm with 1 ns edges and
-DOUT into 1 pF. The modulator benches start the summing nodes at VCMI and the
-outputs at VCM (.ic), count 256 clocks after 16 clocks of settling, and leave
-the ones count to python/jacmod/bitstream.py, which samples DOUT at every
-rising CLK edge (half a period away from its change on the falling edge) and
-refuses a level near mid-rail. The startup bench ramps VDDA from 0 V in 10 us
-with the clock running and the input at zero, so the summing nodes must find
-VCMI through the top-plate gates alone.
-
-First integrator settling
-~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The settling bench (benches/settling.sp) holds everything after the first
-integrator in place: the second integrator, the extracted comparator on its
-outputs and decision_logic, so the first integrator sees its real DAC drive
-and the second its real load. The input sits at -FS, so with BIT at 0 every
-P2 feeds -FS back and the first integrator holds still at zero. The second
-integrator then climbs by 0.25 V a clock, so it starts from -0.7 V
-differential and is still near -0.2 V at the decision of clock 2. The input
-moves to +FS during P2 of clock 1, and clock 2 carries the full-scale step of
-0.5 V differential at the first integrator's output. The figure is the time
-from P2 rising to the last entry into 0.1 % of the final value, 5 ns before
-P2 falls.
-
-The bench prints nothing unless BIT is 0 at the P2 of clock 2 and the step is
-0.5 V within 0.1 V, so a wrong DAC level cannot pass as a fast settling. BIT
-starts at 0 (.ic): in the first version the decision logic's latch was left
-half-way by the operating point and fed a half DAC level in the P2 before the
-first clock edge, which moved the first integrator by 0.2 V at slow and set
-BIT to 1 in clock 2. The first cut's bench, with ideal sources on the
-comparator outputs, needed seven clocks before the step. Two are enough now,
-so the transient is 6.1 us long instead of 16 us.
-
-Simulation time and the timestep failure
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The first whole-circuit deck, with the standard-cell phase generator and
-decision logic (719 PSP devices), took about 15 s a clock at typ with
-reltol=1e-4, far over the 4.4 s a clock that 20 minutes for 272 clocks
-allows. Almost all of that time went into the clock edges: about 130 accepted
-time points after each edge, against a handful in the rest of the phase.
-Rebuilding phase_gen and decision_logic from single devices (355 devices in
-all) cut the cost to about 1.5 s a clock with default options.
-
-With default options, however, ngspice stops on some clock edges with
-"timestep too small" and "trouble with node vdda". The stop is reproducible
-for a given deck and moves with the corner, the options and small changes of
-the circuit. What was found:
-
-- vdda is the first node of the deck, and an operating point computed without
-  the .ic lines returns NaN on every node. So the stop is a NaN from a device
-  evaluation that then fills the solution, not a slow convergence.
-- The stop needs both integrators in the circuit. It went away in one run
-  each when integrator1 alone was fed from an ideal supply, when the phase
-  generator was replaced by ideal phases, or when 2 fF of wiring was put on
-  every internal node of phase_gen (with the comparator replaced by bench
-  sources). None of these held in every other case tried.
-- In a failing run at fast the series node of a phase_gen NOR (UP2) swung to
-  -2.0 V, a stack node of the DOUT master latch to +2.6 V, and the floating
-  plate islands of the units (both plates open during the non-overlap) to
-  -0.27 V and +1.64 V. These are nodes with only junction capacitance, kicked
-  by the gate overlap of large devices and by switch charge. Wiring
-  capacitance on the logic nodes brought UP2 to -0.42 V but left the others.
-- Options that did not remove the stop: method=gear (also with maxord=1),
-  trtol of 2, 3 or 50, xmu=0.4, chgtol, vntol, abstol and gmin changes,
-  rshunt from 1e10 to 1e12, cshunt of 0.1 and 1 fF, KLU, pivot settings, a
-  20 ns or 10 ns step limit, a decoupling capacitor on VDDA, a 1 pF clock
-  pin and a smooth clock without breakpoints.
-
-The first cut therefore ran with trtol=1, reltol=1e-4 and a 20 ns step
-limit, the setting under which the longest runs completed, and the runs
-that still stopped were listed as open.
-
-What stops the runs
-~~~~~~~~~~~~~~~~~~~
-
-PSP reaches ngspice through OSDI and has no voltage limiting, so at a
-switching step one Newton iterate can run away on a logic node with little
-capacitance (-5 to -9 V, then 1e9 V, then NaN). For OSDI devices ngspice 45
-retries the failed step from that iterate, so the NaN is never cleared and
-every smaller step fails too. This is why no option made a lasting
-difference. What decides a run is whether one time step swallows a whole
-switching event. At the stopping edges the PULSE clock's end-of-rise
-breakpoint was lost, and the first step after the edge was 2 ns long, taking
-in the 1 ns rise and all of the logic switching at once.
-
-Three changes together complete every whole-circuit run:
-
-- The clock is one PWL period repeated with r=0, whose period boundary lies
-  in the quiet low phase (benches/sources.spice). A PWL period that starts on
-  an edge stops at the same edge as PULSE, because the repeat lands just
-  short of the corner and sets no breakpoint there.
-- Every internal node of phase_gen and decision_logic carries an estimated
-  wire load of 2 fF, and BIT 3 fF, which a drawn cell would give them anyway.
-- The tight options stay: trtol=1 and reltol=1e-4, with method=gear in
-  startup and settling.
-
-.. list-table:: whole-circuit benches, comparator extracted, other cells schematic, committed options
-   :header-rows: 1
-
-   * - Bench
-     - typ
-     - slow
-     - slow_cold
-     - fast
-   * - modulator (ones in 256 clocks)
-     - 160 (0.625)
-     - 159 (0.621)
-     - 160 (0.625)
-     - 160 (0.625)
-   * - modulator_negative
-     - 64 (0.250)
-     -
-     -
-     -
-   * - startup: common-mode error, power
-     - 5.2 mV, 174.2 uW
-     - 6.3 mV, 157.3 uW
-     - 7.0 mV, 142.4 uW
-     - 3.8 mV, 192.0 uW
-   * - settling
-     - 174 ns
-     - 155 ns
-     - 148 ns
-     - 106 ns
-
-These are from the whole ``signoff run`` of signoff/jacmod.toml with the
-second-cut ota1 and the drawn comparator, except settling at typ and fast,
-which ``signoff sim`` gave with the same netlists. Settling is slower at typ
-than at slow, and the cause was not looked into. The first cut gave 160 ones at every corner, 64
-ones, 1.7 to 6.8 mV and 96.9 to 128.0 uW in the same benches.
-
-The ideal count at +0.25 FS is 158 to 161 and at -0.5 FS 63 to 66.
-
-Simulation cost
-~~~~~~~~~~~~~~~
-
-The runs above were made with ``signoff sim``, one ngspice thread each,
-eight at a time on the 8-core machine. The 272-clock modulator took 1913 s
-at typ (7.0 s a clock), 2021 s at slow_cold (7.4 s), 2134 s at fast (7.8 s)
-and 1732 s at slow (6.4 s, run with fewer others beside it), and modulator_negative took 1993 s at typ (7.3 s). startup
-took 346 to 508 s for its 40 clocks, and settling about 2 minutes a
-corner. In a whole ``signoff run`` from a clean clone on the same machine the
-modulator took 1669 to 1894 s over the four corners (6.1 to 7.0 s a clock),
-modulator_negative 1796 s and startup 320 to 462 s, and the run ended after
-32 minutes. This is still over the budget of 4.4 s a clock (20 minutes for 272
-clocks), so the long benches set ``minutes = 60`` and the simulation time
-stays open.
-
-One attempt to cut the cost loosened reltol to 3e-4 with trtol=1 kept, in
-a copy of the tree. The modulator then took 1447 s at typ (5.3 s a clock,
-160 ones) and modulator_negative 1483 s (5.5 s, 64 ones), about 25 % faster
-with the same counts, and settling gave the same figures (264 ns at slow).
-The modulator also counted 159 ones at slow (1314 s) and 160 at slow_cold
-(1480 s). But at fast it stopped with "timestep too small" at 511.8 us, in
-clock 262 of 272, and startup stopped at slow_cold at 3.78 us, during the
-supply ramp, so the committed decks keep reltol=1e-4.
-
-Two more attempts stayed inside the deck, on a 24-clock cut of the modulator
-at typ with the first-cut OTAs. The decks already save only CLK and DOUT.
-
-- A larger step limit (tran 20n with tmax of 100 ns or 500 ns in place of the
-  20 ns that the print step sets) cut the accepted time points by 7 % (20231
-  to 18627) and left the run time and DOUT unchanged (199 s, 206 s and
-  206 s, three runs side by side). The time goes into the steps around the
-  clock edges, not the quiet phases.
-- abstol=1e-10 and vntol=1e-5 on top of trtol=1 and reltol=1e-4 gave the
-  same DOUT in 172 s against 178 s for the committed options, run side by
-  side on an idle machine, so about 3 %. With these options the whole set of
-  long benches completed at every corner (modulator 160, 159, 160 and 160
-  ones at typ, slow, slow_cold and fast, modulator_negative 64, startup
-  1.8 to 6.6 mV), but the saving is too small to change the committed decks.
-
-The remaining route was the segmented transient of the tool notes, taken
-below.
-
-With the second-cut ota1 and the extracted comparator the long benches got
-slower. In the whole ``signoff run`` on 8 cores the modulator took 2208 s
-(slow_cold), 2324 s (slow), 2360 s (fast) and 2529 s (typ), that is 8.1 to
-9.3 s a clock, modulator_negative 2302 s and startup 389 to 437 s a corner.
-The run ended after 45 minutes. The sum over every bench, corner and sample
-of that run is 13659 s (228 minutes), over the 200 minutes that a 2-core
-machine would allow under CI's 120-minute limit. The first cut's modulator
-took 6.1 to 7.0 s a clock in the same kind of run, so about a third of the
-time came with the second cut. The cause was not found in this step.
-
-Segmented transient
-~~~~~~~~~~~~~~~~~~~
-
-The two modulator benches now run their 272 clocks in segments of 34
-clocks (python/jacmod/segmented.py, a command bench). A segment is a
-plain ngspice run of the bench's circuit (benches/modulator.sp or
-modulator_negative.sp, the same circuit as before) with trtol=1 alone,
-which runs about twice as fast as the tight set. Every segment ends
-100 ns before a rising clock edge, 870 ns into P2, where the integrators
-have settled and nothing switches, and the repeating PWL clock needs no
-shift because the segment is a whole number of clocks. The next segment
-starts with ``.ic`` on every circuit node at that point (about 200 nodes,
-floating plates and internal nets of every cell included), and its operating
-point holds them there, so the charge on every capacitor carries over. Only
-the internal nodes of the compact models (names with ``#``) are left to the
-operating point. The bench's own ``.ic`` lines set the first segment.
-``.option interp`` keeps 100 points a clock, so the boundary falls on a
-stored point.
-
-Where a loose segment stops, the record is cut at the last clock boundary it
-reached, and the next two clocks are run again from there with the tight
-set (trtol=1, reltol=1e-4), after which loose segments go on. A stop with
-the tight set fails the bench. The unit tests run an RC decay with a
-floating node through two and four segments against its exact answer and
-against one whole run, and walk the rerun order with a runner that stops
-where told. One more test stops every ngspice run 2.5 us after its start (a
-source takes the square root of a negative number) and checks that the
-segments stop at their last boundary, that the tight reruns go on from
-there, and that the decay still ends at its exact value. A stop could not
-be forced on the modulator itself: with reltol=1e-3 alone and with itl4=1 in
-place of trtol=1, 40 clocks at typ ran through without one (20 ones in 32
-counted clocks, 2 s a clock for reltol=1e-3).
-
-Run at every corner side by side on the 8-core machine (``signoff sim``,
-comparator extracted, other cells schematic), no segment stopped:
-
-==================  =========  =========  ==============  =============
-bench, corner       ones       seconds    s a clock       before
-==================  =========  =========  ==============  =============
-modulator typ       160        1047       3.85            2529 s, 160
-modulator slow      159        1042       3.83            2324 s, 159
-modulator slow_cold 160        1114       4.10            2208 s, 160
-modulator fast      160        1119       4.11            2360 s, 160
-modulator_negative  64         1017       3.74            2302 s, 64
-==================  =========  =========  ==============  =============
-
-The "before" column is the continuous run with the tight set in the whole
-sign-off run of the second cut. The counts are the same. The bit sequence at
-typ is the same as the continuous run's for the first 78 clocks and then
-differs in 68 of the remaining bits, because the looser step control moves
-decisions made on inputs of a few microvolts. The count of ones, which the
-rows judge, does not move. The five runs now take 89 minutes in sum against
-195.
-
-In CI (``.ci/run`` on a clean clone, whole ``signoff run`` on 8 cores) the
-modulator took 1117 to 1216 s over the corners (4.1 to 4.5 s a clock) and
-modulator_negative 1091 s, with the same counts and no tight rerun. The
-selftest bench, which cannot be cut into segments because ngspice cannot set
-the state of the logic in d_cosim, took 2372 s (7.4 s a clock), and startup
-357 to 395 s. Summed over every bench, corner, mismatch sample and fault
-rerun the run took 10318 s (172 minutes), under the 200 minutes that a
-2-core machine allows inside CI's 120-minute limit. The whole CI run ended
-after about 52 minutes, set by the selftest bench.
-
-Guards against a short run
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Every whole-circuit bench checks the end time of its transient before it
-measures anything, and exits 1 without a figure when the run stopped early
-(the segmented runner for the two modulator benches, which also fails when
-a tight rerun stops, and startup and selftest themselves). settling fails
-when the P2 edges of the clock that it measures are missing. Before this
-check, a startup run that stopped between clock 24 and clock 39 would have
-printed 0 mV of common-mode error. A copy of startup whose transient ends at
-60 us stopped with "startup: the transient stopped early" and exit code 1
-at typ, and signoff reported both startup rows as not measured.
-
-The startup and settling benches use method=gear on top of the tight
-options, because with the trapezoidal method and the first PULSE clock the
-startup run stopped at typ as well. The same startup run at typ with the trapezoidal method and a 10 ns
-step limit gave 1.64 mV and 116.6 uW, so the two methods agree.
-
-Self-test bench
----------------
-
-The selftest bench (benches/selftest.sp) runs the whole self-test as the chip
-would: jacmod_core on transistors, with HOLD and UNIT driven by the RTL of
-jacmod_test, and the result read back from SO. The controller runs inside
-ngspice through the d_cosim code model, compiled by Verilator, so the bench
-checks the RTL and the analog core together, down to the frame on the pin.
-
-Controller in d_cosim
-~~~~~~~~~~~~~~~~~~~~~
-
-ngspice's vlnggen script orders the ports of the top module by itself, so
-Verilator compiles a small wrapper (benches/selftest/jacmod_test_cosim.sv)
-that instantiates jacmod_test unchanged and gathers its ports into one input
-and one output vector. d_cosim maps the first node of each of its port lists
-to the most significant bit of the vector:
-
-=======  ==========  ===========
-Bit      inputs      outputs
-=======  ==========  ===========
-2        CLK         HOLD
-1        TEST        UNIT
-0        DOUT        SO
-=======  ==========  ===========
-
-``make cosim`` builds build/cosim/jacmod_test.so from the wrapper and
-rtl/jacmod_test.sv. It takes the steps of vlnggen: Verilator writes the model,
-its port declarations become the inputs.h and outputs.h tables of ngspice's
-own shim (verilator_shim.cpp, installed with ngspice under
-share/ngspice/scripts/src), and Verilator then compiles the model with the
-shim, which g++ links into a shared library. vlnggen itself could not be used
-as it stands, because it names its output after a ``.v`` source and our
-sources are ``.sv`` (it wrote a file called ``.so``). The build uses
-Verilator's default optimization (-Os) and -fpic, with no -march option, and
-stops if the two vectors are missing from the port tables. The deck reaches
-the library as ``$ROOT/build/cosim/jacmod_test.so``, which signoff resolves to
-the project root.
-
-Verilator simulates two states and starts every register at 0, so the
-controller is idle at time 0 with SO low, as after a TEST low. No event is
-needed to define it.
-
-Bridges
-~~~~~~~
-
-==========================  ===============================================
-Signal                      Bridge
-==========================  ===============================================
-CLK, TEST, DOUT             adc_bridge, threshold VDDD/2, 0.1 ns delay
-controller outputs          d_cosim delay of 0.3 ns
-HOLD, UNIT                  dac_bridge 0 to VDDD, 1 ns edges, 50 ohm
-SO                          dac_bridge 0 to VDDD, 1 ns edges, 50 ohm, 1 pF
-==========================  ===============================================
-
-The XSPICE default of 1 ns is set explicitly for every delay. None of them
-decides a result: the controller samples DOUT at the rising edge, half a
-clock after DOUT changes, and HOLD and UNIT change just after a rising edge,
-while the P2-transparent latch in decision_logic is closed. The input delay
-and the d_cosim delay stand for an input buffer and a flip-flop at VDDD. HOLD
-and UNIT get the 1 ns edges and 50 ohm of a bench pin rather than the faster
-edges of a standard cell, because the latch hides the edge anyway and every
-extra fast edge near a clock edge is one more chance for the timestep stop
-described under Whole circuit. The dac_bridge's undefined level is set to 0 V
-so that no select can start at mid-rail.
-
-Bench
-~~~~~
-
-The deck includes benches/sources.spice for the pin drive of the other whole-
-circuit benches (with the repeating PWL clock), sets their options (trtol=1,
-reltol=1e-4) and drives the inputs through 1 kohm a side at zero differential,
-since the held units do not see them. sources.spice also ties its own HOLD and
-UNIT nets low; they stay unconnected here, and the core's selects are the nets
-SEL_HOLD and SEL_UNIT from the controller. TEST is driven through 50 ohm with
-1 ns edges and rises at 3.75 clocks, in the low phase. A source VDDD at {vddd}
-gives the logic level to the bridges' models and to the frame decoder. The
-summing nodes and integrator outputs start as in the modulator bench (.ic).
-
-With the counts of the RTL (16 settling and 128 counted clocks) the sequence
-lies on these rising CLK edges, numbered from the first edge at 100 ns:
-
-==========================  ==================
-Event                       Rising edge
-==========================  ==================
-TEST synchronized (run)     5
-HOLD high                   6
-count A                     23 to 150
-UNIT high                   150
-count B                     167 to 294
-HOLD and UNIT low           294
-frame on SO                 295 to 312
-PASS held                   313 to 319
-==========================  ==================
-
-The transient runs 319.5 clocks (624.12 us), and the deck exits 1 if it ends
-early. CLK, SO, VDDA and VDDD are written to so.txt, and CLK, DOUT and the two
-selects to selects.txt for inspection.
-
-Frame decoder
-~~~~~~~~~~~~~
-
-python/jacmod/frame.py is the bench's post script. It finds the rising CLK
-edges at VDDA/2, samples SO there at VDDD/2 (half a clock after SO changes on
-the falling edge), and refuses a level within 20 % of VDDD of mid-rail. It
-then needs SO low at the first edge, a start bit, the whole 18-bit frame, a
-PASS bit that agrees with B - A and the window of 12 to 20, and PASS held for
-at least four more clocks. It prints
-
-====================  ====================================
-Figure                Meaning
-====================  ====================================
-count_a               ones over 128 clocks, units held
-count_b               ones with unit 0 on the references
-count_difference      count_b - count_a
-pass                  the PASS bit of the frame
-====================  ====================================
-
-Any other case (no start bit, a record that ends inside the frame or before
-the hold, a wrong PASS bit, SO leaving PASS, a missing column, an unparsed
-line) exits 1. A frame whose PASS is 0 but consistent is a valid frame, and
-the row on count_difference judges it. The tests (python/jacmod/test_frame.py)
-decode a known frame with SO ramps centred on the falling edges, so sampling
-on the wrong edge would be undecided, and catch a reversed bit order, swapped
-counts, each limit of the window, the threshold against VDDD and the short
-and garbled tables in tests/cases.
-
-Runs
-~~~~
-
-The whole bench ran twice at typ with ``signoff sim`` of signoff/jacmod.toml
-(comparator extracted, other cells schematic, the committed RTL), first
-with the options still in sources.spice and then with the deck as it stands,
-which sets them itself and checks for the library. Both gave the figures
-below. It was not run at slow, slow_cold or fast, and the locked row asks
-for typ alone.
-
-=========================  ======
-Figure (selftest, typ)     Value
-=========================  ======
-count_a                    64
-count_b                    80
-count_difference           16
-pass                       1
-=========================  ======
-
-The frame sits on rising edges 295 to 312 as planned, and SO holds 1 to the
-end of the record. HOLD crosses VDDD/2 at edge 6.004 and UNIT at 150.001,
-both fall at 294.004, and DOUT sampled from selects.txt over edges 23 to 150
-and 167 to 294 gives the same 64 and 80 ones, so the controller counted
-exactly the bits the core put out. The count of 64 in hold is the ideal 0.5
-density, and 80 is the ideal 0.625 of +0.25 FS.
-
-Before the whole run, a screen checked the plumbing with a copy of the RTL
-outside the tree whose counts were cut to 2 settling and 12 counted clocks
-(59.5 clocks in all, same deck otherwise). It gave count_a = 6, count_b = 7
-and pass = 0, a valid frame on edges 35 to 52, with the selects on edges 6, 20
-and 34, as the shortened sequence predicts. The short counts prove nothing
-about the difference.
-
-The first whole run took 2407 s for 319.5 clocks (7.5 s a clock on one thread,
-with the screen and other simulations beside it), and the second 2254 s (7.1 s
-a clock, almost alone on the machine), close to the modulator's 7.0 s a clock
-at typ. The d_cosim controller adds no visible cost. The bench sets ``minutes
-= 80`` against the 38 to 40 minutes measured. Like the other long benches it
-is over the 4.4 s a clock of the budget.
-
-Two problems were met on the way.
-
-- vlnggen wrote its library as a hidden file named ``.so``, because it takes
-  the output name from the first argument ending in ``.v``. The Makefile now
-  takes vlnggen's steps itself and names the library.
-- When d_cosim cannot load its library, ngspice prints a message and runs the
-  whole transient with the controller's outputs at their undefined level.
-  The frame decoder would then fail on a missing start bit, but only after
-  40 minutes, so the deck first checks that the library is readable and
-  exits 1 if not.
-
-Real-number model (jacmod_model)
---------------------------------
-
-jacmod_model (model/jacmod_model.sv) models the modulator one clock at a
-time. It takes its parameters from block runs of ota1, ota2 and the comparator
-at the same corner, and it carries the noise of the first integrator as
-seeded sources sized from .noise runs. The SNDR, dynamic range and ones
-densities of the model rows come from it. The same source runs in Icarus 13
-(``iverilog -g2012``, no warnings) and in Verilator 5, and both give the same
-bitstream bit for bit. A 2^16-clock record takes 22 s in Icarus and 0.2 s in
-Verilator, so the model bench uses Verilator.
-
-Ports
-~~~~~
-
-======  =========  ==========================================================
-Port    Direction  Function
-======  =========  ==========================================================
-clk     in         CLK: P1 while high, P2 while low
-vin     in (real)  VINP - VINN in volts, full scale +/-0.5 V
-hold    in         HOLD: every input unit samples VCM
-unit    in         UNIT: unit 0 samples VREFP/VREFN (+0.5 V differential)
-dout    out        DOUT: 1 for a positive input, changes as CLK falls
-======  =========  ==========================================================
-
-HOLD and UNIT pass through a latch that is transparent while CLK is low, as
-in decision_logic, so the level at the end of P2 acts in the following P1.
-With UNIT high, unit 0 samples the references whatever HOLD is. Units 1 to 3
-sample VCM while HOLD is high and VIN otherwise. With HOLD and UNIT high the
-loop sees +0.25 FS (density 0.625), with HOLD alone 0 FS (0.5).
-
-Parameters are read at time zero from the file named by
-``+model_params=FILE``, one ``name value`` pair a line. A name the file
-leaves out keeps its typical default, and an unknown name ends the run with
-$fatal. ``+model_seed=N`` (default 1) seeds the noise. ``unit0_weight`` is
-the capacitance of unit 0 relative to each of the other three, so a bench
-can move count B of the self-test as a mismatched unit would. With
-unit0_weight = 1.2, HOLD and UNIT high the density is 0.644 (1024 clocks,
-noise off) where 1.2/4.2 of full scale predicts 0.643.
-
-Equations
-~~~~~~~~~
-
-Each clock runs in three steps.
-
-1. As CLK rises the comparator decides on the second integrator output y2
-   against its trip point (comparator_offset_mv). Its decision time is
-   t = t1mV + tau ln(1 mV/|y2 - offset|). If t exceeds the P1 time, both
-   latch outputs stay below the threshold inverters and the SR latch keeps
-   the previous bit.
-2. As CLK falls DOUT takes the bit, and the input units take their sampled
-   values. Unit k carries the charge C_k (x_k - vdac) with vdac = +/-0.5 V
-   by the bit, C_0 = unit0_weight x 0.5 pF and C_1..3 = 0.5 pF.
-3. The P2 transfer of both integrators, each by charge conservation on its
-   summing node with a finite OTA gain A:
-
-   y[n+1] = (y[n] (Ci + (Ci + Cp)/A) + q) / (Ci + (Ci + Cs + Cp)/A)
-
-   with Ci1 = 4 pF, Cp1 = 0.2 pF, Cs1 = the sum of the units, and Ci2 =
-   0.5 pF, Cs2 = 0.25 pF, Cp2 = 0.05 pF. The second integrator takes
-   q = Cs2 (y1 - vdac) with y1 as it was at the end of P1, so both stages
-   delay. OTA1's gain follows the fitted curve
-   gain_db(v) = g0 + c2 v^2 + c4 v^4 of the differential output, held at
-   its value at the edge of the fitted range (0.8 V). The step from y[n] to
-   the target then settles in the P2 time less p2_delay_ns (5 ns, the
-   switch delay) through a two-pole loop with the measured crossover wc and
-   phase margin. Where the linear rate |step| wc would exceed the slew rate,
-   the output first slews for |step|/SR - 1/wc. A phase margin of 90 degrees
-   or more is settled as one pole at wc. The output is clipped at the
-   largest differential level where ota1_swing still finds 20 dB of gain.
-
-Noise
-~~~~~
-
-Every noise source of the model is a .noise estimate, and so is every noise
-figure that the model produces (SNDR, DR). ngspice has no periodic noise
-analysis, and the kit's devices are silent in a transient. The model adds,
-each clock, to the sampled input of the first integrator:
-
-===========================  ===============================================
-Source                       Size
-===========================  ===============================================
-kT/C, sampling and transfer  4kT/Cs1 a sample (2 x 2kT/Cs1 differential),
-                             Cs1 from the unit capacitors, T of the corner
-OTA1 thermal                 thermal_sampled_v2 of ota1_noise times OSR 256
-                             a sample, white
-OTA1 flicker                 flicker_v2 of ota1_noise (8 Hz to 1 kHz), from
-                             a bank of 19 one-pole sections, three a decade
-                             from 0.1 Hz to 100 kHz, each started from its
-                             stationary spread
-kT/C of Cs2                  4kT/Cs2 at the second integrator's input
-===========================  ===============================================
-
-The flicker bank's drive is scaled at time zero by integrating its exact
-discrete-time density from 8 Hz to 1 kHz, so its in-band power equals the
-.noise figure. The generator is a 64-bit xorshift with Box-Muller, written in
-the model so that Icarus and Verilator give the same sequence. OTA2 noise and
-comparator noise are not modelled. Both are shaped by the first integrator,
-and the budget in the architecture (Budgets) gives them and the quantization
-noise 0.4e-11 V2 together.
-
-Parameter fit (model bench)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The command bench ``model`` (python/jacmod/model_bench.py) runs, at its
-corner, eight block decks through the corner's $SIGNOFF_HEADER and the
-cells in $SIGNOFF_NETLIST (schematic ota1 and ota2, the extracted
-comparator). Each deck runs in ngspice on one thread. It then fits the
-parameters, writes them to model_params.txt in the run folder, builds the
-model with Verilator and runs it.
-
-===================  ===============================  ==========================
-Deck                 Parameters                       Note
-===================  ===============================  ==========================
-ota1_loop            ota1_gain_db, ota1_unity_mhz,    the bench of the ota1 rows
-                     ota1_phase_margin_deg
-ota1_swing           ota1_gain_c2, ota1_gain_c4,      least squares of gain in
-                     ota1_swing_v, ota1_clip_v        dB over |vod| <= 0.8 V
-ota1_noise           noise_ota1_thermal_v2,           .noise estimates
-                     noise_ota1_flicker_v2
-model/ota1_slew      ota1_slew_v_us                   0.8 V output step
-ota2_loop            ota2_gain_db, ota2_unity_mhz,
-                     ota2_phase_margin_deg
-model/ota2_slew      ota2_slew_v_us                   0.8 V output step
-comparator_offset    comparator_offset_mv             nominal cell, no mismatch
-model/comparator_    comparator_decision_ns,          comparator alone, 5 fF
-decision             comparator_tau_ns                loads, 1 mV and 10 mV
-===================  ===============================  ==========================
-
-The slew decks step the Cs bottom plates by 1.6 V differential under the
-integration-phase load of ota1_loop and ota2_loop, so the output moves by
-0.8 V, more than any step in operation (0.5 V at most). The step first kicks
-the output the other way through Ci, so the figure is the largest slope
-toward the final value over 5 ns. Neither OTA slews at this step. The
-output recovers from the kick with the closed-loop time constant 1/wc
-(about 28 ns at typ), so the figure is a linear rate and a lower bound
-on the slew rate. The model therefore never slews in operation, which is
-what these benches show. tau is (t1mV - t10mV)/ln 10.
-
-A block run that exits non-zero, a missing figure, a figure that is not a
-number, the zeros and 1 V2 that the benches print from a bad operating
-point, an output step off by more than 10 %, a swing sweep with one sign
-and a model run that writes fewer bits than asked all stop the bench with
-exit code 1. The model itself stops with $fatal on an unknown parameter or
-an integrator state that is not a number.
-
-The bench prints density_quarter and density_negative_half (256 clocks
-counted after 16, integrators at zero, as modulator.sp and
-modulator_negative.sp count them), sndr_db for a -6 dBFS 250 Hz tone, dr_db,
-the sweep points, every fitted parameter under its own name, ota1_settle_ns
-(the model's own settling time of a 0.5 V step to 0.1 %, for comparison with
-the settling bench), and ktc_v2 and noise_total_v2 of ota1_noise.
-
-Spectrum, SNDR and dynamic range
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-python/jacmod/spectrum.py windows the bitstream (+1 and -1 for 1 and 0) with
-a 4-term Blackman-Harris window over 2^16 clocks after 1024, which puts
-250 Hz exactly on bin 32 (7.8125 Hz a bin). The tone is its main lobe of
-nine bins. Noise and distortion are the bins from 39 Hz (the first clear of
-the DC lobe) to 1 kHz. The DC lobe and the tone lobe count at the mean noise
-per bin of the rest. The DC lobe is left out because it also gathers the
-flicker below 8 Hz, which is drift over a 0.128 s record and is outside the
-band of the ota1_noise estimate. With it counted, a run at slow_cold read
-81.4 dB, about 3 dB under ota1_noise's estimate of 84.7 dB. For a 1/f density the mean per bin undercounts the
-flicker from 8 to 39 Hz, which is about a third of the in-band flicker. At
-typ that is about 6 % of the total, or 0.3 dB of SNDR in the model's
-favour. A tone must peak within one bin of its place and stand 20 dB over
-the median bin, or the SNDR is refused.
-
-Dynamic range is taken from an amplitude sweep at -70, -60, -50, -40, -30
-and -20 dBFS. A line of unit slope is fitted through the points, and the
-range runs from the amplitude where it reaches 0 dB SNDR to full scale, so
-DR = mean(SNDR - amplitude). The sweep is refused if its slope is more than
-0.2 off unity, so a sweep that is not noise-limited gives no figure.
-
-Results
-~~~~~~~
-
-``signoff sim signoff/jacmod.toml model --corner C -j 1``, ota1 and ota2
-schematic, comparator extracted, model seed 1. Every noise-dependent figure
-is a .noise estimate.
-
-======================  =========  =========  =========  =========
-figure                  typ        slow       slow_cold  fast
-======================  =========  =========  =========  =========
-density_quarter         0.621      0.625      0.625      0.625
-density_negative_half   0.250      0.250      0.250      0.246
-sndr_db (min 80)        84.6       83.3       85.6       85.3
-dr_db (stretch, 90)     90.6       89.9       91.5       91.4
-ota1_gain_db            72.7       63.9       69.0       76.3
-ota1_gain_c2 (dB/V2)    -2.25      8.58       5.27       -2.23
-ota1_gain_c4 (dB/V4)    -2.36      -52.1      -31.0      -0.17
-ota1_clip_v             0.850      0.849      0.850      0.850
-ota1_unity_mhz          5.58       4.12       5.74       7.33
-ota1_phase_margin_deg   68.8       72.6       73.4       63.7
-ota1_slew_v_us          56.8       42.6       49.0       74.0
-ota2_gain_db            65.4       57.3       64.8       69.8
-ota2_unity_mhz          3.59       2.63       3.93       4.79
-ota2_phase_margin_deg   80.0       88.6       104.1      74.4
-ota2_slew_v_us          64.6       47.3       46.9       61.3
-comparator_offset_mv    -0.50      -0.48      -0.50      -0.48
-comparator_decision_ns  4.83       4.73       4.20       5.07
-comparator_tau_ns       0.503      0.557      0.456      0.487
-noise_ota1_thermal_v2   6.71e-11   7.57e-11   5.54e-11   6.04e-11
-noise_ota1_flicker_v2   2.70e-11   3.78e-11   2.33e-11   1.97e-11
-ktc_v2 (ota1_noise)     3.24e-11   3.86e-11   2.73e-11   2.73e-11
-ota1_settle_ns          142        185        126        150
-bench time (s)          18.2       19.9       16.8       17.5
-======================  =========  =========  =========  =========
-
-ota1_noise's own estimate (sndr_estimate_db) is 83.9, 83.1, 84.7 and
-84.6 dB at the same corners. The -6 dBFS spectra at typ and at the worst
-corner (slow) are in doc/model_spectrum.png, drawn by ``make
-model-spectrum`` from the runs above.
-
-.. image:: model_spectrum.png
-
-Agreement with the transistors at typ: the modulator and modulator_negative
-benches count 160 (0.625) and 64 (0.250) ones in 256 clocks. The model
-gives 159 (0.621) and 64 (0.250), a difference of 0.004 and 0.000,
-within the 0.015 asked. No parameter was added for the
-agreement. The ideal loop from zero gives 159 to 161 and 63 to 66 over its
-start states (architecture, Loop), and the one or two counts of difference
-are the phase of the first decisions: the model starts with the bit at 0 and
-y2 exactly at 0, where the comparator stays undecided for one clock.
-
-The SNDR agrees with ota1_noise's estimate (sndr_estimate_db) to within
-about 1 dB at every corner. The dynamic range (stretch row, 90 dB) misses at
-the corners where the noise total is above 1.0e-10 V2.
-
-Planted fault
-~~~~~~~~~~~~~
-
-tests/faults/ota1_load_area.patch draws the ota1 loads M3 and M4 at
-24/0.6 um in 6 fingers where 240/6 um in 60 is meant, a hundredth of the
-area at the same W/L. Every block run and the fit complete at all four
-corners.
-
-=========  ==================  ==================  =========================
-corner     sndr_db good/fault  dr_db good/fault    flicker_v2 good/fault (V2)
-=========  ==================  ==================  =========================
-typ        84.6 / 74.1         90.6 / 80.1         2.70e-11 / 1.20e-9
-slow       83.3 / 71.9         89.9 / 78.4         3.78e-11 / 1.79e-9
-slow_cold  85.6 / 74.9         91.5 / 80.9         2.33e-11 / 1.01e-9
-fast       85.3 / 75.6         91.4 / 81.6         1.97e-11 / 8.42e-10
-=========  ==================  ==================  =========================
-
-The sndr row (at least 80 dB) fails at every corner. The load flicker grows
-with the lost area, and ota1's gain falls by 7 dB at typ (72.7 to 65.5 dB)
-and to 58.3 dB at slow. The densities stay at 0.625 and 0.246 to 0.250.
-
-Failures met
-~~~~~~~~~~~~
-
-- The first slew figure read 145 V/us at typ. The Cs step kicks the output
-  by 0.7 V the other way through Ci, and the largest slope was that kick.
-  The slope now counts only toward the final value.
-- At slow_cold the model wrote all zeros. ota2 has 104 degrees of phase
-  margin there, and the two-pole form (second pole at wc tan(PM)) turned
-  negative and gave NaN. A margin of 90 degrees or more is now settled as
-  one pole, and the model stops with $fatal on a state that is not a
-  number.
-- The first tone check asked for the tone to be the largest line in the
-  band. At slow_cold the flicker at 39 Hz stood over the -70 dBFS sweep
-  tone, and the SNDR was refused. The tone is now checked against the
-  median bin and its own lobe.
-- Icarus 13 compares strings in a case statement wrongly (VVP "operand
-  width mismatch"), so an unknown parameter name did not stop the run. The
-  names are now matched by an if chain.
-- The comparator offset was first added to y2. comparator_offset prints the
-  trip point, so the model now subtracts it. At DC the second-order loop
-  shapes the offset away, and the densities did not move.
-
-Not done
-~~~~~~~~
-
-The model has no OTA2 or comparator noise, no settling error in P1 (the
-load of Cs2 on the first integrator), no charge injection and no clock
-jitter. The densities compare with the transistors at typ only, as the rows
-ask.
 
 Test-mode logic
 ---------------
@@ -2504,10 +1597,534 @@ The planted fault tests/faults/jacmod_test_pass_window.patch turns the lower PAS
 
 Other slips were tried on a copy of the RTL while the bench was written, none of them kept: one synchronizer stage left out, count A one clock short, one clock more of settling, the upper PASS limit taken as B - A < 20, A and B swapped in the frame, SO launched on the rising edge and UNIT never set were each caught (2 to 175 failures). Leaving count A or the state out of the clear was caught as well, the first also by the reset test (573 unknown outputs).
 
-Two problems were met while writing the benches. In Icarus 13, $isunknown of a concatenation of elements of automatic arrays returns 1 for known values, so the first cut of the bench counted every edge of most tests as unknown. The bench now tests each signal with === instead. And the model's first version selected its parameters with a case statement on a string, which vvp cannot compare: every parameter file was ignored with a "VVP ERROR" while the run went on, so the unit0_weight runs passed the self-test. tb/logic.sh now fails on any vvp runtime error, and the model selects its parameters with an if chain.
+Real-number model (jacmod_model)
+--------------------------------
+
+jacmod_model (model/jacmod_model.sv) models the modulator one clock at a
+time. It takes its parameters from block runs of ota1, ota2 and the comparator
+at the same corner, and it carries the noise of the first integrator as
+seeded sources sized from .noise runs. The SNDR, dynamic range and ones
+densities of the model rows come from it. The same source runs in Icarus 13
+(``iverilog -g2012``, no warnings) and in Verilator 5, and both give the same
+bitstream bit for bit. A 2^16-clock record takes 22 s in Icarus and 0.2 s in
+Verilator, so the model bench uses Verilator.
+
+Ports
+~~~~~
+
+======  =========  ==========================================================
+Port    Direction  Function
+======  =========  ==========================================================
+clk     in         CLK: P1 while high, P2 while low
+vin     in (real)  VINP - VINN in volts, full scale +/-0.5 V
+hold    in         HOLD: every input unit samples VCM
+unit    in         UNIT: unit 0 samples VREFP/VREFN (+0.5 V differential)
+dout    out        DOUT: 1 for a positive input, changes as CLK falls
+======  =========  ==========================================================
+
+HOLD and UNIT pass through a latch that is transparent while CLK is low, as
+in decision_logic, so the level at the end of P2 acts in the following P1.
+With UNIT high, unit 0 samples the references whatever HOLD is. Units 1 to 3
+sample VCM while HOLD is high and VIN otherwise. With HOLD and UNIT high the
+loop sees +0.25 FS (density 0.625), with HOLD alone 0 FS (0.5).
+
+Parameters are read at time zero from the file named by
+``+model_params=FILE``, one ``name value`` pair a line. A name the file
+leaves out keeps its typical default, and an unknown name ends the run with
+$fatal. ``+model_seed=N`` (default 1) seeds the noise. ``unit0_weight`` is
+the capacitance of unit 0 relative to each of the other three, so a bench
+can move count B of the self-test as a mismatched unit would. With
+unit0_weight = 1.2, HOLD and UNIT high the density is 0.644 (1024 clocks,
+noise off) where 1.2/4.2 of full scale predicts 0.643.
+
+Equations
+~~~~~~~~~
+
+Each clock runs in three steps.
+
+1. As CLK rises the comparator decides on the second integrator output y2
+   against its trip point (comparator_offset_mv). Its decision time is
+   t = t1mV + tau ln(1 mV/abs(y2 - offset)). If t exceeds the P1 time, both
+   latch outputs stay below the threshold inverters and the SR latch keeps
+   the previous bit.
+2. As CLK falls DOUT takes the bit, and the input units take their sampled
+   values. Unit k carries the charge C_k (x_k - vdac) with vdac = +/-0.5 V
+   by the bit, C_0 = unit0_weight x 0.5 pF and C_1..3 = 0.5 pF.
+3. The P2 transfer of both integrators, each by charge conservation on its
+   summing node with a finite OTA gain A:
+
+   y[n+1] = (y[n] (Ci + (Ci + Cp)/A) + q) / (Ci + (Ci + Cs + Cp)/A)
+
+   with Ci1 = 4 pF, Cp1 = 0.2 pF, Cs1 = the sum of the units, and Ci2 =
+   0.5 pF, Cs2 = 0.25 pF, Cp2 = 0.05 pF. The second integrator takes
+   q = Cs2 (y1 - vdac) with y1 as it was at the end of P1, so both stages
+   delay. OTA1's gain follows the fitted curve
+   gain_db(v) = g0 + c2 v^2 + c4 v^4 of the differential output, held at
+   its value at the edge of the fitted range (0.8 V). The step from y[n] to
+   the target then settles in the P2 time less p2_delay_ns (5 ns, the
+   switch delay) through a two-pole loop with the measured crossover wc and
+   phase margin. Where the linear rate abs(step) wc would exceed the slew rate,
+   the output first slews for abs(step)/SR - 1/wc. A phase margin of 90 degrees
+   or more is settled as one pole at wc. The output is clipped at the
+   largest differential level where ota1_swing still finds 20 dB of gain.
+
+Noise
+~~~~~
+
+Every noise source of the model is a .noise estimate, and so is every noise
+figure that the model produces (SNDR, DR). ngspice has no periodic noise
+analysis, and the kit's devices are silent in a transient. The model adds,
+each clock, to the sampled input of the first integrator:
+
+===========================  ===============================================
+Source                       Size
+===========================  ===============================================
+kT/C, sampling and transfer  4kT/Cs1 a sample (2 x 2kT/Cs1 differential),
+                             Cs1 from the unit capacitors, T of the corner
+OTA1 thermal                 thermal_sampled_v2 of ota1_noise times OSR 256
+                             a sample, white
+OTA1 flicker                 flicker_v2 of ota1_noise (8 Hz to 1 kHz), from
+                             a bank of 19 one-pole sections, three a decade
+                             from 0.1 Hz to 100 kHz, each started from its
+                             stationary spread
+kT/C of Cs2                  4kT/Cs2 at the second integrator's input
+===========================  ===============================================
+
+The flicker bank's drive is scaled at time zero by integrating its exact
+discrete-time density from 8 Hz to 1 kHz, so its in-band power equals the
+.noise figure. The generator is a 64-bit xorshift with Box-Muller, written in
+the model so that Icarus and Verilator give the same sequence. OTA2 noise and
+comparator noise are not modelled. Both are shaped by the first integrator,
+and the budget in the JACMOD architecture (Budgets) gives them and the quantization
+noise 0.4e-11 V2 together.
+
+Parameter fit (model bench)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The command bench ``model`` (python/jacmod/model_bench.py) runs, at its
+corner, eight block decks through the corner's $SIGNOFF_HEADER and the
+cells in $SIGNOFF_NETLIST (schematic ota1 and ota2, the extracted
+comparator). Each deck runs in ngspice on one thread. It then fits the
+parameters, writes them to model_params.txt in the run folder, builds the
+model with Verilator and runs it.
+
+===================  ===============================  ==========================
+Deck                 Parameters                       Note
+===================  ===============================  ==========================
+ota1_loop            ota1_gain_db, ota1_unity_mhz,    the bench of the ota1 rows
+                     ota1_phase_margin_deg
+ota1_swing           ota1_gain_c2, ota1_gain_c4,      least squares of gain in
+                     ota1_swing_v, ota1_clip_v        dB over abs(vod) <= 0.8 V
+ota1_noise           noise_ota1_thermal_v2,           .noise estimates
+                     noise_ota1_flicker_v2
+model/ota1_slew      ota1_slew_v_us                   0.8 V output step
+ota2_loop            ota2_gain_db, ota2_unity_mhz,
+                     ota2_phase_margin_deg
+model/ota2_slew      ota2_slew_v_us                   0.8 V output step
+comparator_offset    comparator_offset_mv             nominal cell, no mismatch
+model/comparator\_   comparator_decision_ns,          comparator alone, 5 fF
+decision             comparator_tau_ns                loads, 1 mV and 10 mV
+===================  ===============================  ==========================
+
+The slew decks step the Cs bottom plates by 1.6 V differential under the
+integration-phase load of ota1_loop and ota2_loop, so the output moves by
+0.8 V, more than any step in operation (0.5 V at most). The step first kicks
+the output the other way through Ci, so the figure is the largest slope
+toward the final value over 5 ns. Neither OTA slews at this step. The
+output recovers from the kick with the closed-loop time constant 1/wc
+(about 28 ns at typ), so the figure is a linear rate and a lower bound
+on the slew rate. The model therefore never slews in operation, which is
+what these benches show. tau is (t1mV - t10mV)/ln 10.
+
+A block run that exits non-zero, a missing figure, a figure that is not a
+number, the zeros and 1 V2 that the benches print from a bad operating
+point, an output step off by more than 10 %, a swing sweep with one sign
+and a model run that writes fewer bits than asked all stop the bench with
+exit code 1. The model itself stops with $fatal on an unknown parameter or
+an integrator state that is not a number.
+
+The bench prints density_quarter and density_negative_half (256 clocks
+counted after 16, integrators at zero, as modulator.sp and
+modulator_negative.sp count them), sndr_db for a -6 dBFS 250 Hz tone, dr_db,
+the sweep points, every fitted parameter under its own name, ota1_settle_ns
+(the model's own settling time of a 0.5 V step to 0.1 %, for comparison with
+the settling bench), and ktc_v2 and noise_total_v2 of ota1_noise.
+
+Spectrum, SNDR and dynamic range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+python/jacmod/spectrum.py windows the bitstream (+1 and -1 for 1 and 0) with
+a 4-term Blackman-Harris window over 2^16 clocks after 1024, which puts
+250 Hz exactly on bin 32 (7.8125 Hz a bin). The tone is its main lobe of
+nine bins. Noise and distortion are the bins from 39 Hz (the first clear of
+the DC lobe) to 1 kHz. The DC lobe and the tone lobe count at the mean noise
+per bin of the rest. The DC lobe is left out because it also gathers the
+flicker below 8 Hz, which is drift over a 0.128 s record and is outside the
+band of the ota1_noise estimate. With it counted, a run at slow_cold read
+81.4 dB, about 3 dB under ota1_noise's estimate of 84.7 dB. For a 1/f density the mean per bin undercounts the
+flicker from 8 to 39 Hz, which is about a third of the in-band flicker. At
+typ that is about 6 % of the total, or 0.3 dB of SNDR in the model's
+favour. A tone must peak within one bin of its place and stand 20 dB over
+the median bin, or the SNDR is refused.
+
+Dynamic range is taken from an amplitude sweep at -70, -60, -50, -40, -30
+and -20 dBFS. A line of unit slope is fitted through the points, and the
+range runs from the amplitude where it reaches 0 dB SNDR to full scale, so
+DR = mean(SNDR - amplitude). The sweep is refused if its slope is more than
+0.2 off unity, so a sweep that is not noise-limited gives no figure.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/jacmod.toml model --corner C -j 1``, ota1 and ota2
+schematic, comparator extracted, model seed 1. Every noise-dependent figure
+is a .noise estimate.
+
+======================  =========  =========  =========  =========
+figure                  typ        slow       slow_cold  fast
+======================  =========  =========  =========  =========
+density_quarter         0.621      0.625      0.625      0.625
+density_negative_half   0.250      0.250      0.250      0.246
+sndr_db (min 80)        84.6       83.3       85.6       85.3
+dr_db (stretch, 90)     90.6       89.9       91.5       91.4
+ota1_gain_db            72.7       63.9       69.0       76.3
+ota1_gain_c2 (dB/V2)    -2.25      8.58       5.27       -2.23
+ota1_gain_c4 (dB/V4)    -2.36      -52.1      -31.0      -0.17
+ota1_clip_v             0.850      0.849      0.850      0.850
+ota1_unity_mhz          5.58       4.12       5.74       7.33
+ota1_phase_margin_deg   68.8       72.6       73.4       63.7
+ota1_slew_v_us          56.8       42.6       49.0       74.0
+ota2_gain_db            65.4       57.3       64.8       69.8
+ota2_unity_mhz          3.59       2.63       3.93       4.79
+ota2_phase_margin_deg   80.0       88.6       104.1      74.4
+ota2_slew_v_us          64.6       47.3       46.9       61.3
+comparator_offset_mv    -0.50      -0.48      -0.50      -0.48
+comparator_decision_ns  4.83       4.73       4.20       5.07
+comparator_tau_ns       0.503      0.557      0.456      0.487
+noise_ota1_thermal_v2   6.71e-11   7.57e-11   5.54e-11   6.04e-11
+noise_ota1_flicker_v2   2.70e-11   3.78e-11   2.33e-11   1.97e-11
+ktc_v2 (ota1_noise)     3.24e-11   3.86e-11   2.73e-11   2.73e-11
+ota1_settle_ns          142        185        126        150
+bench time (s)          18.2       19.9       16.8       17.5
+======================  =========  =========  =========  =========
+
+ota1_noise's own estimate (sndr_estimate_db) is 83.9, 83.1, 84.7 and
+84.6 dB at the same corners. The -6 dBFS spectra at typ and at the worst
+corner (slow) are in doc/model_spectrum.png, drawn by ``make
+model-spectrum`` from the runs above.
+
+.. image:: model_spectrum.png
+
+Agreement with the transistors at typ: the modulator and modulator_negative
+benches count 160 (0.625) and 64 (0.250) ones in 256 clocks. The model
+gives 159 (0.621) and 64 (0.250), a difference of 0.004 and 0.000,
+within the 0.015 asked. No parameter was added for the
+agreement. The ideal loop from zero gives 159 to 161 and 63 to 66 over its
+start states (JACMOD architecture, Loop), and the one or two counts of difference
+are the phase of the first decisions: the model starts with the bit at 0 and
+y2 exactly at 0, where the comparator stays undecided for one clock.
+
+The SNDR agrees with ota1_noise's estimate (sndr_estimate_db) to within
+about 1 dB at every corner. The dynamic range (stretch row, 90 dB) misses at
+the corners where the noise total is above 1.0e-10 V2.
+
+Planted fault
+~~~~~~~~~~~~~
+
+tests/faults/ota1_load_area.patch draws the ota1 loads M3 and M4 at
+24/0.6 um in 6 fingers where 240/6 um in 60 is meant, a hundredth of the
+area at the same W/L. Every block run and the fit complete at all four
+corners.
+
+=========  ==================  ==================  =========================
+corner     sndr_db good/fault  dr_db good/fault    flicker_v2 good/fault (V2)
+=========  ==================  ==================  =========================
+typ        84.6 / 74.1         90.6 / 80.1         2.70e-11 / 1.20e-9
+slow       83.3 / 71.9         89.9 / 78.4         3.78e-11 / 1.79e-9
+slow_cold  85.6 / 74.9         91.5 / 80.9         2.33e-11 / 1.01e-9
+fast       85.3 / 75.6         91.4 / 81.6         1.97e-11 / 8.42e-10
+=========  ==================  ==================  =========================
+
+The sndr row (at least 80 dB) fails at every corner. The load flicker grows
+with the lost area, and ota1's gain falls by 7 dB at typ (72.7 to 65.5 dB)
+and to 58.3 dB at slow. The densities stay at 0.625 and 0.246 to 0.250.
+
+Not done
+~~~~~~~~
+
+The model has no OTA2 or comparator noise, no settling error in P1 (the
+load of Cs2 on the first integrator), no charge injection and no clock
+jitter. The densities compare with the transistors at typ only, as the rows
+ask.
+
+Whole circuit
+-------------
+
+jacmod_core joins the phase generator, the bias, both integrators, the
+comparator (reset by P1B) and decision_logic, and adds estimated routing on
+the long nets between blocks. HOLD and UNIT are core inputs, held low by the
+benches until the test-mode controller drives them.
+
+The whole-circuit benches (modulator, modulator_negative, startup, and the
+integration runs overload and references) drive the core pins as the chip is
+driven (benches/pins.spice and benches/sources.spice):
+
+.. list-table:: pin drive of the whole-circuit benches
+   :header-rows: 1
+
+   * - Pin
+     - Drive
+   * - VDDA, VSSA
+     - source through 1 ohm
+   * - VREFP, VREFN, VCM
+     - 0.85, 0.35 and 0.6 V through 100 ohm, 10 pF at the pin
+   * - IBIAS
+     - 5 uA from a source with 10 Mohm and 2 pF
+   * - VINP, VINN
+     - 0.6 V +/- vin_diff/2 through 1 kohm a side
+   * - CLK
+     - repeating PWL period through 50 ohm, 1 ns edges, first rising edge at 100 ns
+   * - DOUT
+     - 1 pF
+   * - HOLD, UNIT
+     - low through 50 ohm
+
+The modulator benches start the summing nodes at VCMI and the outputs at VCM
+(.ic), count 256 clocks after 16 clocks of settling, and leave the ones count
+to python/jacmod/bitstream.py, which samples DOUT at every rising CLK edge
+(half a period away from its change on the falling edge) and refuses a level
+near mid-rail. The startup bench ramps VDDA from 0 V in 10 us with the clock
+running and the input at zero, so the summing nodes must find VCMI through
+the top-plate gates alone. It averages the output common mode over the last
+clock and the VDDA power over the last 16 of its 40 clocks.
+
+First integrator settling
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling bench (benches/settling.sp) holds everything after the first
+integrator in place: the second integrator, the extracted comparator on its
+outputs and decision_logic, so the first integrator sees its real DAC drive
+and the second its real load. The input sits at -FS, so with BIT at 0 every
+P2 feeds -FS back and the first integrator holds still at zero. The second
+integrator then climbs by 0.25 V a clock, so it starts from -0.7 V
+differential and is still near -0.2 V at the decision of clock 2. The input
+moves to +FS during P2 of clock 1, and clock 2 carries the full-scale step of
+0.5 V differential at the first integrator's output. The figure is the time
+from P2 rising to the last entry into 0.1 % of the final value, 5 ns before
+P2 falls.
+
+The bench prints nothing unless BIT is 0 at the P2 of clock 2 and the step is
+0.5 V within 0.1 V, so a wrong DAC level cannot pass as a fast settling. BIT
+starts at 0 (.ic), because an operating point can leave the decision logic's
+latch half-way and feed a half DAC level in the first P2. Two clocks before
+the step are enough, so the transient is 6.1 us long.
+
+What stops the runs
+~~~~~~~~~~~~~~~~~~~
+
+PSP reaches ngspice through OSDI and has no voltage limiting, so at a
+switching step one Newton iterate can run away on a logic node with little
+capacitance (-5 to -9 V, then 1e9 V, then NaN). For OSDI devices ngspice 45
+retries the failed step from that iterate, so the NaN is never cleared and
+every smaller step fails too, and no option makes a lasting difference.
+What decides a run is whether one time step swallows a whole switching
+event. Three things together complete every whole-circuit run:
+
+- The clock is one PWL period repeated with r=0, whose period boundary lies
+  in the quiet low phase (benches/sources.spice). A PULSE clock, or a PWL
+  period that starts on an edge, loses the end-of-rise breakpoint on some
+  edges, and the first step after the edge then takes in the 1 ns rise and
+  all of the logic switching at once.
+- Every internal node of phase_gen and decision_logic carries an estimated
+  wire load of 2 fF, and BIT 3 fF, which a drawn cell would give them anyway.
+- The tight options trtol=1 and reltol=1e-4, with method=gear in startup and
+  settling. The two modulator benches run loose segments and fall back to
+  the tight set only where a segment stops (Segmented transient).
+
+.. list-table:: whole-circuit benches, comparator extracted, other cells schematic
+   :header-rows: 1
+
+   * - Bench
+     - typ
+     - slow
+     - slow_cold
+     - fast
+   * - modulator (ones in 256 clocks)
+     - 160 (0.625)
+     - 159 (0.621)
+     - 160 (0.625)
+     - 160 (0.625)
+   * - modulator_negative
+     - 64 (0.250)
+     -
+     -
+     -
+   * - startup: common-mode error, power
+     - 5.2 mV, 174.2 uW
+     - 6.3 mV, 157.3 uW
+     - 7.0 mV, 142.4 uW
+     - 3.8 mV, 192.0 uW
+   * - settling
+     - 174 ns
+     - 155 ns
+     - 148 ns
+     - 106 ns
+
+These are from the whole ``signoff run`` of signoff/jacmod.toml with the
+second-cut ota1, except settling at typ and fast, which ``signoff sim`` gave
+with the same netlists. Settling is slowest at typ, not at slow, and the
+cause was not looked into. The ideal count at +0.25 FS is 158 to 161 and at
+-0.5 FS 63 to 66.
+
+Simulation cost
+~~~~~~~~~~~~~~~
+
+The budget is 4.4 s a clock on one ngspice thread (20 minutes for 272
+clocks). With the segments, run at every corner side by side on the 8-core
+machine (``signoff sim``), no segment stopped:
+
+====================  =====  =======  ==========  =================
+Bench, corner         Ones   Seconds  s a clock   Continuous, tight
+====================  =====  =======  ==========  =================
+modulator, typ        160    1047     3.85        2529 s, 160
+modulator, slow       159    1042     3.83        2324 s, 159
+modulator, slow_cold  160    1114     4.10        2208 s, 160
+modulator, fast       160    1119     4.11        2360 s, 160
+modulator_negative    64     1017     3.74        2302 s, 64
+====================  =====  =======  ==========  =================
+
+The last column is the same bench run as one continuous transient with the
+tight set, in a whole sign-off run. The counts are the same. The bit
+sequence at typ is the same as the continuous run's for the first 78 clocks
+and then differs in 68 of the remaining bits, because the looser step control
+moves decisions made on inputs of a few microvolts. The count of ones, which
+the rows judge, does not move.
+
+In CI (``.ci/run`` on a clean clone, whole ``signoff run`` on 8 cores) the
+modulator took 1117 to 1216 s over the corners (4.1 to 4.5 s a clock) and
+modulator_negative 1091 s, with the same counts and no tight rerun. The
+selftest bench, which cannot be cut into segments because ngspice cannot set
+the state of the logic in d_cosim, took 2372 s (7.4 s a clock), and startup
+357 to 395 s. Summed over every bench, corner, mismatch sample and fault
+rerun the run took 10318 s (172 minutes), under the 200 minutes that a
+2-core machine allows inside CI's 120-minute limit. The whole CI run ended
+after about 52 minutes, set by the selftest bench.
+
+Three attempts to cut the cost inside one continuous deck were recorded
+before the segments, all on copies of the tree:
+
+- reltol=3e-4 with trtol=1 kept: the modulator took 1447 s at typ (5.3 s a
+  clock, 160 ones), about 25 % faster, and counted 159 at slow and 160 at
+  slow_cold, but stopped with "timestep too small" at fast in clock 262 of
+  272, and startup stopped at slow_cold during the supply ramp.
+- A larger step limit (tmax of 100 ns or 500 ns in place of the 20 ns that
+  the print step sets), on a 24-clock cut of the modulator at typ with the
+  first-cut OTAs: 7 % fewer time points and the same run time, because the
+  time goes into the steps around the clock edges.
+- abstol=1e-10 and vntol=1e-5 on top of the tight set, on the same cut:
+  about 3 % faster, too little to change the decks.
+
+Segmented transient
+~~~~~~~~~~~~~~~~~~~
+
+The two modulator benches run their 272 clocks in segments of 34
+clocks (python/jacmod/segmented.py, a command bench). A segment is a
+plain ngspice run of the bench's circuit (benches/modulator.sp or
+modulator_negative.sp) with trtol=1 alone,
+which runs about twice as fast as the tight set. Every segment ends
+100 ns before a rising clock edge, 870 ns into P2, where the integrators
+have settled and nothing switches, and the repeating PWL clock needs no
+shift because the segment is a whole number of clocks. The next segment
+starts with ``.ic`` on every circuit node at that point (about 200 nodes,
+floating plates and internal nets of every cell included), and its operating
+point holds them there, so the charge on every capacitor carries over. Only
+the internal nodes of the compact models (names with ``#``) are left to the
+operating point. The bench's own ``.ic`` lines set the first segment.
+``.option interp`` keeps 100 points a clock, so the boundary falls on a
+stored point.
+
+Where a loose segment stops, the record is cut at the last clock boundary it
+reached, and the next two clocks are run again from there with the tight
+set (trtol=1, reltol=1e-4), after which loose segments go on. A stop with
+the tight set fails the bench. The unit tests run an RC decay with a
+floating node through two and four segments against its exact answer and
+against one whole run, and walk the rerun order with a runner that stops
+where told. One more test stops every ngspice run 2.5 us after its start (a
+source takes the square root of a negative number) and checks that the
+segments stop at their last boundary, that the tight reruns go on from
+there, and that the decay still ends at its exact value. A stop could not
+be forced on the modulator itself: with reltol=1e-3 alone and with itl4=1 in
+place of trtol=1, 40 clocks at typ ran through without one (20 ones in 32
+counted clocks, 2 s a clock for reltol=1e-3).
+
+Guards against a short run
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every whole-circuit bench checks the end time of its transient before it
+measures anything, and exits 1 without a figure when the run stopped early
+(the segmented runner for the two modulator benches, which also fails when
+a tight rerun stops, and startup and selftest themselves). settling fails
+when the P2 edges of the clock that it measures are missing. Without it, a
+startup run that stopped between clock 24 and clock 39 would print 0 mV of
+common-mode error. A copy of startup whose transient ends at
+60 us stopped with "startup: the transient stopped early" and exit code 1
+at typ, and signoff reported both startup rows as not measured.
+
+The startup and settling benches use method=gear on top of the tight
+options, because with the trapezoidal method a startup run stopped on a
+clock edge during the ramp (design failures, Whole circuit).
+
+Integration runs
+~~~~~~~~~~~~~~~~
+
+Three runs give the figures of the datasheet's Integration section. They are
+design runs outside sign-off, each started by a make target, and their
+results are recorded in the datasheet with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Bench and corner
+     - What it gives
+   * - ``make power-hot``
+     - startup of signoff/jacmod.toml at fast with temp=85 (ff, 1.32 V, 85 C)
+     - analog power at the hottest fast case, which no locked corner covers
+   * - ``make overload``
+     - overload of integration/integration.toml at slow_cold
+     - clocks to recover from an overload
+   * - ``make references``
+     - references of integration/integration.toml at typ, slow and fast
+     - current and charge that each reference, VCM and the input deliver
+
+The overload bench (benches/overload.sp) is the modulator's circuit with
+the input at 1.0 FS (0.5 V differential). python/jacmod/overload.py runs it
+in segments of 32 clocks like the modulator, 64 clocks at 1.0 FS and then
+128 clocks at +0.25 FS. It writes a copy of the deck with the new vin_diff
+into the run folder and carries every node voltage over, so the input
+changes at the segment boundary at clock 64, in the quiet end of P2, and the
+first sample at the new level is taken in the P1 of clock 64.
+python/jacmod/recovery.py then samples DOUT at every rising CLK edge and
+finds the first clock after the step from which every window of 16 clocks
+holds 10 +/- 1 ones (0.625 +/- 0.0625). recovery_clocks counts from clock 64,
+so it includes the loop's own delay of one to two clocks. The ideal loop
+gives 9 to 11 ones in every 16-clock window at +0.25 FS, so the tolerance
+passes a settled loop, and a stream that settles only in its last 32 clocks
+gives no figure. At slow_cold the run took 836 s on one thread (4.4 s a
+clock) and no segment stopped.
+
+The references bench (benches/references.sp) runs the whole circuit for 24
+clocks at +0.25 FS with the modulator's pin drive and averages, over the last
+16 clocks, the current that each source delivers. It also prints the largest
+current through each reference's 100 ohm, how far each pin moves from its
+source level, and the delay from CLK falling at the pin to DOUT crossing
+VDDA/2 over every change of DOUT in those clocks. It fails without a figure
+when the transient stops early, when a falling CLK edge is missing or when
+DOUT changes in fewer than 4 of the 16 clocks. A run takes about 3 minutes
+a corner.
 
 Flow
-~~~~
+----
 
 jacmod_test goes through the stock OpenROAD-flow-scripts flow for ihp-sg13g2 ($FLOW_HOME, make finish, then make drc), configured in flow/config.mk. flow/run.sh runs it in $SIGNOFF_DIR (build/flow without signoff), then times the routed design once at each corner in its own OpenROAD session (flow/timing.tcl), and python/jacmod/flow_report.py reads the figures from the reports.
 
@@ -2591,9 +2208,167 @@ The density and fill rules (AFil, GFil, M1Fil to M5Fil, M1.j/k to M5.j/k, TM1.c/
 
 The setup figure is the 20 ns bound on TEST, because every clocked path has hundreds of ns of slack at 512 kHz. The worst hold path at fast is a register-to-register path of the state machine (state[0] to state[4]). The run gave violations = 0 (route_drc 0, antenna 0, limits 0, layout DRC 0) and 3971.7 um2 of standard cells (area_um2, of which 36 flip-flops take 1764 um2 and 18 hold buffers 140 um2). The whole bench, flow, DRC and both timing runs, took 1 min 32 s of wall time on two cores.
 
-The flow's make lvs fails as installed on this platform, so it is left out. The layout is not compared with the netlist here.
+The flow's make lvs fails as installed on this platform, so it is left out. The layout is not compared with the netlist here. The density and fill items, the nominal RC at both corners and the missing LVS stand in signoff/pending as flow_density_rules, flow_nominal_rc and flow_no_lvs.
 
 Not run yet: signoff's own timing and layout checks of jacmod_test (the logic is judged by these command benches only), RC corners in the timing run, and any run of the controller on transistors other than the self-test bench in d_cosim.
+
+Self-test bench
+---------------
+
+The selftest bench (benches/selftest.sp) runs the whole self-test as the chip
+would: jacmod_core on transistors, with HOLD and UNIT driven by the RTL of
+jacmod_test, and the result read back from SO. The controller runs inside
+ngspice through the d_cosim code model, compiled by Verilator, so the bench
+checks the RTL and the analog core together, down to the frame on the pin.
+
+Controller in d_cosim
+~~~~~~~~~~~~~~~~~~~~~
+
+ngspice's vlnggen script orders the ports of the top module by itself, so
+Verilator compiles a small wrapper (benches/selftest/jacmod_test_cosim.sv)
+that instantiates jacmod_test unchanged and gathers its ports into one input
+and one output vector. d_cosim maps the first node of each of its port lists
+to the most significant bit of the vector:
+
+=======  ==========  ===========
+Bit      inputs      outputs
+=======  ==========  ===========
+2        CLK         HOLD
+1        TEST        UNIT
+0        DOUT        SO
+=======  ==========  ===========
+
+``make cosim`` builds build/cosim/jacmod_test.so from the wrapper and
+rtl/jacmod_test.sv. It takes the steps of vlnggen: Verilator writes the model,
+its port declarations become the inputs.h and outputs.h tables of ngspice's
+own shim (verilator_shim.cpp, installed with ngspice under
+share/ngspice/scripts/src), and Verilator then compiles the model with the
+shim, which g++ links into a shared library. vlnggen itself could not be used
+as it stands, because it names its output after a ``.v`` source and our
+sources are ``.sv`` (it wrote a file called ``.so``). The build uses
+Verilator's default optimization (-Os) and -fpic, with no -march option, and
+stops if the two vectors are missing from the port tables. The deck reaches
+the library as ``$ROOT/build/cosim/jacmod_test.so``, which signoff resolves to
+the project root.
+
+Verilator simulates two states and starts every register at 0, so the
+controller is idle at time 0 with SO low, as after a TEST low. No event is
+needed to define it.
+
+Bridges
+~~~~~~~
+
+==========================  ===============================================
+Signal                      Bridge
+==========================  ===============================================
+CLK, TEST, DOUT             adc_bridge, threshold VDDD/2, 0.1 ns delay
+controller outputs          d_cosim delay of 0.3 ns
+HOLD, UNIT                  dac_bridge 0 to VDDD, 1 ns edges, 50 ohm
+SO                          dac_bridge 0 to VDDD, 1 ns edges, 50 ohm, 1 pF
+==========================  ===============================================
+
+The XSPICE default of 1 ns is set explicitly for every delay. None of them
+decides a result: the controller samples DOUT at the rising edge, half a
+clock after DOUT changes, and HOLD and UNIT change just after a rising edge,
+while the P2-transparent latch in decision_logic is closed. The input delay
+and the d_cosim delay stand for an input buffer and a flip-flop at VDDD. HOLD
+and UNIT get the 1 ns edges and 50 ohm of a bench pin rather than the faster
+edges of a standard cell, because the latch hides the edge anyway and every
+extra fast edge near a clock edge is one more chance for the timestep stop
+described under Whole circuit. The dac_bridge's undefined level is set to 0 V
+so that no select can start at mid-rail.
+
+Bench
+~~~~~
+
+The deck includes benches/sources.spice for the pin drive of the other whole-
+circuit benches (with the repeating PWL clock), sets their options (trtol=1,
+reltol=1e-4) and drives the inputs through 1 kohm a side at zero differential,
+since the held units do not see them. sources.spice also ties its own HOLD and
+UNIT nets low; they stay unconnected here, and the core's selects are the nets
+SEL_HOLD and SEL_UNIT from the controller. TEST is driven through 50 ohm with
+1 ns edges and rises at 3.75 clocks, in the low phase. A source VDDD at {vddd}
+gives the logic level to the bridges' models and to the frame decoder. The
+summing nodes and integrator outputs start as in the modulator bench (.ic).
+
+With the counts of the RTL (16 settling and 128 counted clocks) the sequence
+lies on these rising CLK edges, numbered from the first edge at 100 ns:
+
+==========================  ==================
+Event                       Rising edge
+==========================  ==================
+TEST synchronized (run)     5
+HOLD high                   6
+count A                     23 to 150
+UNIT high                   150
+count B                     167 to 294
+HOLD and UNIT low           294
+frame on SO                 295 to 312
+PASS held                   313 to 319
+==========================  ==================
+
+The transient runs 319.5 clocks (624.12 us), and the deck exits 1 if it ends
+early. CLK, SO, VDDA and VDDD are written to so.txt, and CLK, DOUT and the two
+selects to selects.txt for inspection.
+
+Frame decoder
+~~~~~~~~~~~~~
+
+python/jacmod/frame.py is the bench's post script. It finds the rising CLK
+edges at VDDA/2, samples SO there at VDDD/2 (half a clock after SO changes on
+the falling edge), and refuses a level within 20 % of VDDD of mid-rail. It
+then needs SO low at the first edge, a start bit, the whole 18-bit frame, a
+PASS bit that agrees with B - A and the window of 12 to 20, and PASS held for
+at least four more clocks. It prints
+
+====================  ====================================
+Figure                Meaning
+====================  ====================================
+count_a               ones over 128 clocks, units held
+count_b               ones with unit 0 on the references
+count_difference      count_b - count_a
+pass                  the PASS bit of the frame
+====================  ====================================
+
+Any other case (no start bit, a record that ends inside the frame or before
+the hold, a wrong PASS bit, SO leaving PASS, a missing column, an unparsed
+line) exits 1. A frame whose PASS is 0 but consistent is a valid frame, and
+the row on count_difference judges it. The tests (python/jacmod/test_frame.py)
+decode a known frame with SO ramps centred on the falling edges, so sampling
+on the wrong edge would be undecided, and catch a reversed bit order, swapped
+counts, each limit of the window, the threshold against VDDD and the short
+and garbled tables in tests/cases.
+
+Runs
+~~~~
+
+The whole bench ran at typ with ``signoff sim`` of signoff/jacmod.toml
+(comparator extracted, other cells schematic, the committed RTL). It was not
+run at slow, slow_cold or fast, and the locked row asks for typ alone.
+
+=========================  ======
+Figure (selftest, typ)     Value
+=========================  ======
+count_a                    64
+count_b                    80
+count_difference           16
+pass                       1
+=========================  ======
+
+The frame sits on rising edges 295 to 312 as planned, and SO holds 1 to the
+end of the record. HOLD crosses VDDD/2 at edge 6.004 and UNIT at 150.001,
+both fall at 294.004, and DOUT sampled from selects.txt over edges 23 to 150
+and 167 to 294 gives the same 64 and 80 ones, so the controller counted
+exactly the bits the core put out. The count of 64 in hold is the ideal 0.5
+density, and 80 is the ideal 0.625 of +0.25 FS.
+
+The run took 2254 s for 319.5 clocks (7.1 s a clock, almost alone on the
+machine), close to the continuous modulator's 7.0 s a clock at typ, so the
+d_cosim controller adds no visible cost. The bench sets ``minutes = 80``.
+Like the other continuous benches it is over the 4.4 s a clock of the
+budget. Before a long run can start, the deck checks that the library is
+readable and exits 1 if not, because ngspice otherwise runs the whole
+transient with the controller's outputs at their undefined level.
 
 Crossings
 ---------
@@ -2707,26 +2482,16 @@ Schematic sources
 -----------------
 
 Every leaf cell's .sch is the one source of its netlist, edited in xschem and
-netlisted by ``make netlists``. The first cut typed every schematic out from
-a Python script through one shared library, as a grid of devices with a label
-on every pin. Those scripts and the library are retired. ota1, ota2 and the
-comparator are redrawn as a designer draws them, with signal flowing left to
-right, supplies at the top and bottom, matched pairs side by side, wires
-within a stage and labels between stages, and the reason for each size beside
-the device. input_unit, branch2 and bias followed. Each input_unit and
-branch2 side has its capacitor in the middle, the top-plate gates above it
-on one node and the bottom-plate gates below it on the other, every gate drawn
-as its NMOS and PMOS side by side with the phase on the gates. bias runs from
-IBIAS on the left through the cascoded diode to the PMOS bank at the top.
-phase_gen and decision_logic keep the label grid of their first version.
-They are regular gate netlists of single devices, and their .sch files were
-written once more by the old scripts before the scripts were removed.
-
-Each redrawn netlist was compared with the last one before it, device by
-device (model, W, L, ng, m and the net on every pin), and ota1, ota2 and the
-comparator matched as listed under each cell. The netlists of input_unit,
-branch2 and bias, sorted line by line, are identical to those of their label
-grids, port order included.
+netlisted by ``make netlists``. ota1, ota2, the comparator, input_unit,
+branch2 and bias are drawn with signal flowing left to right, supplies at the
+top and bottom, matched pairs side by side, wires within a stage and labels
+between stages, and the reason for each size beside the device. Each
+input_unit and branch2 side has its capacitor in the middle, the top-plate
+gates above it on one node and the bottom-plate gates below it on the other,
+every gate drawn as its NMOS and PMOS side by side with the phase on the
+gates. bias runs from IBIAS on the left through the cascoded diode to the
+PMOS bank at the top. phase_gen and decision_logic are regular gate netlists
+of single devices and are drawn as a label grid.
 
 Layout rule script
 ------------------
@@ -2956,22 +2721,15 @@ garbled input must fail. Small inputs written for the tests are kept in
    * - bitstream
      - a non-periodic pattern (seeded) whose count differs from the counts one clock early and one clock late; DOUT at 0.5 +/- 0.15 VDD refused as undecided and at +/- 0.25 VDD read as 0 or 1; settle + count rising edges accepted and one more refused; a ragged row and a header-only table fail; a four-clock table from ``tests/cases`` gives 3 ones from the first edge and 2 from the second
    * - comparator_sweep
-     - a capacitance of abc, 1.4.4, inf, -14.4 or 0 fails; a garbled repeat of a good figure fails; a negative decision time fails; figures are taken by name in any order
+     - a capacitance of abc, 1.4.4, inf, -14.4 or 0 fails; a garbled repeat of a good figure fails; a negative decision time fails; figures are taken by name in any order; both netlists are drawn, each from its own log (a 1.3 times slower extracted log prints 1.3 times the schematic's time); a missing log, a missing point of either netlist or only one netlist draws nothing
+   * - recovery
+     - 64 ones, 20 zeros and then the 5-of-8 pattern of +0.25 FS recover in 17 clocks (windows from clock 17 hold 9 or 10 ones, from clock 16 only 8), 30 zeros in 27, none in 0, and a step at clock 72 counts from its own clock; the inverted stream, half the density, a stream that settles in its last 32 clocks, a value other than 0 or 1, a step outside the record and a short record fail; the command reads a wrdata table with DOUT changing on the falling edge, and a wrong edge count, a ragged row and a missing file fail
+   * - overload
+     - the deck changes at the drive boundary and no segment crosses it, a stop near the boundary reruns tight within its own level, a tight stop fails; the level copy replaces exactly one vin_diff line and makes includes absolute, and a deck with none or two such lines, or a missing deck, fails
    * - switch_ron
      - a three-point sweep from ``tests/cases`` with its columns in another order is read by name; a plot is written; a negative or NaN on-resistance, a falling or repeated sweep voltage (a second sweep appended), a garbled value, a ragged row, a missing column, a header-only file and a missing file fail
    * - netlists
      - every internal net of a cell (not a port) reaches at least two devices, estimated wire loads left out; every cell and level instantiated in ``spice/`` connects each port to the net of its own name or to the net listed for it, so a reordered port list fails; every kit model in the list is used
-
-The tests showed three faults in the measurements, which were fixed.
-
-- comparator_sweep skipped a figure whose value did not parse, so a garbled
-  line after a good one for the same figure passed unseen. A value that does
-  not parse now replaces the figure with NaN, which fails.
-- comparator_sweep plotted a negative or zero decision time, current or
-  capacitance. Every figure must now be a positive number.
-- switch_ron plotted negative and NaN on-resistances (a log plot drops them
-  silently) and read two appended sweeps as one. Every on-resistance must now
-  be positive and finite, and the sweep voltage must rise from row to row.
 
 The port-order test lists every connection whose net is not named as the
 port. In integrator1, unit 0 takes the self-test selects (SIN0 to SN0B) and
@@ -2983,3 +2741,26 @@ OUT2N, IB_OTA1, IB_OTA2, IB_CMP, P1B (on the comparator's RST), CMPP and CMPN.
 The kit-model list holds only sg13_lv_nmos, sg13_lv_pmos and cap_cmim, the
 models that the cells use. The resistor models and the standard cells were
 dropped from it because no cell uses them.
+
+References
+----------
+
+These documents are not held in the repository. They are cited by title and
+section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Document
+     - Sections cited
+   * - JACMOD specification
+     - ranges of supply, temperature and input
+   * - JACMOD architecture
+     - Loop, Budgets
+   * - MIDAS transient-design report (graduation report, Philips Consumer
+       Electronics IC laboratory)
+     - chapter 5 (the simple latch and its three transient phases, design
+       knowledge) and chapter 6 (clocked comparator)
+   * - SG13G2 layout rules (the kit's design rule manual)
+     - chapter 2 (layer table), section 4.2 (special layer configuration),
+       LU.b, M1.e/f to M5.e/f, TM2.bR

@@ -196,7 +196,7 @@ below has its failing case, and its fix is in the cells and benches now.
        device with the old one. phase_gen and decision_logic, regular gate
        netlists, keep their label grids.
      - make netlists, tests/test_netlists.py; the comparisons in the design
-       notes.
+       failures (Schematics written by a generator).
    * - F8
      - ota1 gave 61.4 dB at slow with the pair 15 mV from triode, under 60 dB
        above 0.857 V on the summing nodes.
@@ -204,3 +204,134 @@ below has its failing case, and its fix is in the cells and benches now.
      - The 20/10 pair and 240/6 loads leave the pair out of triode at slow, and the own gain row now asks for 63 dB.
      - Own rows ota1_gain_input_cm (now at least 63 dB) and
        ota1_phase_margin_input_cm at 0.80 and 0.85 V: 63.9 dB at slow and 0.85 V, 68.8 dB at 0.80 V.
+
+Signed-off design
+-----------------
+
+The design that ends in SIGNOFF PASS was read again as a designer reads
+netlists, layouts and benches, rerun from a clean clone and tried as a new
+user and a customer would. No locked row fails. Each finding below has its
+failing case, its fix and the run or test that covers it. A finding that is
+still open names its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - ota1's sampled thermal noise is 6.7e-11 V^2 at typ and 7.6e-11 V^2
+       at slow against a 2.5e-11 V^2 line, and the in-band total
+       1.52e-10 V^2 at slow, because the loads M3 and M4 run in weak
+       inversion with their gates on the first-stage common mode.
+     - costs margin
+     - Loads in strong inversion from their own gate voltage, a real
+       first-stage common-mode loop, the pair towards gm/Id 15 to 18; aim at
+       1.0e-10 V^2 in band at slow.
+     - Open. No covering run is recorded yet.
+   * - G2
+     - Analog power is 174 uW at typ and 192 uW at fast, 71 uA of ota1's
+       103 uA in the output stage that keeps the common-mode loop stable
+       with the 1.6 pF of CX.
+     - costs margin
+     - With G1's first stage, no resistive averaging and an output stage
+       near 2 x 17 uA; aim at 140 uW or less at typ.
+     - Open. No covering run is recorded yet.
+   * - G3
+     - ota1 at slow gives 63.9, 60.3 and 55.9 dB with the summing nodes at
+       0.85, 0.87 and 0.89 V, and the own row covers only 0.80 to 0.85 V.
+       settling measures against the value at the end of the phase.
+     - costs margin
+     - Headroom for the pair, own rows over the whole summing-node range,
+       and settling prints its static error against the ideal step.
+     - Open. No covering run is recorded yet.
+   * - G4
+     - ota1_loop at fast with the summing nodes at 0.80 V gives 45.7 degrees
+       of common-mode margin against 45, while the datasheet quoted 49.3
+       (0.85 V only).
+     - costs margin
+     - At least 50 degrees over the summing-node range at every corner; the
+       datasheet quotes the worst figure with its condition.
+     - Open. No covering run is recorded yet.
+   * - G5
+     - The extracted comparator decides in 6.99 ns at slow against 4.35 ns
+       on the schematic, 6.06 ns one way and 6.99 ns the other: 5.1 fF
+       between the long OUTP and OUTN risers, and OUTP on both end
+       diffusions of the latch strip.
+     - costs margin
+     - Latch and reset under the mirror outputs, short OUTP and OUTN 1.5 um
+       or more apart with a VSSA shield, both outputs on shared inner
+       diffusions, dummies on the latch and mirror strips; aim at 6 ns or
+       less extracted at slow and slow_cold, directions within 10 %.
+     - Not done. signoff/pending, comparator_layout_speed. comparator_delay
+       at slow and slow_cold (comparator.toml) will cover it.
+   * - G6
+     - The model bench runs 2^16 clocks and fills the in-band bins of 8 to
+       31 Hz with the mean, so its SNDR reads about 1 dB high (83.6 dB at
+       typ and 82.2 dB at slow on 2^20 clocks, against 84.6 and 83.3).
+     - costs margin (figure reads high)
+     - A record long enough to put the window's DC lobe under 10 Hz, every
+       bin from there to 1 kHz counted, noise averaged over fixed seeds with
+       the worst seed printed.
+     - Open. No covering run is recorded yet.
+   * - G7
+     - The flow's 15 density and fill DRC items are left out of violations,
+       both slack corners are timed on one nominal-RC SPEF and the logic has
+       no LVS, while the README and datasheet printed "violations 0" and
+       "extracted RC" without this.
+     - cosmetic (unstated waivers)
+     - A project row in signoff/pending for each, with its reason, and a
+       footnote beside each figure in the README and the datasheet.
+     - signoff/pending: flow_density_rules, flow_nominal_rc, flow_no_lvs.
+       The datasheet's Test-mode logic table and the README's results carry
+       the footnotes.
+   * - G8
+     - 16 of 59 hand mutants of the measurement code survive the tests, and
+       the model agreement counts decisions 16 to 271 of the model against
+       15 to 270 of the transistors.
+     - costs margin (false pass)
+     - Distinct values for every fitted parameter, a test of the model
+       bench's run plan, a precision test of the restart values, one window
+       of clocks on both sides.
+     - Open. No covering run is recorded yet.
+   * - G9
+     - Statements that were not true: a typical settling of 174 ns above its
+       stated maximum of 155 ns; ``make comparator-sweep`` simulated the
+       extracted cell (4.73 ns) while the plot and documents showed the
+       schematic (3.59 ns); two readings of which half of the charge-path
+       gates conducts; the notes said the whole-circuit benches never ran
+       the extracted comparator; an SNDR claimed for the part; a Makefile
+       that needed PYTHON_EXE; citations of documents that a clone does not
+       hold; a set-up without the Python packages; notes that mixed design
+       and history.
+     - cosmetic (untrue statements)
+     - Min, typ and max each name their corner; ``make comparator-sweep``
+       runs both netlists and draws them side by side, and fails without a
+       figure when an event is missing; the README states the conducting
+       halves once (PMOS at 0.85 V, NMOS at VREFN); the datasheet gives SNDR
+       as a model prediction; layout-png uses python3; citations by title and
+       section; the README installs the packages; the notes describe the
+       current design and doc/design_failures.rst keeps the history.
+     - comparator_sweep at typ on both netlists (``make comparator-sweep``)
+       and python/jacmod/test_comparator_sweep.py; switch_ron at slow_cold;
+       the datasheet's Results tables.
+   * - G10
+     - The datasheet had no reference or VCM source impedance or load
+       current, no input sampling capacitance, no clock duty, edge or jitter
+       needs, no DOUT timing, no word on decimation, no overload recovery,
+       no power at the hottest fast corner, min, typ and max without
+       conditions, and a pin table with pins that jacmod_core lacks.
+     - costs margin (integration)
+     - The datasheet's Integration section, each figure from a named run,
+       and a statement of which netlist is the IP's top and which pins
+       belong to the test-mode logic. A top netlist with every pin is not
+       built yet.
+     - references at typ, slow and fast and overload at slow_cold
+       (integration/integration.toml, ``make overload``), startup at fast
+       and 85 C (``make power-hot``), python/jacmod/test_recovery.py and
+       test_overload.py. SNDR against amplitude, the largest stable input
+       and the model's overload recovery wait for the model bench.

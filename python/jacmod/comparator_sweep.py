@@ -6,7 +6,6 @@ import re
 import sys
 from pathlib import Path
 
-RUN_LOG = "build/signoff/jacmod.sim.comparator_sweep/spec/comparator_sweep/typ/run.log"
 BIAS_NA = [1250, 2500, 5000, 10000, 20000]
 INPUT_UV = [100, 1000, 10000, 100000]
 
@@ -64,62 +63,81 @@ def predict_ns(idc, vin, cap, vdiode, vhalf=0.6, gm_latch=GM_OVER_I_LATCH, gm_pa
     return 1e9 * (charge + max(approach, 0.0) + regenerate + slew)
 
 
-def plot(sweep, output):
+NETLISTS = ("schematic", "extracted")
+MARKERS = {"schematic": "o", "extracted": "s"}
+
+
+def plot(sweeps, output, corner="typ"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 5), dpi=100)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.2, 3.6), dpi=90)
+    for netlist, color in zip(NETLISTS, ("tab:blue", "tab:red")):
+        sweep = sweeps[netlist]
+        marker = MARKERS[netlist]
 
-    inverse = [1e-6 / i for i in sweep["idc"]]
-    left.plot(inverse, sweep["time_idc"], "o-", label="simulation")
-    left.plot(inverse, [predict_ns(i, 1e-3, sweep["cap"], sweep["vdiode"]) for i in sweep["idc"]], "s--",
-              label="latch transient prediction")
+        inverse = [1e-6 / i for i in sweep["idc"]]
+        left.plot(inverse, sweep["time_idc"], marker + "-", color=color, label=netlist)
+        left.plot(inverse, [predict_ns(i, 1e-3, sweep["cap"], sweep["vdiode"]) for i in sweep["idc"]],
+                  ":", color=color, label="%s, predicted" % netlist)
+
+        millivolts = [v * 1e3 for v in sweep["vin"]]
+        idc = sweep["idc"][BIAS_NA.index(5000)]
+        right.semilogx(millivolts, sweep["time_vin"], marker + "-", color=color, label=netlist)
+        right.semilogx(millivolts, [predict_ns(idc, v, sweep["cap"], sweep["vdiode"]) for v in sweep["vin"]],
+                       ":", color=color, label="%s, predicted" % netlist)
+
     left.set_xlabel("1 / Idc (1/uA)")
     left.set_ylabel("decision time (ns)")
-    left.set_title("1 mV input")
+    left.set_title("1 mV input", fontsize=9)
     left.grid(True)
-    left.legend()
-
-    right.semilogx([v * 1e3 for v in sweep["vin"]], sweep["time_vin"], "o-", label="simulation")
-    idc = sweep["idc"][BIAS_NA.index(5000)]
-    right.semilogx([v * 1e3 for v in sweep["vin"]],
-                   [predict_ns(idc, v, sweep["cap"], sweep["vdiode"]) for v in sweep["vin"]], "s--",
-                   label="latch transient prediction")
+    left.legend(fontsize=7)
     right.set_xlabel("input difference (mV)")
-    right.set_title("Idc = %.1f uA" % (idc * 1e6))
+    right.set_title("IBN 5 uA", fontsize=9)
     right.grid(True, which="both")
-    right.legend()
+    right.legend(fontsize=7)
 
-    figure.suptitle("comparator_sweep, typ, schematic")
+    figure.suptitle("comparator_sweep at %s: schematic (circles) and extracted (squares) comparator" % corner,
+                    fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 
 
+def read_sweep(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError("no run log at %s" % path)
+    return sweep_from(read_figures(path.read_text()))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("log", nargs="?", default=RUN_LOG)
+    parser.add_argument("--schematic", required=True, help="run.log of the schematic run")
+    parser.add_argument("--extracted", required=True, help="run.log of the run with the extracted comparator")
+    parser.add_argument("--corner", default="typ")
     parser.add_argument("--output", default="doc/comparator_sweep.png")
     args = parser.parse_args(argv)
 
-    path = Path(args.log)
-    if not path.is_file():
-        print("no run log at %s" % path, file=sys.stderr)
-        return 1
     try:
-        sweep = sweep_from(read_figures(path.read_text()))
+        sweeps = {netlist: read_sweep(getattr(args, netlist)) for netlist in NETLISTS}
     except ValueError as error:
         print(error, file=sys.stderr)
         return 1
 
-    print("Idc (uA)  simulated (ns)  predicted (ns)")
-    for idc, simulated in zip(sweep["idc"], sweep["time_idc"]):
-        print("%8.2f  %14.2f  %14.2f" % (idc * 1e6, simulated, predict_ns(idc, 1e-3, sweep["cap"], sweep["vdiode"])))
-    idc = sweep["idc"][BIAS_NA.index(5000)]
-    print("Vin (mV)  simulated (ns)  predicted (ns)")
-    for vin, simulated in zip(sweep["vin"], sweep["time_vin"]):
-        print("%8.1f  %14.2f  %14.2f" % (vin * 1e3, simulated, predict_ns(idc, vin, sweep["cap"], sweep["vdiode"])))
-    plot(sweep, args.output)
+    for netlist in NETLISTS:
+        sweep = sweeps[netlist]
+        print("%s, C %.1f fF" % (netlist, sweep["cap"] * 1e15))
+        print("Idc (uA)  simulated (ns)  predicted (ns)")
+        for idc, simulated in zip(sweep["idc"], sweep["time_idc"]):
+            print("%8.2f  %14.2f  %14.2f" % (idc * 1e6, simulated,
+                                             predict_ns(idc, 1e-3, sweep["cap"], sweep["vdiode"])))
+        idc = sweep["idc"][BIAS_NA.index(5000)]
+        print("Vin (mV)  simulated (ns)  predicted (ns)")
+        for vin, simulated in zip(sweep["vin"], sweep["time_vin"]):
+            print("%8.1f  %14.2f  %14.2f" % (vin * 1e3, simulated,
+                                             predict_ns(idc, vin, sweep["cap"], sweep["vdiode"])))
+    plot(sweeps, args.output, args.corner)
     return 0
 
 

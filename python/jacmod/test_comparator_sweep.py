@@ -51,8 +51,44 @@ def test_garbled_figure_fails():
         sweep.sweep_from(sweep.read_figures(log_text().replace("cap_ff = 14.4", "cap_ff = nan")))
 
 
+def write_logs(tmp_path, extracted_text=None):
+    schematic = tmp_path / "schematic.log"
+    extracted = tmp_path / "extracted.log"
+    schematic.write_text(log_text())
+    extracted.write_text(log_text(scale=1.3) if extracted_text is None else extracted_text)
+    return ["--schematic", str(schematic), "--extracted", str(extracted), "--output", str(tmp_path / "plot.png")]
+
+
+def test_both_netlists_are_drawn(tmp_path, capsys):
+    assert sweep.main(write_logs(tmp_path)) == 0
+    assert (tmp_path / "plot.png").stat().st_size > 0
+    out = capsys.readouterr().out
+    assert out.index("schematic") < out.index("extracted")
+
+
+def test_netlists_keep_their_own_logs(tmp_path, capsys):
+    sweep.main(write_logs(tmp_path))
+    schematic, extracted = capsys.readouterr().out.split("extracted")
+    first = sweep.sweep_from(sweep.read_figures(log_text()))["time_idc"][0]
+    assert ("%.2f" % first) in schematic
+    assert ("%.2f" % (1.3 * first)) in extracted
+
+
 def test_missing_log_fails(tmp_path):
-    assert sweep.main([str(tmp_path / "run.log"), "--output", str(tmp_path / "plot.png")]) == 1
+    arguments = write_logs(tmp_path)
+    (tmp_path / "extracted.log").unlink()
+    assert sweep.main(arguments) == 1
+    assert not (tmp_path / "plot.png").exists()
+
+
+def test_one_netlist_alone_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        sweep.main(["--schematic", str(tmp_path / "schematic.log")])
+
+
+def test_missing_point_in_one_netlist_draws_nothing(tmp_path):
+    assert sweep.main(write_logs(tmp_path, log_text(drop="decision_ns_ibn20000 "))) == 1
+    assert not (tmp_path / "plot.png").exists()
 
 
 def test_bad_arguments_fail():
@@ -74,9 +110,8 @@ def test_garbled_repeat_of_a_good_figure_fails():
 
 
 def test_negative_decision_time_fails(tmp_path):
-    path = tmp_path / "run.log"
-    path.write_text(log_text().replace("decision_ns_vin100000 = ", "decision_ns_vin100000 = -"))
-    assert sweep.main([str(path), "--output", str(tmp_path / "plot.png")]) == 1
+    text = log_text().replace("decision_ns_vin100000 = ", "decision_ns_vin100000 = -")
+    assert sweep.main(write_logs(tmp_path, text)) == 1
 
 
 def test_figures_follow_their_names_not_their_order():

@@ -12,8 +12,10 @@ through PMOS mirrors, a cross-coupled NMOS latch loaded by the mirror outputs
 and cleared by an NMOS reset. The latch is sized from its three transient
 phases (charging to threshold, the rise to the diode level, regeneration with
 pole (gm - go)/C), so the decision time falls as 1/Idc of the latch and only
-logarithmically with the input. The sweep below is comparator_sweep at typical
-on the schematic, before the comparator was drawn.
+logarithmically with the input. The sweep below is comparator_sweep at typ,
+run on the schematic and on the extracted comparator and drawn side by side
+by `make comparator-sweep`. At 1 mV and 4.1 uA of latch current the
+schematic decides in 3.08 ns and the extracted cell in 4.73 ns.
 
 ![Decision time against 1/Idc and input](doc/comparator_sweep.png)
 
@@ -37,8 +39,11 @@ on the schematic, before the comparator was drawn.
 
 Both integrators are delaying and sample their input and the 1-bit DAC level
 on the same capacitor, with Cs/Ci = 0.5 in both stages. The summing nodes sit
-at VCMI = VREFP = 0.85 V, so the OTAs have NMOS input pairs and every
-charge-path transmission gate conducts through its PMOS half at slow_cold.
+at VCMI = VREFP = 0.85 V, so the OTAs have NMOS input pairs. At slow_cold
+the charge-path transmission gates at 0.85 V (top plate and VREFP) conduct
+through their PMOS half, and the DAC gates to VREFN (0.35 V) through their
+NMOS half, which is therefore the wider one (4 um against 2 um of PMOS in
+input_unit, 3 um against 1 um in branch2; switch_ron at slow_cold).
 
 ## Results
 
@@ -78,8 +83,15 @@ shown as met here stands in `signoff/pending` with its reason. The datasheet
 | Self-test count difference B - A | 12 to 20 | selftest | 16 (A 64, B 80) | | | |
 | Test-mode logic bench failures | 0 | logic | 0 | | | |
 | Test-mode logic unknown outputs after reset | 0 | logic | 0 | | | |
-| Test-mode logic worst slack, slow and fast, 5 % derate | at least 0 ns | flow | 0.346 ns, 0.115 ns | | | |
-| Test-mode logic routing and DRC violations | 0 | flow | 0 | | | |
+| Test-mode logic worst slack, slow and fast, 5 % derate | at least 0 ns | flow | 0.346 ns, 0.115 ns (1) | | | |
+| Test-mode logic routing and DRC violations | 0 | flow | 0 (2, 3) | | | |
+
+(1) Both slack corners are timed on one nominal-RC SPEF, because the
+platform has one RCX rules file. (2) The flow's 15 density and fill DRC
+items are printed apart and are not counted, because they are chip-level
+rules. (3) The logic has no LVS, because the flow's make lvs fails as
+installed. Each stands in `signoff/pending` (flow_nominal_rc,
+flow_density_rules, flow_no_lvs).
 
 The phase-margin column of the own input common-mode row is the worse of
 0.80 and 0.85 V, which is 0.80 V at fast (63.4 degrees).
@@ -106,8 +118,14 @@ ngspice 45, xschem, Magic, Icarus Verilog, Verilator, Yosys, OpenROAD with
 OpenROAD-flow-scripts (ihp-sg13g2 platform, under `FLOW_HOME`, default
 `/opt/orfs/flow`) and the IHP SG13G2 kit under `PDK_ROOT` (default
 `/opt/pdk`). The Python measurements, the layout rule script and the tests
-need numpy, matplotlib, pytest and klayout (the KLayout Python module), which
-`.ci/run` installs with pip. Only a run whose last line reads SIGNOFF PASS is
+need numpy, matplotlib, pytest and klayout (the KLayout Python module).
+Install them once with
+
+```
+python3 -m pip install numpy matplotlib pytest klayout
+```
+
+Only a run whose last line reads SIGNOFF PASS is
 signed off. Until then `signoff run` ends in SIGNOFF OPEN, and
 `signoff/pending` lists every figure that is not met and every part that is
 not built yet, with its reason.
@@ -140,10 +158,17 @@ wide-line spacing rules of the kit (exit status 0 when clean):
 PYTHONPATH=python python3 -m jacmod.layout_rules build/layout/comparator.gds
 ```
 
-Note that only the charge-path gates at 0.85 V (top plate and VREFP) conduct
-through their PMOS half. The DAC gates to VREFN (0.35 V) conduct through
-their NMOS half, which is therefore the wider one (4 um against 2 um of PMOS
-in input_unit, 3 um against 1 um in branch2).
+The integration runs record the analog power at the hottest fast case (ff,
+1.32 V, 85 C, about 6 minutes), the overload recovery on transistors at
+slow_cold (1.0 FS for 64 clocks, then +0.25 FS, about 14 minutes), and the
+reference currents and DOUT delay at typ, slow and fast (about 3 minutes a
+corner). The datasheet's Integration section gives their results.
+
+```
+make power-hot
+make overload
+make references
+```
 
 The real-number model (model/jacmod_model.sv) is run by the model bench,
 which first simulates ota1, ota2 and the comparator at its corner and fits
@@ -173,8 +198,9 @@ specification's ranges, outside CI.
 | model/ | jacmod_model, the real-number model of the modulator |
 | tb/ | SystemVerilog benches of the controller and of the model |
 | flow/ | the stock OpenROAD flow of jacmod_test and its script |
-| python/jacmod/ | bitstream counting, segmented transient, model fit and bench, spectrum and SNDR, self-test frame, flow reports, sweep, switch and OTA plots, the layout rule script, with their tests |
+| python/jacmod/ | bitstream counting, segmented transient, overload run and recovery count, model fit and bench, spectrum and SNDR, self-test frame, flow reports, sweep, switch and OTA plots, the layout rule script, with their tests |
 | signoff/ | the sign-off configurations, the copies of the locked limits, pending |
 | crossings/ | configuration of the crossing corners, run outside CI |
-| doc/ | datasheet, design notes, design review, plots |
+| integration/ | configuration of the integration runs (overload recovery, reference currents), run outside CI |
+| doc/ | datasheet, design notes, design failures, design review, plots |
 | tests/ | netlist tests; cases/ and fixtures/ for test inputs, faults/ for the planted faults |
