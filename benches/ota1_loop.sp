@@ -21,7 +21,7 @@ Vp2b p2b 0 0
 
 * start the DC servo near its answer, or Newton can land on a dead state
 .nodeset v(cms)=0.3 v(cmg)=0.3 v(ibn)=0.3 v(outp)=0.6 v(outn)=0.6
-.nodeset v(sump)={vsum} v(sumn)={vsum} v(xdut.fp)=0.65 v(xdut.fn)=0.65 v(xdut.xcm)=0.65
+.nodeset v(sump)={vsum} v(sumn)={vsum} v(xdut.fp)=0.65 v(xdut.fn)=0.65 v(xdut.pg)=0.6
 
 Xdut vdda 0 inp inn outp outn vcm ibn cms cmg p1 p1b p2 p2b ota1
 
@@ -42,11 +42,15 @@ Cs2p s2p 0 0.25p
 Rs2n outn s2n 300
 Cs2n s2n 0 0.25p
 
-* DC paths that are open in the AC sweep: summing nodes held at vsum, and CMS
-* held where the switched-capacitor CMFB settles (OUT - CMS = VCM - VBN)
+* DC paths that are open in the AC sweep: summing nodes held at vsum, split
+* so that the outputs stay balanced (an input offset from mismatch would
+* otherwise drive them to the rails), and CMS held where the
+* switched-capacitor CMFB settles (OUT - CMS = VCM - VBN)
 Vsum vsum_pin 0 {vsum}
-Lsp vsum_pin sump 1e12
-Lsn vsum_pin sumn 1e12
+Bsp sum_dc_p 0 V = v(vsum_pin) + 0.5*(v(outn) - v(outp))
+Bsn sum_dc_n 0 V = v(vsum_pin) - 0.5*(v(outn) - v(outp))
+Lsp sum_dc_p sump 1e12
+Lsn sum_dc_n sumn 1e12
 Bcm cms_dc 0 V = v(ibn) + (v(outp) + v(outn))/2 - v(vcm)
 Lcm cms_dc cms 1e12
 
@@ -65,6 +69,7 @@ let gm1 = 0
 let gm1 = @n.xdut.xm1.nsg13_lv_nmos[gm]
 let sum_cm = (v(sump) + v(sumn))/2
 let idd = -i(vdd)
+let vos = 1e3*(v(inp) - v(inn))
 let bad = abs(out_cm - 0.6) gt 0.05 or abs(sum_cm - v(vsum_pin)) gt 0.01
 
 * differential loop, Middlebrook double injection
@@ -110,6 +115,12 @@ let ugfc = 0
 let pmc = 0
 meas ac ugfc when tcdb=0 fall=1
 meas ac pmc find tcph when tcdb=0 fall=1
+wrdata ota1_loop_cm_gain.dat tcdb tcph
+* The output common mode reaches the summing nodes through Ci1 and the tail
+* current through its output conductance, a positive loop around the output
+* stage. The common-mode loop gain at 1 kHz is what holds it down.
+let cm_lf = 0
+meas ac cm_lf find tcdb at=1k
 
 * sign at DC: a cross-coupled pair that overcompensates the load gds turns the
 * first-stage conductance negative and flips the gain, while its magnitude
@@ -160,6 +171,10 @@ if op1.bad
 end
 let ugmhz = ac2.ugf/1e6
 let ugcmhz = ac4.ugfc/1e6
+let cmlf = ac4.cm_lf
+if op1.bad
+  let cmlf = 0
+end
 let ocm = op1.out_cm
 let scm = op1.sum_cm
 let iua = op1.idd*1e6
@@ -168,9 +183,12 @@ echo "phase_margin_deg = $&pmd"
 echo "cm_phase_margin_deg = $&pmcm"
 echo "unity_gain_mhz = $&ugmhz"
 echo "cm_unity_gain_mhz = $&ugcmhz"
+echo "cm_loop_gain_1khz_db = $&cmlf"
 echo "out_cm_v = $&ocm"
 echo "sum_cm_v = $&scm"
 echo "supply_ua = $&iua"
 echo "first_stage_us = $&g1us"
+let osmv = op1.vos
+echo "input_offset_mv = $&osmv"
 .endc
 .end

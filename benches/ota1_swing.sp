@@ -18,7 +18,7 @@ Vp2 p2 0 {vdd}
 Vp2b p2b 0 0
 
 .nodeset v(cms)=0.3 v(cmg)=0.3 v(ibn)=0.3 v(outp)=0.6 v(outn)=0.6
-.nodeset v(sump)={vsum} v(sumn)={vsum} v(xdut.fp)=0.65 v(xdut.fn)=0.65 v(xdut.xcm)=0.65
+.nodeset v(sump)={vsum} v(sumn)={vsum} v(xdut.fp)=0.65 v(xdut.fn)=0.65 v(xdut.pg)=0.6
 
 Xdut vdda 0 inp inn outp outn vcm ibn cms cmg p1 p1b p2 p2b ota1
 
@@ -52,6 +52,9 @@ Vcmg cmg cms 0
 Vprp inp sump 0
 Vprn inn sumn 0
 
+* the gain is a slope of microvolts at the input: tight tolerances keep
+* the numerical noise out of it
+.option reltol=1e-6 vntol=1e-9
 .control
 * Sweep outward from zero in both directions so that every point starts
 * from its neighbour; a fresh operating point near +0.4 V a side at slow_cold

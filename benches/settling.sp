@@ -49,7 +49,8 @@ xcmp VDDA VSSA OUT2P OUT2N P1B CMPP CMPN IB_CMP comparator
 .option trtol=1 reltol=1e-4
 .option method=gear
 .control
-save v(p2) v(out1p) v(out1n) v(bit) v(vdda_src)
+save v(p2) v(out1p) v(out1n) v(bit) v(vdda_src) v(xint1.sump) v(xint1.sumn)
++ v(vinp) v(vinn) v(vrefp) v(vrefn)
 tran 2n 6.1u
 let half = v(vdda_src)[0] / 2
 let from = 100n + 2.4 * 1953.125n
@@ -81,6 +82,25 @@ if (tlast < tp2r)
   quit 1
 end
 let settle_ns = (tlast - tp2r) * 1e9
-print step_v settle_ns
+
+* static error against the ideal step Cs1/Ci1 (input - DAC), with the DAC at
+* -FS and Cs1/Ci1 = 0.5 by construction of the units
+let vin_d = v(vinp) - v(vinn)
+let vref_d = v(vrefp) - v(vrefn)
+meas tran vin_p2 find vin_d at=$&tend
+meas tran vref_p2 find vref_d at=$&tend
+let ideal_v = 0.5 * (vin_p2 + vref_p2)
+let static_error_pct = 100 * (step_v - ideal_v) / ideal_v
+
+* top-plate charge injection: the summing-node common mode steps when the
+* top-plate switches open at the end of P2
+let sum_cm = (v(xint1.sump) + v(xint1.sumn)) / 2
+let tbefore = tp2f - 5n
+let tafter = tp2f + 30n
+meas tran sum_before find sum_cm at=$&tbefore
+meas tran sum_after find sum_cm at=$&tafter
+let injection_step_mv = 1e3 * (sum_after - sum_before)
+let sum_cm_end_p2_v = sum_before
+print step_v settle_ns static_error_pct injection_step_mv sum_cm_end_p2_v
 .endc
 .end

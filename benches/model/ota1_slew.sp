@@ -24,7 +24,7 @@ Vp2 p2 0 {vdd}
 Vp2b p2b 0 0
 
 .nodeset v(cms)=0.3 v(cmg)=0.3 v(ibn)=0.3 v(outp)=0.6 v(outn)=0.6
-.nodeset v(sump)={vsum} v(sumn)={vsum} v(xdut.fp)=0.65 v(xdut.fn)=0.65 v(xdut.xcm)=0.65
+.nodeset v(sump)={vsum} v(sumn)={vsum} v(xdut.fp)=0.65 v(xdut.fn)=0.65 v(xdut.pg)=0.6
 
 Xdut vdda 0 sump sumn outp outn vcm ibn cms cms p1 p1b p2 p2b ota1
 
