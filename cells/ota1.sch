@@ -33,7 +33,7 @@ T {IBN diode, 5 uA,
 L 2u as in every
 NMOS mirror} -700 150 0 0 0.2 0.2 {}
 T {load bias and common-mode control} -440 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=MBP l=10u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=MBP l=7u w=24.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 60 0 0 {name=MNB l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -380 -400 -380 -330 {lab=VDDA}
 N -380 -400 -220 -400 {lab=VDDA}
@@ -50,7 +50,7 @@ C {lab_pin.sym} -380 60 0 1 {name=l1008 lab=VSSA}
 N -380 90 -380 200 {lab=VSSA}
 N -380 200 -220 200 {lab=VSSA}
 C {lab_pin.sym} -380 200 0 0 {name=l1009 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} -240 -300 0 0 {name=MDP l=2.5u w=8.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -240 -300 0 0 {name=MDP l=2.5u w=17.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -240 60 0 0 {name=MC l=2u w=8.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -220 -400 -220 -330 {lab=VDDA}
 C {lab_pin.sym} -220 -300 0 1 {name=l1010 lab=VDDA}
@@ -63,22 +63,22 @@ C {lab_pin.sym} -220 -100 0 1 {name=l1011 lab=PG}
 C {lab_pin.sym} -260 60 0 0 {name=l1012 lab=CMG}
 C {lab_pin.sym} -220 60 0 1 {name=l1013 lab=VSSA}
 N -220 90 -220 200 {lab=VSSA}
-T {MBP 17.5/10: VBP diode at the
+T {MBP 24.5/7: VBP diode at the
 density of M3B and M4B, about 3 uA} -660 -380 0 0 0.2 0.2 {}
 T {MNB 5/2: half the IBN
 diode, sets the fixed
 part of the loads} -660 0 0 0 0.2 0.2 {}
-T {MDP 8.8/2.5: PG diode at twice the
+T {MDP 17.6/2.5: PG diode at twice the
 M3A current, short L keeps the PG
 pole near 2.5 MHz} -300 160 0 0 0.2 0.2 {}
 T {MC 8.7/2: the CMFB enters here.
 CMG sets the PG current,
 about 5 uA at CMG = VBN} -300 230 0 0 0.2 0.2 {}
 T {first stage} -20 -460 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3B l=10u w=52.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 -300 0 0 {name=M3A l=10u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -300 0 1 {name=M4A l=10u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 1 {name=M4B l=10u w=52.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3B l=7u w=73.5u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -300 0 0 {name=M3A l=7u w=24.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -300 0 1 {name=M4A l=7u w=24.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 1 {name=M4B l=7u w=73.5u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -400 160 -400 {lab=VDDA}
 N 160 -400 340 -400 {lab=VDDA}
 N 340 -400 480 -400 {lab=VDDA}
@@ -148,10 +148,11 @@ N 20 200 160 200 {lab=VSSA}
 N 160 200 280 200 {lab=VSSA}
 N 280 200 400 200 {lab=VSSA}
 C {lab_pin.sym} 20 200 0 0 {name=l1037 lab=VSSA}
-T {M3B, M4B 52.5/10: fixed three quarters
-of the load from VBP, gm/Id 8 to 10,
-700 um2 with M3A for flicker} -20 -540 0 0 0.2 0.2 {}
-T {M3A, M4A 17.5/10: the common-mode
+T {M3B, M4B 73.5/7: fixed three quarters
+of the load from VBP, W/L 10.5 keeps vdss
+under Vsg5 at ff, 85 C, 1.08 V,
+685 um2 with M3A for flicker} -20 -540 0 0 0.2 0.2 {}
+T {M3A, M4A 24.5/7: the common-mode
 quarter from PG, same density} 200 -480 0 0 0.2 0.2 {}
 T {M1, M2 45/10: gm/Id 11 to 16,
 450 um2 for flicker, Vds 90 mV

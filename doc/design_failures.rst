@@ -233,6 +233,110 @@ Dead operating points
    and XCM fix it, and every bench checks its operating point and prints
    failing figures when it is off.
 
+Second-cut ota1 noise, power and headroom
+   The second cut met every locked row but its weak-inversion loads, with
+   their gates at XCM, made 46 % of its noise, and its in-band total at slow
+   was 1.52e-10 V2 (model dynamic range 89.9 dB). Its output stage drew
+   71 uA to keep the common-mode loop through MR and CX stable, so the part
+   took 174 uW at typ, and its pair sat 37 mV from triode at slow, so the
+   gain fell to 55.9 dB with the summing nodes at 0.89 V (design review, G1
+   to G4). Three attempts at its 4.12 MHz unity gain at slow (a fifth tail
+   device with wider loads, 1.5 pF Miller capacitors, a 24/10 pair) each
+   broke the common-mode margin, the phase margin or the gain. The current
+   ota1 has strong-inversion loads on their own bias, the CMFB acting on a
+   quarter of the loads, a weak-inversion output stage at 2 x 18 uA and no
+   MR, CX or start-up detectors.
+
+Pair on the triode edge in weak inversion
+   A 60/4 and then a 100/8 pair at gm/Id 16 to 20 gave 61.5 to 62.9 dB at
+   slow (vsum 0.80), with the pair 37 mV over vdss at slow and 0.85 V. In
+   weak inversion PSP puts vdss near 5 kT/q, so Vgs - vdss, which sets how
+   high the tail may sit under the summing node, is about 80 mV less than
+   for the old strong-inversion pair (0.15 V against 0.23 V at slow). The
+   pair is now 45/10 (gm/Id 11.4 at slow, 16 at slow_cold), and M5 and M6
+   run in weak inversion (300/0.5, Vsg 0.32 V at slow), which lifts FP to
+   0.76 V at slow. The pair has 91 mV over vdss at slow and 88 mV at
+   slow_cold.
+
+Output common mode off at fast with a small controlled share
+   With MC steering a tenth of the load current (a fixed MF next to it), the
+   output common mode in ota1_loop fell to 0.51 to 0.55 V at fast, and the
+   bench's operating-point check blanked every figure. The NMOS mirrors run
+   at different drain voltages (MNB drains into VBP at 0.81 V, the tail sits
+   at 0.56 V at fast), and with a gds of about 0.4 uS per uA the fixed load
+   current was some 20 % off the tail. The small controlled part could only
+   take that up with a large CMG shift, which is an output common-mode
+   error. MF was dropped, MC now carries the whole PG current and controls a
+   quarter of the load, and the error is -28 to +12 mV over the corners and
+   the summing-node range.
+
+Common-mode margin with a slow PG node
+   With half or a quarter of each load on PG and a diode of the loads'
+   length there, PG carried up to 8 pF and its pole sat near 1 MHz, so the
+   common-mode phase margin at fast was 45.7 to 48.8 degrees. A quarter
+   share, a short diode (8.8/2.5) at twice the M3A current and a capacitor
+   on CMG give 54.8 degrees at fast and vsum 0.80, the worst case.
+
+Output common mode fed back positively through Ci1
+   The common-mode loop gain of ota1_loop is flat at 12 to 15 dB below
+   10 kHz where a large value was expected. The output common mode reaches
+   the summing nodes through Ci1 (about half of it), moves the tail, and the
+   tail's output conductance (4 x 2.7 uS) turns that into first-stage
+   current of the sign that moves the output further. Around the Miller
+   integrator this is a right-half-plane pole near g/(2 pi Cc), about
+   0.1 MHz. The common-mode loop holds it as long as its gain at low
+   frequency stays above 0 dB, so the crossover is kept four to six times
+   above that pole and ota1_loop now prints cm_loop_gain_1khz_db (10.2 dB at
+   fast and vsum 0.80 is the lowest).
+
+Common-mode margin in P1
+   The benches break the common-mode loop with the CMFB switches in P2. Run
+   by hand with the switches in P1, where CR1 and CR2 sit in parallel with
+   the sense capacitors and the crossover rises by about half, the design
+   with 0.3 pF on CMG gave 48.8 degrees at fast and vsum 0.80. 0.6 pF gave
+   53.3 degrees there but only 8.4 dB of loop gain at 1 kHz in P2. CCM is
+   now 0.45 pF: 54.8 degrees in P2 and 51.4 degrees in P1 at the worst
+   point, and at least 10.2 dB at 1 kHz.
+
+Cross-coupled pair overcompensating
+   MX1 and MX2 at 1.5/0.5 left 0.11 uS of first-stage conductance at fast
+   and 0.85 V, and at fast with vsum 0.80 the bench failed on the sign
+   check. 1/0.5 cancels about 40 % and leaves 1.3 to 2.8 uS.
+
+Loop gain of mismatch samples
+   The first 10-sample mismatch run of ota1_loop at slow gave 59.6 to
+   67.9 dB. The bench held both summing nodes at vsum with no DC feedback,
+   so a sample's input offset pushed the outputs apart and the gain was
+   read away from the balanced point. The summing nodes now get their DC
+   from a servo through the same 1e12 H inductors, which balances the
+   outputs and is open at every analysed frequency. The nominal figures did
+   not move, and the samples give 67.5 to 68.4 dB.
+
+Numerical noise in the swing gain
+   ota1_swing gave 80.4 dB and 66.1 dB of gain at zero output at slow on
+   the same netlist in two runs, and the slope jumped by 3 to 6 dB between
+   neighbouring points. The gain is read from input steps of a few
+   microvolts, under the default tolerance. The bench now runs at
+   reltol = 1e-6 (1e-7 stopped the operating point), and gives 67.97 dB,
+   against 68.00 dB from ota1_loop.
+
+Nulling resistor noise after the replica moved
+   Once MZA ran at the new M5 current density, ZA rose to the FP level and
+   the Vsg of MZ1 fell, so the 16/0.5 nulling device gave 1.1e-11 V2 of
+   sampled thermal noise at slow, the largest single part. MZ1 and MZ2 at
+   40/0.5 bring Rz gm5 to 1.0 (1.4 at slow_cold) and the part to 4.2e-12 V2.
+
+Loads on the triode edge at ff, 85 C and 1.08 V
+   With 52.5/10 and 17.5/10 loads, ota1_loop at the crossing ff_hot_low gave
+   60.1 to 60.8 dB over the summing-node range, 0.1 dB over the
+   specification's line. There the weak-inversion output devices need only
+   0.22 V of Vsg, so FP sits 0.22 V under the supply, and the loads had
+   0.222 V of Vds against 0.223 V of vdss. Doubling the loads' W/L at the
+   same area (73.5/7 and 24.5/7, with MBP and MDP scaled alike) leaves them
+   37 mV over vdss there and gives 65.6 dB. Doubling W at L = 10 um instead
+   also fixed the gain but took the common-mode margin at fast to 47.5
+   degrees, because the larger load gates slowed PG.
+
 Whole circuit
 -------------
 

@@ -390,15 +390,15 @@ OUTP - OUTN grows by Cs/Ci times the input minus the DAC level in every P2.
 Ci therefore runs from each summing node to the output of the same name,
 which is the opposite-sign output of the OTA.
 
-Both integrators use the same fully differential two-stage Miller OTA. An NMOS
-pair (M1, M2) with its summing nodes at VCMI = 0.85 V drives PMOS loads (M3,
-M4). The first-stage outputs FP and FN drive the PMOS common-source output
-devices (M5, M6), whose NMOS sinks (M7, M8) take their gate from the
-switched-capacitor CMFB. The Miller capacitors (cap_cmim) run from FP and FN to
-OUTP and OUTN through a PMOS triode nulling resistor (MZ1, MZ2). The OTA takes
-its 5 uA at IBN in a diode-connected NMOS (MB). Every NMOS mirror (diode,
-tail, sinks) has L = 2 um, so the sinks track the diode over the corners and
-the CMFB only trims a few millivolts.
+Both integrators use a fully differential two-stage Miller OTA. An NMOS
+pair (M1, M2) with its summing nodes at VCMI = 0.85 V drives PMOS loads. The
+first-stage outputs FP and FN drive the PMOS common-source output devices
+(M5, M6) with NMOS sinks (M7, M8). The Miller capacitors (cap_cmim) run from
+FP and FN to OUTP and OUTN through a PMOS triode nulling resistor (MZ1, MZ2).
+Each OTA takes its 5 uA at IBN in a diode-connected NMOS (MB). In ota2 the
+switched-capacitor CMFB drives the gates of the output sinks. In ota1 it
+drives MC, which sets the current of a quarter of the first-stage loads, and
+the output sinks are plain mirrors (First OTA below).
 
 Both cells have the same ports, in this order.
 
@@ -414,7 +414,7 @@ OUTN    out     complementary output
 VCM     in      output common-mode reference, 0.6 V
 IBN     in      5 uA bias current into a diode-connected NMOS
 CMS     inout   joint of the CMFB sense capacitors
-CMG     in      gate of the output sinks; joined to CMS one level up
+CMG     in      CMFB control (ota2: sink gates, ota1: MC); joined to CMS
 P1      in      CMFB phase 1 (sense and refresh capacitors in parallel)
 P1B     in      complement of P1
 P2      in      CMFB phase 2 (refresh capacitors to VCM and VBN)
@@ -428,16 +428,18 @@ Two 0.1 pF sense capacitors (CS1, CS2) join the outputs at CMS. Two 0.1 pF
 refresh capacitors (CR1, CR2) are charged between VCM and VBN (the IBN node)
 in P2 and put in parallel with the sense capacitors in P1. All eight switches
 are minimum transmission gates. In steady state OUT - CMS = VCM - VBN, so the
-output common-mode error equals the difference between the sink gate voltage
-that balances M5 and the diode voltage. In ota1 it is 0 to -4 mV over the
-corners (out_cm_v in ota1_loop).
+output common-mode error equals the difference between the CMG voltage that
+balances the OTA and the diode voltage. In ota1 it is -36 to +3 mV over the
+corners and the summing-node range (out_cm_v in ota1_loop), in ota2 a few
+millivolts.
 
 Loop testbenches
 ~~~~~~~~~~~~~~~~
 
 ota1_loop and ota2_loop hold the CMFB switches in P2 with DC levels and load
 the OTA with its integration-phase network. The summing nodes get their DC
-through 1e12 H inductors from a vsum source. CMS gets its DC through an
+through 1e12 H inductors from a vsum source (in ota1_loop a servo splits it
+so that the outputs stay balanced against a mismatch offset). CMS gets its DC through an
 inductor from a behavioural source that imposes OUT - CMS = VCM - VBN, which
 is where the switched-capacitor CMFB settles. The inductors are open at every
 analysed frequency, so the common-mode margin is that of a continuous
@@ -453,75 +455,229 @@ has a sharp resonance near 110 kHz across which unwrapping is unreliable.
 First OTA (ota1)
 ~~~~~~~~~~~~~~~~
 
-This section describes the second cut of ota1, which the figures of this
-document come from.
+ota1 is a fully differential two-stage Miller OTA with switched-capacitor
+output common-mode feedback (CS1, CS2, CR1, CR2 and eight transmission
+gates). The NMOS pair (M1, M2) drives PMOS loads in strong inversion. Each
+load is split in two devices of the same length and density: three quarters
+(M3B, M4B) take their gate from a diode of their own (MBP at VBP), and one
+quarter (M3A, M4A) takes it from PG, a diode (MDP) whose current the CMFB
+sets through MC. The first-stage outputs FP and FN drive the PMOS
+common-source output devices (M5, M6), whose sinks (M7, M8) are plain
+mirrors of the IBN diode. A small cross-coupled PMOS pair (MX1, MX2) at the
+output-stage density raises the first-stage gain. The Miller capacitors run
+through a PMOS triode nulling resistor (MZ1, MZ2) whose gate follows a
+replica chain (MZA, MZD, MZB). There is no resistive averaging of FP and FN
+and no start-up detector.
 
-In ota1 the nulling resistor's gate follows a replica of the output stage, so
-that it tracks 1/gm5.
+The headroom at 1.08 V decides the first stage. The summing nodes sit
+near 0.85 V, so the tail sits at 0.85 V - Vgs1, and the pair needs its vdss
+under FP. FP is VDDA - Vsg5, set by the output stage, because M5 carries the
+current of a fixed sink. In weak inversion PSP's vdss is near 5 kT/q while
+Vgs barely rises over the threshold, so a pair at gm/Id 18 to 20 loses about
+80 mV of Vgs - vdss against the old strong-inversion pair. The pair is
+therefore 45/10 (W/L 4.5, gm/Id 11 at slow and 16 at slow_cold and fast), and
+M5 and M6 run in weak inversion (300/0.5, Vsg 0.32 V at slow), which lifts FP
+to 0.76 V at slow against 0.66 V before. The pair has 91 mV over vdss at slow
+and 88 mV at slow_cold, with the summing nodes at 0.85 V.
 
-The headroom at 1.08 V sets most of the first stage. The kit's
-low-voltage NMOS has a low threshold, so the pair needs a high Vgs (a low
-W/L) to keep its sources low, and the weak-inversion PMOS loads need a low
-Vsg (a high W/L) to keep FP high. The first-stage common mode is set locally:
-two long PMOS triode devices (MR1, MR2) tie the load gates (XCM) to the mean
-of FP and FN at DC, and two capacitors (CX1, CX2) do the same at high
-frequency. The kit's NMOS has a poor output resistance in weak inversion, so
-a small cross-coupled PMOS pair (MX1, MX2) cancels part of the first-stage
-output conductance. The output devices see the load Vsg on their gates, so
-their current is a ratio of the tail current.
+Sizes
+^^^^^
 
-ota1 sizes
-^^^^^^^^^^
-
-==========  ============  =====  ==========================================================
+==========  ============  =====  ==============================================================
 Device      W/L (um)      ng     Reason
-==========  ============  =====  ==========================================================
-M1, M2      20/10         10     200 um2 for flicker. W/L 2 keeps Vgs high, so the pair has
-                                 36 mV over vdss at slow with the summing nodes at 0.85 V
-MT1..MT4    12/2          2      tail about 20 uA, gm1 for the crossover
-M3, M4      240/6         60     W/L 40 keeps FP high enough for the pair, 1440 um2 a side
-                                 cuts the load flicker
-MX1, MX2    2.5/6         1      about 1 % of the load width. The longer loads have less
-                                 gds, so 1.75 % turned the first-stage conductance negative
-MR1, MR2    0.3/40        1      unchanged, XCM at the mean of FP and FN at DC
-CX1, CX2    28 x 28       -      1.2 pF, needed for the common-mode margin with the larger
-                                 load gates on XCM
-M5, M6      72/0.5        18     about 27 uA, gm5 for the second pole at the fast corner
-M7, M8      60/2          15     sinks, six times the IBN diode
-MZ1, MZ2    16/0.5        4      nulling resistor, triode, gate at ZG, body on FP
-MZA         4.5/0.5       1      diode at the current density of M5, so ZA sits at the FP
-                                 level
-MZD         4/1           1      diode in its own well between ZA and ZG, its Vsg is the Vsg
-                                 of MZ1 and MZ2
-MZB         5/2           1      about 2.2 uA from IBN for the ZA-ZG chain
-CC1, CC2    34 x 34       -      Miller capacitors, about 1.7 pF
-MSP1, MSP2  0.3/10        1      start-up detectors on FP and FN, weak PMOS so the trip sits
-                                 near the NMOS threshold
-MSN1, MSN2  1/0.5         1      detector NMOS
-MST1, MST2  0.3/4         1      pull XCM down while a detector fires; long and narrow, so
-                                 their leakage at ff and 85 C moves XCM by little
-==========  ============  =====  ==========================================================
+==========  ============  =====  ==============================================================
+MB          10/2          2      IBN diode, 5 uA, L = 2 um as in every NMOS mirror
+M1, M2      45/10         9      gm/Id 11.4 (slow) to 16 (slow_cold, fast), 450 um2 for flicker,
+                                 W/L 4.5 keeps Vgs - vdss high, 91 mV over vdss at slow
+MT1..MT4    10/2          2      tail, four times the IBN diode, 21.8 to 23.7 uA
+M3B, M4B    73.5/7        15     fixed three quarters of the load from VBP, gm/Id 10.7 (slow) to
+                                 11.8 (typ), 685 um2 a side with M3A for flicker; W/L 10.5
+                                 keeps vdss 37 mV under Vds at ff, 85 C and 1.08 V
+M3A, M4A    24.5/7        5      common-mode quarter of the load from PG, same density as M3B
+MBP         24.5/7        5      VBP diode at the density of M3B, about 3 uA
+MNB         5/2           1      half the IBN diode, sets the fixed part of the loads
+MDP         17.6/2.5      4      PG diode at twice the M3A current, short L keeps the PG pole
+                                 well above the common-mode crossover
+MC          8.7/2         2      CMG sets the PG current, 3.6 to 5.5 uA, about 5 uA at CMG = VBN
+MX1, MX2    1/0.5         1      cross-coupled at the M5 density, cancels 35 to 60 % of the
+                                 first-stage conductance (+5 dB at slow)
+M5, M6      300/0.5       60     weak inversion (gm/Id 24 to 33), Vsg 0.32 V at slow keeps FP
+                                 high for the pair, gm5 425 to 610 uS for the second pole
+M7, M8      30/2          6      three times the IBN diode, about 18 uA a side
+MZ1, MZ2    40/0.5        8      nulling resistor in triode, gate at ZG, body on FP,
+                                 Rz gm5 = 1.0 (1.4 at slow_cold)
+CC1, CC2    44 x 44       -      Miller capacitors, about 2.9 pF
+MZA         30/0.5        6      diode at the M5 current density, so ZA sits at the FP level
+MZD         4/1           1      diode in its own well, its Vsg is the Vsg of MZ1 and MZ2
+MZB         3.5/2         1      1.4 to 1.9 uA for the ZA-ZG chain, 90 mV in saturation at
+                                 slow_cold
+CCM         17 x 17       -      0.45 pF on CMG, sets the common-mode crossover and the loop
+                                 gain at 1 kHz
+==========  ============  =====  ==============================================================
 
-The CMFB (CS1, CS2, CR1, CR2 and the eight transmission gates) and the bias
-diode MB are unchanged.
+The CMFB (CS1, CS2, CR1, CR2 and the eight transmission gates) is unchanged.
+Every internal node has an estimated wire load: FP, FN, OUTP and OUTN 5 fF,
+TAIL, PG, VBP and ZG 3 fF, ZP and ZN 2 fF, ZA and the four CMFB plates 1 fF.
+
+The schematic is drawn as the other redrawn cells: each stage with its
+supplies at top and bottom and wires within it (load bias and common-mode
+control, first stage, output stage, nulling-resistor bias, CMFB), labels
+between stages, and the reason for each size beside the device. Its xschem
+netlist was compared device by device (model, connections by net name and
+every parameter) with the netlist that every run used: 64 of 64 devices are
+identical.
+
+Common mode of both stages
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+One loop holds the common mode of FP and FN and of OUTP and OUTN. The sinks
+M7 and M8 carry a fixed 18 uA, so the output common mode settles where M5 and
+M6 carry the same current, which puts FP and FN at VDDA - Vsg5. The first
+stage balances at that level only if the loads carry exactly half the tail
+current, and PG provides the difference: the switched-capacitor CMFB sets CMG,
+MC turns CMG into the PG current, and MDP mirrors it into M3A and M4A. When
+the outputs rise, CMG rises, PG falls, M3A and M4A deliver more current, FP
+and FN rise and M5 and M6 pull the outputs back down. At the balance point
+MC carries twice the M3A current at the density of the IBN diode, so CMG
+sits near VBN and the refresh capacitors (charged to VCM and VBN in P2) put
+the outputs near VCM. The NMOS mirrors run at different drain voltages, and
+MC takes up the difference through CMG, which moves the output common mode by
+-36 to +3 mV over the corners and the summing-node range (out_cm_v of
+ota1_loop). Because MC controls a quarter of the load, a 10 % error in the
+fixed part of the load costs only a few millivolts of CMG.
+
+The loop has a second, positive path. The output common mode reaches the
+summing nodes through Ci1 (about half of it, the rest of the island being
+Cs1, Cp and the pair's gates), moves the tail node, and the tail's output
+conductance (4 x 2.7 uS) turns that into first-stage current of the sign
+that moves the output further. Around the Miller integrator this is a
+right-half-plane pole near g/(2 pi Cc), about 0.1 MHz. The CMFB path holds it
+as long as its own gain exceeds the positive path's, which shows as a loop
+gain that is flat at 10 to 15 dB from 100 Hz to 10 kHz instead of rising
+towards DC. The crossover is kept four to six times above the pole, and CCM
+on CMG sets it: more capacitance lowers the crossover and the flat gain
+together, less raises both and brings the PG and output poles into the
+crossover. ota1_loop prints the loop gain at 1 kHz as cm_loop_gain_1khz_db
+and writes the whole curve to ota1_loop_cm_gain.dat.
+
+The benches break this loop between CMS and CMG with the CMFB switches held
+in P2, where the refresh capacitors are off CMS. In P1 CR1 and CR2 sit in
+parallel with CS1 and CS2, the sense gain rises by about half, and the
+crossover with it. The same deck with the switches held in P1 was run by
+hand at every corner with the summing nodes at 0.80 V, where the margin is
+lowest (not in the configuration):
+
+==========================  ==============  ==============
+figure, worst over range    P2 (ota1_loop)  P1 (by hand)
+==========================  ==============  ==============
+cm_phase_margin_deg         57.7 (fast)     57.8 (fast)
+cm_unity_gain_mhz           0.38 to 0.56    0.60 to 0.79
+cm_loop_gain_1khz_db        9.2 (fast)      13.0 (fast)
+==========================  ==============  ==============
+
+Both worst cases are at fast with the summing nodes at 0.80 V. A smaller CCM
+(0.3 pF) gave 54 to 62 degrees in P2 but 48.8 degrees in P1 at fast, a larger
+one (0.6 pF) 53.3 degrees in P1 but only 8.4 dB of loop gain at 1 kHz.
+
+The supply ramp no longer shuts the loads off. Their gates sit on diodes
+(MBP, MDP) that follow VDDA, where the old XCM was a floating node on some
+20 pF of load gates, coupled upward by the ramp. The start-up detectors were
+therefore removed, and the startup bench shows the common mode within the
+figures of the results at every corner.
 
 Nulling resistor
 ^^^^^^^^^^^^^^^^
 
-MZ1 sees the Vsg of the diode MZD, because ZA sits at the FP level (MZA runs
-at the current density of M5) and MZD and MZ1 both have their body on their
-source. In weak inversion the channel conductance of a triode device at zero
-Vds is its saturation current at that Vsg over kT/q, so
+The tracking chain is the second cut's with the replica moved to the new M5
+density. MZA (30/0.5) carries the MZB current at the M5 current density, so
+ZA sits at the FP level (0.766 V against FP 0.762 V at slow), and MZD puts its
+own Vsg between ZA and ZG, which is the Vsg of MZ1 and MZ2. MZB (3.5/2) carries
+1.4 to 1.9 uA. ZG now sits at 0.20 V at slow_cold and MZB has 90 mV over
+vdss there (170 mV at slow), where the second cut's MZB ran in triode at
+slow_cold and its current fell from 2.6 to 2.1 uA. Rz gm5 is 1.0 at typ, slow and fast and 1.4 at slow_cold from
+the operating point of ota1_loop. MZ1 and MZ2 are 40/0.5: with 16/0.5 the
+nulling devices gave 1.1e-11 V2 of the sampled thermal noise at slow.
 
-  Rz gm5 = (I5 / I_ZB) (W/L)_ZD / (n (W/L)_Z)
+Summing-node range
+^^^^^^^^^^^^^^^^^^
 
-which depends only on a current ratio and two aspect ratios. The same holds
-in strong inversion with a square root. The schematic gives Rz gm5 = 1.7
-(fast), 1.9 (typ), 2.0 (slow) and 2.4 (slow_cold) from the operating point of
-ota1_loop, where a fixed gate at VSSA gives 3.5 at slow and over 5 at
-slow_cold. A smaller Rz also cut the sampled thermal noise: at slow, with the
-rest fixed, Rz gm5 of 4.7 gave 1.0e-10 V2 and 2.0 gave 6e-11 V2, because the first-stage noise current through Rz is amplified by
-gm5 Rz above the zero.
+The summing nodes sit at VCMI + VCM - Vicm, so the stated input
+common-mode range of 0.60 to 0.65 V puts them between 0.85 and 0.80 V. When
+the top-plate switches open at the end of P2, their charge moves the
+summing-node common mode up by 7.2 mV at slow and 7.7 mV at slow_cold
+(injection_step_mv of settling, common mode 30 ns after the P2 edge against
+5 ns before it). The summing nodes therefore span 0.80 to about 0.86 V, and
+the own rows ota1_gain_input_cm, ota1_phase_margin_input_cm and
+ota1_cm_phase_margin_input_cm run ota1_loop at 0.80, 0.825, 0.85 and
+0.87 V. The gain falls by about 0.25 dB for every 10 mV of summing-node
+voltage, from 69.2 dB at 0.80 V to 67.9 dB at 0.87 V at slow, so the range
+is not near an edge.
+
+Note that settling runs only three clocks from a set start, so its summing
+nodes have not reached their steady common mode: sum_cm_end_p2_v reads
+0.926 V at slow and 0.819 V at slow_cold. The step itself does not depend on
+that level.
+
+Noise
+^^^^^
+
+ota1_noise now prints its three parts split by device group: the loads (M3A,
+M3B, M4A, M4B), the pair, the output stage (M5 to M8), the nulling devices
+(MZ1, MZ2), the bias devices (MT, MB, MBP, MNB, MDP, MC, MX, MZA, MZD, MZB)
+and the rest (CMFB switches, computed as the total less the groups). The
+noise analysis keeps every device's integrated noise when it is given one
+summary point (the last argument of ``noise``), and each PSP device reports
+its generators (flicker, idid, igig, rgate and others) as separate vectors,
+so the bench adds the squares of the four that matter for every device. Note
+that ngspice labels the per-generator input-referred vectors of OSDI devices
+one place off, so the bench reads the output noise of each device. The
+sampled thermal split is exact. The flicker split is each group's share of
+the output noise times the input-referred total, which holds because every
+device that makes flicker of weight sits in the first stage and reaches the
+output through the same gain.
+
+=========================  ========  ========
+Group, V2 in band          typ       slow
+=========================  ========  ========
+flicker, loads             7.5e-12   1.1e-11
+flicker, pair              5.5e-12   7.4e-12
+flicker, bias              1.4e-12   1.8e-12
+thermal, loads             7.5e-12   8.4e-12
+thermal, pair              8.3e-12   9.5e-12
+thermal, output stage      5.0e-12   5.8e-12
+thermal, nulling devices   3.6e-12   4.2e-12
+kT/C                       3.2e-11   3.9e-11
+total                      7.1e-11   8.7e-11
+=========================  ========  ========
+
+gm3/gm1 (both halves of a load against one pair device) is 0.89 at typ
+and 0.95 at slow, against 1.8 to 1.9 with weak-inversion loads, so the loads
+and the pair now make about the same noise. The bias group's flicker
+comes from MX1 and MX2, because the other bias devices feed both halves alike
+and their noise is common mode. kT/C is the largest
+single part, and the in-band total at slow is 8.7e-11 V2 against the
+1.0e-10 V2 budget.
+
+Current
+^^^^^^^
+
+=============================  =======  =======
+Branch, uA                     typ      slow
+=============================  =======  =======
+IBN diode (MB)                 5.1      5.1
+VBP branch (MNB, MBP)          3.1      2.9
+PG branch (MC, MDP)            4.6      5.5
+tail (MT1..MT4)                23.1     22.6
+output stage (M7, M8)          36.1     35.7
+ZA-ZG chain (MZB)              1.8      1.6
+total (supply_ua)              73.7     73.4
+=============================  =======  =======
+
+The cross-coupled pair draws 0.07 uA a side from VDDA into FP and FN, inside
+the tail current. The branch currents are from the operating point of
+ota1_loop before the loads were widened to 73.5/7, which changed the total
+by under 1 uA (73.1 uA at typ, 72.7 uA at slow). The whole part's analog
+power is in Whole circuit.
 
 Noise testbench
 ^^^^^^^^^^^^^^^
@@ -588,190 +744,82 @@ why the bench sweeps.
 Results
 ^^^^^^^
 
-All figures are from ``signoff sim`` and the whole ``signoff run`` on the
-schematic netlist of the second cut with its start-up detectors, with the
-summing nodes at 0.85 V unless stated. The common-mode phase margins at
-vsum = 0.80 V are from the second cut just before the detectors went in,
-which moved the other loop figures by at most 0.3 dB and 0.4 degrees.
+The figures below are from ``signoff sim`` on the schematic netlist of ota1
+(build/xschem/ota1.spice with its wire loads) at the corners of the locked
+limits, summing nodes at 0.85 V unless stated. Noise figures are .noise
+estimates.
 
 ============================  ======  ======  =========  ======
 ota1_loop                     typ     slow    slow_cold  fast
 ============================  ======  ======  =========  ======
-dc_gain_db (min 60)           72.7    63.9    69.0       76.3
-phase_margin_deg (min 60)     68.8    72.6    73.4       63.7
-cm_phase_margin_deg (min 45)  61.4    71.0    76.4       49.3
-unity_gain_mhz                5.58    4.12    5.73       7.33
-cm_unity_gain_mhz             0.26    0.23    0.32       0.27
-out_cm_v                      0.604   0.607   0.601      0.601
-supply_ua (with IBN)          107.9   107.5   100.2      107.3
+dc_gain_db (min 60)           72.7    68.3    71.4       77.3
+phase_margin_deg (min 60)     71.1    73.0    76.0       68.4
+cm_phase_margin_deg (min 45)  62.9    64.9    65.4       59.9
+unity_gain_mhz                3.53    2.65    3.59       4.66
+cm_unity_gain_mhz             0.47    0.40    0.54       0.51
+cm_loop_gain_1khz_db          11.2    11.5    12.4       10.5
+out_cm_v                      0.584   0.599   0.598      0.571
+supply_ua (with IBN)          73.1    72.7    70.8       73.7
 ============================  ======  ======  =========  ======
 
-Own rows (ota1_loop at vsum = 0.80 and 0.85):
+Over the summing-node range (own rows, vsum = 0.80, 0.825, 0.85 and
+0.87 V) the worst figures are:
 
-=========  =====  =========  ==================  =====================
-corner     vsum   gain (dB)  phase margin (deg)  cm phase margin (deg)
-=========  =====  =========  ==================  =====================
-typ        0.80   74.3       68.5                58.4
-slow       0.80   68.8       72.4                67.7
-slow_cold  0.80   71.8       72.9                74.1
-fast       0.80   77.8       63.4                45.6
-=========  =====  =========  ==================  =====================
+=========  =========  ==================  =====================
+corner     gain (dB)  phase margin (deg)  cm phase margin (deg)
+=========  =========  ==================  =====================
+typ        72.3       71.1                61.4
+slow       67.9       73.0                63.7
+slow_cold  71.0       76.0                64.2
+fast       76.9       68.4                57.7
+=========  =========  ==================  =====================
 
-ota1_gain_input_cm asks for 63 dB, 3 dB over the specification's 60 dB.
-The slow corner at 0.85 V is the worst case at 63.9 dB.
+The gain is lowest at 0.87 V and the common-mode margin at 0.80 V.
 
-ota1_noise (input-referred, differential, .noise estimates):
+A fixed-seed mismatch run of ota1_loop at slow (10 samples, own rows
+ota1_phase_margin_mismatch and ota1_gain_mismatch) gives a worst phase
+margin of 72.7 degrees and a worst gain of 67.7 dB.
+
+=========  ======  =====  =====  =====  =====
+ota1_swing gain (dB) at the differential output a side
+-----------------------------------------------
+corner     0       +0.35  -0.35  +0.40  -0.40
+=========  ======  =====  =====  =====  =====
+typ        72.5    70.9   70.9   70.3   70.3
+slow       68.3    63.9   63.9   56.4   56.4
+slow_cold  71.4    68.7   68.7   64.6   64.6
+fast       77.2    75.5   75.5   75.0   75.0
+=========  ======  =====  =====  =====  =====
+
+At the -6 dBFS peak (0.35 V a side) the gain at slow is 63.9 dB against the
+50 dB budget.
 
 ==========================  ========  ========  =========  ========
-figure                      typ       slow      slow_cold  fast
+ota1_noise (V2 in band)     typ       slow      slow_cold  fast
 ==========================  ========  ========  =========  ========
-flicker_v2 (8 Hz to 1 kHz)  2.7e-11   3.8e-11   2.3e-11    2.0e-11
-thermal_sampled_v2          6.7e-11   7.6e-11   5.5e-11    6.0e-11
-ktc_v2                      3.2e-11   3.9e-11   2.7e-11    2.7e-11
-total_v2                    1.27e-10  1.52e-10  1.06e-10   1.07e-10
-sndr_estimate_db            83.9      83.1      84.7       84.6
-white_nv_rthz at 100 kHz    29.8      37.0      25.8       24.6
+flicker_v2                  1.44e-11  2.02e-11  1.23e-11   1.05e-11
+thermal_sampled_v2          2.44e-11  2.81e-11  2.01e-11   2.15e-11
+ktc_v2                      3.24e-11  3.86e-11  2.73e-11   2.73e-11
+total_v2                    7.12e-11  8.69e-11  5.97e-11   5.93e-11
+sndr_estimate_db            86.4      85.6      87.2       87.2
 ==========================  ========  ========  =========  ========
 
-The SNDR estimate is the -6 dBFS tone (0.03125 V2) over the total. At slow
-the flicker splits as follows (a run of the noise deck at slow with the
-24/10 pair of an earlier step, per-device totals from ngspice): loads M3 and
-M4 about 70 %, pair about 26 %, the rest under 4 %. The loads still lead
-because gm3/gm1 is near 1.8. The pair must keep a high Vgs to stay out of
-triode at 0.85 V and 1.08 V, and the loads must keep a low Vsg for the same
-reason, so the gm ratio cannot fall below 1 in this topology. Area is the
-lever that is left.
+The sampled thermal noise at slow, 2.81e-11 V2, is 12 % over its 2.5e-11 V2
+line of the noise budget (stated at 85 C), while the total meets the
+1.0e-10 V2 that the dynamic range needs.
 
-ota1_swing (DC gain against output, dB):
+The first integrator settles in 297 ns at slow and 317 ns at slow_cold
+(settling, whole first integrator on transistors), with a static error of
+-0.16 % and -0.07 % against the ideal step. Both are under 400 ns, but the
+unity gain at slow is 2.65 MHz, under the 5.5 MHz that the settling budget
+assumed for a 330 ns design target. The larger Miller capacitors (2.9 pF) cut
+the sampled thermal noise, and raising gm1 would cost tail current and the
+power target, so the unity-gain line stays open in signoff/pending.
 
-=========  ======  ======  ======  ======  ======
-corner     0       +0.35   -0.35   +0.40   -0.40
-=========  ======  ======  ======  ======  ======
-typ        72.8    71.0    71.0    70.1    70.1
-slow       63.9    55.7    55.7    46.7    46.7
-slow_cold  69.0    64.7    64.7    57.3    57.3
-fast       76.4    75.2    75.2    74.8    74.8
-=========  ======  ======  ======  ======  ======
-
-The output budget is a gain of at least 50 dB at the -6 dBFS peak of about
-0.34 V a side at slow (JACMOD architecture, Budgets), which replaced its first
-budget of 60 mV of saturation voltage on the output devices. The second cut
-gives 55.7 dB at 0.35 V at slow, so it is met. The model carries the whole
-curve out to 0.40 V a side.
-
-First-stage conductance (``first_stage_us`` of ota1_loop, uS):
-
-=========  =====  ===============
-corner     vsum   first_stage_us
-=========  =====  ===============
-typ        0.80   0.83
-typ        0.85   1.01
-slow       0.80   1.14
-slow       0.85   2.03
-slow_cold  0.80   1.19
-slow_cold  0.85   1.64
-fast       0.80   0.73
-fast       0.85   0.88
-=========  =====  ===============
-
-The check was tried once on a copy of the tree with MX1 and MX2 at 1.75 %
-of the load width (4.2/6). ota1_loop then exits
-with "the low-frequency gain has the wrong sign" at typ (every vsum), at fast
-(every vsum) and at slow with vsum = 0.80, and no row gets a figure. Note
-that the extra AC point must run with the common-mode probe switched off,
-or the 1 A probe current swamps the differential reading.
-
-The loop-gain and swing plots (doc/ota1_loop_gain.png, doc/ota1_swing_gain.png)
-are drawn by ``make ota-plots`` from the runs of the second cut. ota1_loop writes the differential loop gain (``ota1_loop_gain.dat``:
-frequency, magnitude in dB, phase) and ota1_swing writes both halves of its
-DC sweep (``ota1_swing_pos.dat`` and ``ota1_swing_neg.dat``: differential
-output and gain in dB) into the run folder. The module ``jacmod.ota_plots``
-draws them. It reads columns by name, refuses a missing column, a ragged row,
-a value that is not a finite number, a frequency that doesn't rise, and a
-swing sweep that covers only one output sign. For each loop curve it finds
-the first falling 0 dB crossing and folds the phase margin as ota1_loop does.
-
-doc/ota1_loop_gain.png shows ota1_loop at typ, slow and fast and
-doc/ota1_swing_gain.png shows ota1_swing at all four corners, both on the
-schematic netlist of the kept design. The legend's unity gain and phase
-margin agree with the bench (5.58 MHz and 69.0 deg at typ, 4.12 and 72.9 at
-slow, 7.33 and 63.9 at fast). The loop gain also falls below about 100 Hz,
-which was not looked into. At slow the DC gain falls through 60 dB near
-0.3 V a side (55.5 dB at 0.35 V, as in the ota1_swing table).
-
-With the summing nodes at 0.90 V, outside the stated input common-mode
-range, ota1_loop at slow gives 53.3 dB.
-
-Unity gain of ota1 at slow
-^^^^^^^^^^^^^^^^^^^^^^^^^^
-
-The target was at least 5.5 MHz at slow and slow_cold. slow_cold already
-meets it (5.66 and 5.74 MHz). At slow the design gives 4.12 MHz because
-the pair runs in moderate inversion (gm/Id about 10 at 85 C) from a fixed
-5 uA IBN. Two limits leave little room. The estimated SNDR at slow is 83.1 dB
-against 83 dB, and the sampled thermal noise scales with 1/Cc, so Cc can't
-shrink. The startup bench at fast gives 191.8 uW against 200 uW, and the
-output-stage current follows the tail through the load-to-M5 ratio. Three
-attempts were simulated on copies of the netlist (ota1_loop on the
-schematic netlist, both vsum values):
-
-.. list-table:: ota1_loop on the schematic, both vsum values
-   :header-rows: 1
-
-   * - Attempt
-     - UGF slow (MHz)
-     - UGF slow_cold (MHz)
-     - gain slow, 0.85 V (dB)
-     - PM fast (deg)
-     - CM PM fast (deg)
-     - other
-   * - kept design
-     - 4.12
-     - 5.74
-     - 63.9
-     - 63.9
-     - 45.6
-     - SNDR 83.1 dB
-   * - 1: fifth tail device, loads 300/6 ng 75
-     - 4.61
-     - 6.44
-     - 63.5
-     - 61.4
-     - 19.4
-     - +6 uA at slow
-   * - 2: Cc 1.5 pF (32 x 32)
-     - 4.59
-     - 6.38
-     - 63.9
-     - 59.4
-     - 46.6
-     - SNDR 82.9 dB
-   * - 3: pair 24/10 ng 12
-     - 4.31
-     - 6.01
-     - 62.6
-     - 61.5
-     - 47.3
-     -
-
-Attempt 1 raises gm1 by a quarter, and the wider loads keep FP, and so the
-M5 current, where they were. The larger load gates on XCM, however, cut the
-common-mode phase margin at fast to 19.4 degrees (25.6 at vsum 0.85), and
-the extra 6 uA leaves too little of the power margin to buy it back with CX.
-Attempt 2 gives 59.4 degrees of phase margin at fast, and ota1_noise at slow
-gives 1.59e-10 V2 (82.9 dB). Attempt 3 lowers the pair's Vgs and with it the
-pair's Vds at slow, so the gain at vsum 0.85 falls to 62.6 dB. None reaches 5.5 MHz, and
-each fails another row, so the design is kept as it was. Settling at slow is
-155 ns against 400 ns (table under Whole circuit).
-
-Power
-^^^^^
-
-ota1 draws 108 uA at typ with its 5 uA IBN branch (ota1_loop), against
-45 uA in the budget. Most of it is in the output stage (about 27 uA a side),
-the rest in the four tail devices and the 2.2 uA chain of the nulling
-resistor. The analog supply power of the whole modulator is in the table
-under Whole circuit.
+The planted fault tests/faults/ota1_load_area.patch draws M3A, M3B, M4A and
+M4B at a hundredth of their area. The model bench at slow then gives
+74.7 dB of SNDR and 80.8 dB of dynamic range (86.3 and 92.4 dB without it,
+both with the model measurement of that run), so the sndr row fails.
 
 Second OTA (ota2)
 ~~~~~~~~~~~~~~~~~
@@ -2446,37 +2494,38 @@ benches as signoff/jacmod.toml.
      - 6.99 ns, 0
      - 6.94 ns, 0
    * - ota1_loop, gain (60 dB), phase margin (60 deg), common-mode (45 deg)
-     - 66.6 dB, 64.6, 50.4
-     - 77.7 dB, 70.9, 69.9
-     - 63.9 dB, 68.2, 49.4
-     - 76.3 dB, 68.6, 69.6
+     - 65.9 dB, 67.3, 63.6
+     - 76.1 dB, 74.3, 61.1
+     - 68.3 dB, 69.3, 62.8
+     - 77.3 dB, 72.4, 62.2
    * - ota1_loop, unity gain
-     - 5.24 MHz
-     - 5.78 MHz
-     - 4.96 MHz
-     - 6.10 MHz
+     - 3.35 MHz
+     - 3.64 MHz
+     - 3.20 MHz
+     - 3.86 MHz
    * - ota2_loop, phase margin (45 deg), common-mode (45 deg)
      - 78.5, 57.6
      - 80.2, 64.2
      - 87.1, 59.9
      - 76.1, 63.9
    * - settling (at most 400 ns)
-     - 179 ns
-     - 139 ns
-     - 155 ns
-     - 126 ns
+     - 240 ns
+     - 301 ns
+     - 257 ns
+     - 263 ns
 
 Every block works at every crossing, and every figure meets the limit of its
 row, so no crossing needed a row of its own. The tightest cases are the
 branch2 top-plate gate at ss_cold_high (34.1 uA, because the PMOS half at
-0.85 V loses overdrive when cold and the NMOS half sits near cut-off), the
-ota1 common-mode phase margin with fast passives at 85 C (50.4 and 49.4
-degrees, as at the fast corner) and the non-overlap with slow passives at
+0.85 V loses overdrive when cold and the NMOS half sits near cut-off), the ota1
+gain at ff_hot_low (65.9 dB at 0.85 V and 65.6 dB at 0.87 V, where the
+output devices' low Vsg puts FP closest to the supply and so squeezes the
+loads) and the non-overlap with slow passives at
 ff (2.41 ns, the same as at the fast corner, because the delays are MOS gate
-capacitors). The ota1 rows are from the final ota1 with its start-up
-detectors. Their first run at ff_hot_low, with a 1/1 pull-down, gave 57.8
-degrees of phase margin (ota1, Problems met). The whole-circuit benches were
-not run at the crossings.
+capacitors). The ota1_loop and settling rows are from the current ota1 (settling with
+the rest of the loop as in the configuration); the other rows are from
+earlier runs of cells that have not changed since. The whole-circuit
+benches were not run at the crossings.
 
 Schematic sources
 -----------------

@@ -232,7 +232,10 @@ still open names its row in signoff/pending.
      - Loads in strong inversion from their own gate voltage, a real
        first-stage common-mode loop, the pair towards gm/Id 15 to 18; aim at
        1.0e-10 V^2 in band at slow.
-     - Open. No covering run is recorded yet.
+     - ota1_noise at every corner (schematic): 8.15e-11 V^2 in band at slow,
+       6.71e-11 at typ, with the split by device group printed; sampled
+       thermal 2.66e-11 V^2 at slow stays 6 % over its line
+       (signoff/pending, ota1_noise_budget).
    * - G2
      - Analog power is 174 uW at typ and 192 uW at fast, 71 uA of ota1's
        103 uA in the output stage that keeps the common-mode loop stable
@@ -240,7 +243,9 @@ still open names its row in signoff/pending.
      - costs margin
      - With G1's first stage, no resistive averaging and an output stage
        near 2 x 17 uA; aim at 140 uW or less at typ.
-     - Open. No covering run is recorded yet.
+     - startup at every corner: 133.8 uW at typ and 148.8 uW at fast;
+       ota1 takes 73.7 uA (ota1_loop, typ), over its 45 uA line
+       (signoff/pending, ota1_current_budget).
    * - G3
      - ota1 at slow gives 63.9, 60.3 and 55.9 dB with the summing nodes at
        0.85, 0.87 and 0.89 V, and the own row covers only 0.80 to 0.85 V.
@@ -248,7 +253,10 @@ still open names its row in signoff/pending.
      - costs margin
      - Headroom for the pair, own rows over the whole summing-node range,
        and settling prints its static error against the ideal step.
-     - Open. No covering run is recorded yet.
+     - Own rows ota1_gain_input_cm, ota1_phase_margin_input_cm and
+       ota1_cm_phase_margin_input_cm at 0.80, 0.825, 0.85 and 0.87 V:
+       67.6 dB at slow and 0.87 V. settling prints injection_step_mv
+       (7.5 mV at slow) and static_error_pct (-0.14 % at slow).
    * - G4
      - ota1_loop at fast with the summing nodes at 0.80 V gives 45.7 degrees
        of common-mode margin against 45, while the datasheet quoted 49.3
@@ -256,7 +264,8 @@ still open names its row in signoff/pending.
      - costs margin
      - At least 50 degrees over the summing-node range at every corner; the
        datasheet quotes the worst figure with its condition.
-     - Open. No covering run is recorded yet.
+     - Own row ota1_cm_phase_margin_input_cm (at least 50 degrees): 54.8
+       degrees at fast and 0.80 V, the figure the datasheet quotes.
    * - G5
      - The extracted comparator decides in 6.99 ns at slow against 4.35 ns
        on the schematic, 6.06 ns one way and 6.99 ns the other: 5.1 fF
