@@ -12,7 +12,7 @@ CELLS := ota1 ota2 comparator input_unit branch2 phase_gen decision_logic bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RUNS := build/signoff
 
-.PHONY: all netlists layout cosim layout-rules modulator test signoff comparator-sweep switch-ron ota-plots model-spectrum crossings clean
+.PHONY: all netlists layout cosim layout-rules modulator test signoff comparator-sweep switch-ron ota-plots model-runs model-spectrum model-sndr-amplitude crossings clean
 
 all: netlists layout cosim
 
@@ -93,12 +93,19 @@ ota-plots: netlists
 	PYTHONPATH=python python3 -m jacmod.ota_plots swing --runs $(RUNS) --output doc/ota1_swing_gain.png
 
 MODEL_CORNERS := typ slow slow_cold fast
-model-spectrum: netlists layout
+model-runs: netlists layout
 	for corner in $(MODEL_CORNERS); do \
 	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out $(RUNS)/model-$$corner || exit 1; \
 	done
+
+# dout_sndr.txt is the worst seed's -6 dBFS record of its corner
+model-spectrum: model-runs
 	PYTHONPATH=python python3 -m jacmod.spectrum --worst --plot doc/model_spectrum.png \
 	  $(foreach corner,$(MODEL_CORNERS),$(corner)=$(RUNS)/model-$(corner)/spec/model/$(corner)/dout_sndr.txt)
+
+model-sndr-amplitude: model-runs
+	PYTHONPATH=python python3 -m jacmod.spectrum --sweep --plot doc/model_sndr_amplitude.png \
+	  $(foreach corner,$(MODEL_CORNERS),$(corner)=$(RUNS)/model-$(corner)/spec/model/$(corner)/sndr_amplitude.txt)
 
 # each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ff_hot_low,ss_cold_high,ss_fast_passives,ff_slow_passives

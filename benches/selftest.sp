@@ -1,8 +1,10 @@
 JACMOD self-test: jacmod_test in d_cosim beside jacmod_core on transistors
 
-* The controller is the RTL compiled by Verilator (make cosim). TEST rises
-* 3.75 clocks after the first clock edge, and the record ends seven clocks
-* after the frame, so the post script sees PASS held on SO.
+* The circuit alone: python/jacmod/selftest.py adds the options and the
+* transient, and runs it once more with the tight options if the loose run
+* stops. The controller is the RTL compiled by Verilator (make cosim). TEST
+* rises 3.75 clocks after the first clock edge, and the record ends seven
+* clocks after the frame, so the frame decoder sees PASS held on SO.
 
 .param tclk = 1953.125n
 .param vin_diff = 0
@@ -15,10 +17,6 @@ vvddd VDDD 0 {vddd}
 * pin drive of the other benches; its HOLD and UNIT nets stay unconnected,
 * because here the selects come from the controller
 .include sources.spice
-
-* Tight truncation error and tolerance: with the defaults ngspice stops on some
-* clock edges with a timestep failure (see the design notes).
-.option trtol=1 reltol=1e-4
 
 vinp inp_src 0 {0.6 + vin_diff/2}
 rinp inp_src VINP 1k
@@ -53,25 +51,4 @@ cso SO 0 1p
 .ic v(xdut.xint1.sump)=0.85 v(xdut.xint1.sumn)=0.85 v(xdut.xint2.sump)=0.85 v(xdut.xint2.sumn)=0.85
 .ic v(xdut.out1p)=0.6 v(xdut.out1n)=0.6 v(xdut.out2p)=0.6 v(xdut.out2n)=0.6
 
-* 319.5 clocks after the first edge
-.control
-* ngspice only warns when d_cosim cannot load its library, and runs on
-shell test -r $ROOT/build/cosim/jacmod_test.so
-if $shellstatus > 0
-  echo "selftest: no build/cosim/jacmod_test.so, run make cosim"
-  quit 1
-end
-
-set wr_singlescale
-set wr_vecnames
-save v(clk) v(so) v(vdda) v(vddd) v(dout) v(sel_hold) v(sel_unit)
-tran 20n 624.1234u
-if time[length(time) - 1] < 624.12u
-  echo "selftest: the transient stopped early"
-  quit 1
-end
-linearize v(clk) v(so) v(vdda) v(vddd) v(dout) v(sel_hold) v(sel_unit)
-wrdata so.txt v(clk) v(so) v(vdda) v(vddd)
-wrdata selects.txt v(clk) v(dout) v(sel_hold) v(sel_unit)
-.endc
 .end

@@ -64,16 +64,39 @@ def sample_bits(time, dout, instants, vdd, margin=0.2):
     return (levels > vdd / 2).astype(int)
 
 
-def ones_density(time, clock, dout, vdd, settle, count):
-    """Count ones over count clocks after settle clocks, sampling DOUT on rising CLK.
+# rising edges before the first one read, and edges read
+SETTLE = 16
+COUNT = 256
+
+
+def counted_decisions(settle=SETTLE, count=COUNT):
+    """First and last comparator decision read at rising edges settle to
+    settle + count - 1.
+
+    Decision n is taken at rising edge n (from 0 at the first edge) and
+    reaches DOUT as CLK falls, so the level at rising edge n is decision
+    n - 1."""
+    if settle < 1 or count < 1:
+        raise BitstreamError("the first rising edge shows no decision")
+    return settle - 1, settle + count - 2
+
+
+def read_decisions(time, clock, dout, vdd, settle=SETTLE, count=COUNT):
+    """DOUT at rising edges settle to settle + count - 1, the decisions of
+    counted_decisions(settle, count).
 
     DOUT changes on the falling clock edge, so the rising edge is half a
-    period away from any change.
-    """
+    period away from any change."""
     edges = crossings(time, clock, vdd / 2, rising=True)
     if len(edges) < settle + count:
         raise BitstreamError(f"{len(edges)} rising clock edges, need {settle + count}")
-    bits = sample_bits(time, dout, edges[settle:settle + count], vdd)
+    return sample_bits(time, dout, edges[settle:settle + count], vdd)
+
+
+def ones_density(time, clock, dout, vdd, settle=SETTLE, count=COUNT):
+    """Ones and their density over the decisions read at rising edges settle
+    to settle + count - 1."""
+    bits = read_decisions(time, clock, dout, vdd, settle, count)
     return int(bits.sum()), bits.sum() / count
 
 
@@ -81,8 +104,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table")
     parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--settle", type=int, default=16)
-    parser.add_argument("--count", type=int, default=256)
+    parser.add_argument("--settle", type=int, default=SETTLE)
+    parser.add_argument("--count", type=int, default=COUNT)
     parser.add_argument("--clock", default="v(clk)")
     parser.add_argument("--dout", default="v(dout)")
     args = parser.parse_args(argv)

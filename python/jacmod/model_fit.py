@@ -17,6 +17,19 @@ CLIP_GAIN_DB = 20.0
 SLEW_WINDOW_S = 5e-9
 
 
+# Capacitors at their nominal drawn values, not the corner's: every capacitor
+# is the same MIM, so the corner scales them all alike and keeps the loop's
+# ratios, and only kT/C moves (by the corner's 10 % of area capacitance).
+NOMINAL_CAPACITORS = {
+    "cs1_unit_pf": 0.5,
+    "ci1_pf": 4.0,
+    "cp1_pf": 0.2,
+    "cs2_pf": 0.25,
+    "ci2_pf": 0.5,
+    "cp2_pf": 0.05,
+}
+
+
 class FitError(ValueError):
     pass
 
@@ -198,7 +211,14 @@ def read_slew(path):
     return columns["time"], columns["vod"]
 
 
-def write_parameters(params, path):
+def write_parameters(params, path, nominal=NOMINAL_CAPACITORS):
+    clash = sorted(set(params) & set(nominal))
+    if clash:
+        raise FitError(f"{', '.join(clash)} both fitted and nominal")
     with open(path, "w") as handle:
+        handle.write("# fitted at the corner\n")
         for name, value in params.items():
+            handle.write(f"{name} {value:.9g}\n")
+        handle.write("# nominal drawn capacitors, not the corner's\n")
+        for name, value in nominal.items():
             handle.write(f"{name} {value:.9g}\n")

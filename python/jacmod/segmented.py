@@ -145,7 +145,11 @@ def absolute_include(line, folder):
 
 
 def segment_deck(title, includes, body, state, options, clocks, period, raw):
-    stop = clocks * period
+    # The transient runs half a step past the boundary. Stopped exactly on it,
+    # ngspice's interp often leaves out the last grid point (80 clocks gave
+    # 8000 rows, not 8001), and the segment then counts one clock short.
+    step = period / POINTS_PER_CLOCK
+    stop = clocks * period + step / 2
     lines = [f"* {title}"]
     lines += [f".include {include}" for include in includes]
     lines += body
@@ -155,7 +159,7 @@ def segment_deck(title, includes, body, state, options, clocks, period, raw):
     lines += [
         ".control",
         "set filetype=binary",
-        f"tran {period / POINTS_PER_CLOCK:.12g} {stop:.12g}",
+        f"tran {step:.12g} {stop:.12g}",
         f"write {raw}",
         ".endc",
         ".end",

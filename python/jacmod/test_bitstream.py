@@ -99,6 +99,24 @@ def test_non_periodic_pattern():
     assert bitstream.ones_density(time, clock, dout, VDD, settle, count)[0] == expected
 
 
+def test_counted_decisions_are_fifteen_to_two_seventy():
+    # waveform() puts decision k, taken at rising edge k, on DOUT as CLK falls
+    generator = np.random.default_rng(7)
+    decisions = list(generator.integers(0, 2, 290))
+    time, clock, dout = waveform(decisions)
+    first, last = bitstream.counted_decisions()
+    assert (first, last) == (15, 270)
+    read = bitstream.read_decisions(time, clock, dout, VDD)
+    assert list(read) == decisions[first:last + 1]
+    assert list(read) != decisions[first + 1:last + 2]
+    assert list(read) != decisions[first - 1:last]
+
+
+def test_first_edge_shows_no_decision():
+    with pytest.raises(bitstream.BitstreamError):
+        bitstream.counted_decisions(0, 256)
+
+
 @pytest.mark.parametrize("level, bit", [(0.25, 0), (0.75, 1)])
 def test_level_a_quarter_from_mid_rail_is_decided(level, bit):
     time, clock, dout = waveform([1] * 20)

@@ -106,15 +106,72 @@ def test_settle_slew_then_single_pole():
     assert model_fit.settle_ns(0.5, 5.0, 89.9, 5.0) == pytest.approx(expected, rel=0.03)
 
 
-def test_fit_parameters():
-    time, vod = slew_step(20.0)
-    params = model_fit.fit_parameters(figures(), swing_curve(), (time, vod), (time, vod), 27.0)
-    assert params["ota1_unity_mhz"] == 5.58
-    assert params["ota1_gain_db"] == 72.7
-    assert params["ota1_gain_c2"] == pytest.approx(-3.0)
-    assert params["comparator_tau_ns"] == pytest.approx(0.521, abs=0.001)
-    assert params["noise_ota1_flicker_v2"] == 2.7e-11
+def distinct_figures():
+    # no two inputs equal, so a read from the wrong bench or figure shows
+    return {
+        "ota1_loop": {"dc_gain_db": 71.3, "phase_margin_deg": 66.2, "unity_gain_mhz": 5.41},
+        "ota2_loop": {"dc_gain_db": 63.7, "phase_margin_deg": 81.9, "unity_gain_mhz": 3.17},
+        "ota1_noise": {"flicker_v2": 2.3e-11, "thermal_sampled_v2": 6.1e-11},
+        "comparator_offset": {"offset_mv": 0.37},
+        "comparator_decision": {"decision_1mv_ns": 4.9, "decision_10mv_ns": 3.4},
+    }
+
+
+def test_fit_parameters_maps_every_input():
+    slew1 = slew_step(20.0)
+    slew2 = slew_step(35.0)
+    # the negative half reaches 0.76 V, so the clip comes from the smaller reach
+    vod = np.concatenate([np.arange(0.01, 0.86, 0.01), -np.arange(0.01, 0.765, 0.01)])
+    gain = 70.0 - 3.0 * vod ** 2 - 5.0 * vod ** 4
+    params = model_fit.fit_parameters(distinct_figures(), (vod, gain), slew1, slew2, 31.5)
+    expected = {
+        "temp_c": 31.5,
+        "ota1_gain_db": 71.3,
+        "ota1_unity_mhz": 5.41,
+        "ota1_phase_margin_deg": 66.2,
+        "ota2_gain_db": 63.7,
+        "ota2_unity_mhz": 3.17,
+        "ota2_phase_margin_deg": 81.9,
+        "comparator_offset_mv": 0.37,
+        "comparator_decision_ns": 4.9,
+        "comparator_tau_ns": 1.5 / math.log(10),
+        "noise_ota1_thermal_v2": 6.1e-11,
+        "noise_ota1_flicker_v2": 2.3e-11,
+        "ota1_gain_c2": -3.0,
+        "ota1_gain_c4": -5.0,
+        "ota1_swing_v": 0.8,
+        "ota1_clip_v": 0.76,
+        "ota2_clip_v": 0.76,
+    }
+    for name, value in expected.items():
+        assert params[name] == pytest.approx(value, rel=1e-3, abs=1e-6), name
     assert params["ota1_slew_v_us"] == pytest.approx(20.0, rel=0.02)
+    assert params["ota2_slew_v_us"] == pytest.approx(35.0, rel=0.02)
+    assert set(params) == set(expected) | {"ota1_slew_v_us", "ota2_slew_v_us"}
+
+
+@pytest.mark.parametrize("offset", [0.37, -0.42])
+def test_comparator_offset_keeps_its_sign(offset):
+    given = distinct_figures()
+    given["comparator_offset"]["offset_mv"] = offset
+    params = model_fit.fit_parameters(given, swing_curve(), slew_step(20.0), slew_step(35.0), 27.0)
+    assert params["comparator_offset_mv"] == offset
+
+
+def test_parameter_file_names_fitted_and_nominal(tmp_path):
+    path = tmp_path / "model_params.txt"
+    model_fit.write_parameters({"ota1_gain_db": 71.3, "comparator_offset_mv": -0.123456789}, path)
+    lines = [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]
+    values = {name: float(value) for name, value in lines}
+    assert values["comparator_offset_mv"] == -0.123456789
+    for name, value in model_fit.NOMINAL_CAPACITORS.items():
+        assert values[name] == value
+    text = path.read_text()
+    assert text.index("# nominal") < text.index("cs1_unit_pf")
+    assert model_fit.NOMINAL_CAPACITORS == {"cs1_unit_pf": 0.5, "ci1_pf": 4.0, "cp1_pf": 0.2,
+                                            "cs2_pf": 0.25, "ci2_pf": 0.5, "cp2_pf": 0.05}
+    with pytest.raises(model_fit.FitError, match="both fitted and nominal"):
+        model_fit.write_parameters({"ci1_pf": 3.9}, path)
 
 
 @pytest.mark.parametrize("bench,name,value", [

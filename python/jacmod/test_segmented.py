@@ -177,3 +177,45 @@ def test_read_raw_rejects_bad_files(tmp_path):
     complex_flags.write_bytes(header.replace("real", "complex").encode())
     with pytest.raises(SegmentError):
         segmented.read_raw(str(complex_flags))
+
+
+# the bench clock, whose breakpoints made ngspice's interp drop the last grid
+# point of a segment that stopped exactly on a clock boundary
+CLOCKED_BODY = RC_BODY.replace(".ic", """.param tclk = 1953.125n
+vclk clk_src 0 pwl(0 0 100n 0 101n 1.2 {100n + tclk/2} 1.2 {101n + tclk/2} 0 {tclk} 0 r=0)
+rclk clk_src clk 50
+cclk clk 0 10f
+.ic""")
+
+
+@pytest.mark.parametrize("clocks", [4, 79, 80])
+def test_segment_with_clock_reaches_every_clock(tmp_path, clocks):
+    body = tmp_path / "clocked.sp"
+    body.write_text(CLOCKED_BODY)
+    period = 1953.125e-9
+    runner = segmented.Runner(str(body), [], period, str(tmp_path), ["v(a)"])
+    reached, record, state = runner.run(0, clocks, None, segmented.LOOSE)
+    assert reached == clocks
+    assert len(record) == clocks * POINTS_PER_CLOCK + 1
+    assert record[-1, 0] == pytest.approx(clocks * period, rel=1e-9)
+    assert state["a"] == pytest.approx(math.exp(-clocks * period / TAU), rel=2e-3)
+
+
+def test_clocks_reached_one_row_short():
+    # 80 clocks written as 8000 rows end a step before the boundary
+    time = np.arange(80 * POINTS_PER_CLOCK) * PERIOD / POINTS_PER_CLOCK
+    assert segmented.clocks_reached(time, PERIOD, len(time)) == 79
+
+
+def test_restart_values_keep_their_digits():
+    state = {"a": 0.851234567891, "x.b": -1.23456789012e-3, "c": 1.19999987654}
+    deck = segmented.segment_deck("t", [], [], state, segmented.LOOSE, 2, PERIOD, "s.raw")
+    written = {}
+    for line in deck.splitlines():
+        if line.startswith(".ic"):
+            name, value = line[len(".ic v("):].split(")=")
+            written[name] = float(value)
+    assert written.keys() == state.keys()
+    for name, value in state.items():
+        # a value cut to 4 digits is off by up to 5e-5 of itself
+        assert abs(written[name] - value) <= 1e-10 * abs(value)
