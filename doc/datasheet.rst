@@ -136,8 +136,10 @@ pair runs out of headroom. The range of 0.60 to 0.65 V keeps the summing
 nodes from 0.85 down to 0.80 V. For example, VINP = 0.6 V with VINN = 0.35 V
 is a legal +0.5 FS input on the pins, but its common mode of 0.475 V is
 outside the range, and at the slow corner the first OTA's gain falls from
-63.9 dB at 0.85 V to 53.3 dB at 0.90 V on its summing nodes (ota1_loop,
-slow, schematic).
+68.3 dB at 0.85 V to 66.9 dB at 0.90 V and 60.9 dB at 0.95 V on its
+summing nodes (ota1_loop, slow, schematic). The top-plate switches add a
+step of about 8 mV to the summing nodes (settling), so within the stated
+range they span 0.80 to about 0.86 V.
 
 Results
 -------
@@ -288,38 +290,53 @@ First OTA
      - Bench, netlist
    * - DC gain under integrator load, summing nodes at 0.85 V
      - at least 60 dB
-     - 63.9 dB (slow)
+     - 68.3 dB (slow)
      - 72.7 dB (typ)
-     - 76.3 dB (fast)
+     - 77.3 dB (fast)
      - ota1_loop, schematic
-   * - Phase margin
-     - at least 60 deg
-     - 63.7 (fast)
-     - 68.8 (typ)
-     - 73.4 (slow_cold)
+   * - DC gain over the summing-node range, 0.80 to 0.87 V
+     - at least 63 dB (own row)
+     - 67.9 dB (slow, 0.87 V)
+     - 72.3 dB (typ, 0.87 V)
+     - 78.5 dB (fast, 0.80 V)
      - ota1_loop, schematic
-   * - Common-mode phase margin, summing nodes at 0.85 V
-     - at least 45 deg
-     - 49.3 (fast)
-     - 61.4 (typ)
-     - 76.4 (slow_cold)
+   * - Phase margin over the summing-node range
+     - at least 60 deg (own row 63)
+     - 68.4 (fast, 0.87 V)
+     - 71.1 (typ, 0.87 V)
+     - 76.1 (slow_cold, 0.80 V)
      - ota1_loop, schematic
-   * - Common-mode phase margin, summing nodes at 0.80 V
-     - at least 45 deg
-     - 45.6 (fast)
-     - 58.4 (typ)
-     - 74.1 (slow_cold)
-     - ota1_loop, schematic before the start-up detectors went in
+   * - Common-mode phase margin over the summing-node range
+     - at least 45 deg (own row 50)
+     - 57.7 (fast, 0.80 V)
+     - 61.4 (typ, 0.80 V)
+     - 65.9 (slow_cold, 0.87 V)
+     - ota1_loop, schematic
+   * - Unity gain under integrator load, 0.85 V
+     -
+     - 2.65 MHz (slow)
+     - 3.53 MHz (typ)
+     - 4.66 MHz (fast)
+     - ota1_loop, schematic
+   * - Supply current with its 5 uA bias branch
+     -
+     - 70.8 uA (slow_cold)
+     - 73.1 uA (typ)
+     - 73.7 uA (fast)
+     - ota1_loop, schematic
    * - In-band noise, flicker + sampled thermal + kT/C (.noise estimate)
      -
-     - 1.06e-10 V2 (slow_cold)
-     - 1.26e-10 V2 (typ)
-     - 1.52e-10 V2 (slow)
+     - 5.93e-11 V2 (fast)
+     - 7.12e-11 V2 (typ)
+     - 8.69e-11 V2 (slow)
      - ota1_noise, schematic
 
-The common-mode margins come from a continuous stand-in for the switched
-common-mode feedback (a behavioural source through an inductor in
-ota1_loop).
+The typ column of a figure over the summing-node range is the worst value
+at typ. The common-mode margins come from a continuous stand-in for the
+switched common-mode feedback (a behavioural source through an inductor in
+ota1_loop) with the CMFB switches held in P2. With them held in P1 the worst
+common-mode margin is 57.8 degrees (fast, 0.80 V, the same deck edited and
+run outside the configuration).
 
 Model
 ~~~~~
@@ -333,33 +350,36 @@ Model
      - Typ
      - Max
      - Bench
-   * - SNDR, -6 dBFS 250 Hz tone, 1 kHz band (.noise estimate)
+   * - SNDR, -6 dBFS 250 Hz tone, 1 kHz band, mean of 8 seeds (.noise estimate)
      - at least 80 dB
-     - 83.3 dB (slow)
-     - 84.6 dB (typ)
-     - 85.6 dB (slow_cold)
+     - 85.2 dB (slow)
+     - 86.1 dB (typ)
+     - 86.9 dB (fast)
      - model
-   * - Dynamic range, 1 kHz band (.noise estimate)
+   * - SNDR of the worst of the 8 seeds
+     -
+     - 84.5 dB (slow)
+     - 85.4 dB (typ)
+     - 86.3 dB (fast)
+     - model
+   * - Dynamic range, 1 kHz band, mean of 8 seeds (.noise estimate)
      - stretch 90 dB
-     - 89.9 dB (slow)
-     - 90.6 dB (typ)
-     - 91.5 dB (slow_cold)
+     - 91.3 dB (slow)
+     - 92.1 dB (typ)
+     - 92.9 dB (fast)
      - model
    * - Model ones density at +0.25 FS and -0.5 FS
      - 0.605 to 0.645, 0.23 to 0.27
      -
-     - 0.621, 0.250 (typ)
+     - 0.625, 0.250 (typ)
      -
      - model, typ only
    * - Model against transistors, ones density
      - at most 0.015
      -
-     - 0.004, 0.000 (typ)
+     - MODEL_AGREEMENT (typ)
      -
      - model and modulator benches, typ only
-
-The model's SNDR, dynamic range and spectrum assume an ideal band limit at
-1 kHz (Decimation, under Integration).
 
 Test-mode logic
 ~~~~~~~~~~~~~~~
@@ -605,33 +625,54 @@ ones, the +0.25 FS density of 0.625 (python/jacmod/recovery.py).
 Model predictions
 ~~~~~~~~~~~~~~~~~
 
+The model bench sweeps a 250 Hz tone from -100 to +1 dBFS at every corner,
+eight seeds a level (.noise estimates, ideal band limit at 1 kHz).
+
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-     - Run
-   * - SNDR against input amplitude
-     - not run yet
-     - model bench
-   * - Largest stable input
-     - not run yet
-     - model bench
-   * - Overload recovery on the model
-     - not run yet
-     - model bench
+     - typ
+     - slow
+     - slow_cold
+     - fast
+   * - Peak SNDR, at its level
+     - 88.5 dB, -3 dBFS
+     - 89.1 dB, -2 dBFS
+     - 89.6 dB, -3 dBFS
+     - 89.1 dB, -3 dBFS
+   * - Largest stable input (largest_stable_input_dbfs)
+     - -1 dBFS
+     - -1 dBFS
+     - -1 dBFS
+     - -1 dBFS
+   * - Overload recovery, worst and mean of 8 seeds (clocks)
+     - 1, 0.13
+     - 7, 1.13
+     - 1, 0.13
+     - 0, 0
+
+The largest stable input is the highest level of the sweep, walking up from
+the SNDR peak, before a level falls more than 6 dB under the peak (0.5 dB
+steps near full scale). Above it the SNDR collapses (70 dB at -0.5 dBFS,
+52 dB at 0 dBFS at typ), so the input must stay at or under -1 dBFS
+(0.445 V differential). The overload run holds 1.0 FS for 64 clocks between
+two stretches at 0 FS, and recovery is the number of clocks until every
+window of 16 bits holds 7 to 9 ones again.
+
+.. image:: model_sndr_amplitude.png
+   :alt: model SNDR against input amplitude at the four corners
 
 Spectrum
 --------
 
-The -6 dBFS spectrum of the model at typ and at the worst corner for SNDR
-(slow), from 2^16 clocks with a 4-term Blackman-Harris window. Noise in the
-band is counted from 39 Hz, the first bin clear of the window's DC lobe, and
-the lobe's bins are counted at the mean noise per bin of the rest of the
-band.
+The -6 dBFS spectrum of the model's worst seed at each corner, from 2^18
+clocks with a 4-term Blackman-Harris window. Noise in the band is counted in
+every bin from 9.8 Hz, the first clear of the window's DC lobe, to 1 kHz,
+and no bin is filled.
 
 .. image:: model_spectrum.png
-   :alt: model spectrum at typ and slow
+   :alt: model spectrum of the worst seed at the four corners
 
 Decision time
 -------------

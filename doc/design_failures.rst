@@ -431,6 +431,50 @@ Every output read unknown
 Measurements and sources
 ------------------------
 
+Segments one clock short
+   An 80-clock segment of a body with the bench's PWL clock wrote 8000 rows
+   and counted 79 clocks, and with the third-cut ota1 the modulator benches
+   reran a short segment with the tight options and then failed it as
+   stopped. With ``.option interp`` ngspice leaves out the last grid point
+   when the transient stops exactly on it. Each segment now runs half a step
+   past its boundary, and a test runs 4, 79 and 80 clocks with the clock.
+
+Finished self-test taken as stopped
+   The first loose self-test run at typ decoded correctly, but the runner
+   started the tight run, because it compared the last time of the
+   linearized table (624.12 us, on the 20 ns grid) with the stop time
+   (624.1234 us). The table must now reach the last grid point, one step or
+   less before the stop. A test covers both ends.
+
+Overload recovery judged against each seed's own start
+   At fast, seed 1 never counted as recovered, because the normal range of
+   16-bit window counts came from that seed's own 512 clocks before the
+   overload, which sat in the pure 1010 pattern (8 in every window), and
+   after the overload the loop idled in another pattern with 7 to 9. The
+   range is now fixed at 7 to 9 ones at 0 FS, and the stretch before the
+   overload must lie in it too.
+
+Overload windows counted on +1 and -1
+   The first overload count read "a window of 16 bits holds -2 to 2 ones",
+   because spectrum.read_bits gives +1 and -1. The bits are mapped to 0 and
+   1 first, and a test passes both forms.
+
+Model SNDR read high
+   The model bench took one 2^16-clock record with seed 1 and filled the
+   DC-lobe bins of 8 to 31 Hz with the mean, so it read 0.8 dB high at typ
+   and 1.0 dB high at slow, and the dynamic range of the second-cut ota1 fell
+   to 89.8 dB at typ and 89.0 dB at slow when counted properly (design
+   review, G6). The records are now 2^18 clocks counted from 9.8 Hz over
+   eight seeds, and the current ota1's lower noise brings the range to
+   91.3 dB or more at every corner.
+
+Model counted one decision later
+   The model's densities counted decisions 16 to 271 and the transistor
+   benches 15 to 270 (design review, G8). Both sides now take the window
+   from bitstream.counted_decisions(), and tests catch a one-clock slip on
+   each side.
+
+
 Garbled figure passed unseen
    comparator_sweep skipped a figure whose value did not parse, so a garbled
    line after a good one passed. A value that does not parse replaces the

@@ -818,8 +818,8 @@ power target, so the unity-gain line stays open in signoff/pending.
 
 The planted fault tests/faults/ota1_load_area.patch draws M3A, M3B, M4A and
 M4B at a hundredth of their area. The model bench at slow then gives
-74.7 dB of SNDR and 80.8 dB of dynamic range (86.3 and 92.4 dB without it,
-both with the model measurement of that run), so the sndr row fails.
+73.9 dB of SNDR (85.2 dB without it), so the sndr row fails (Real-number
+model, Planted fault).
 
 Second OTA (ota2)
 ~~~~~~~~~~~~~~~~~
@@ -1791,111 +1791,196 @@ and a model run that writes fewer bits than asked all stop the bench with
 exit code 1. The model itself stops with $fatal on an unknown parameter or
 an integrator state that is not a number.
 
-The bench prints density_quarter and density_negative_half (256 clocks
-counted after 16, integrators at zero, as modulator.sp and
-modulator_negative.sp count them), sndr_db for a -6 dBFS 250 Hz tone, dr_db,
-the sweep points, every fitted parameter under its own name, ota1_settle_ns
+The bench prints density_quarter and density_negative_half (decisions 15
+to 270, integrators at zero, the decisions that modulator.sp and
+modulator_negative.sp count), sndr_db for a -6 dBFS 250 Hz tone with its
+worst seed, dr_db, the sweep points, the largest stable input, the overload
+recovery, every fitted parameter under its own name, ota1_settle_ns
 (the model's own settling time of a 0.5 V step to 0.1 %, for comparison with
 the settling bench), and ktc_v2 and noise_total_v2 of ota1_noise.
 
 Spectrum, SNDR and dynamic range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-python/jacmod/spectrum.py windows the bitstream (+1 and -1 for 1 and 0) with
-a 4-term Blackman-Harris window over 2^16 clocks after 1024, which puts
-250 Hz exactly on bin 32 (7.8125 Hz a bin). The tone is its main lobe of
-nine bins. Noise and distortion are the bins from 39 Hz (the first clear of
-the DC lobe) to 1 kHz. The DC lobe and the tone lobe count at the mean noise
-per bin of the rest. The DC lobe is left out because it also gathers the
-flicker below 8 Hz, which is drift over a 0.128 s record and is outside the
-band of the ota1_noise estimate. With it counted, a run at slow_cold read
-81.4 dB, about 3 dB under ota1_noise's estimate of 84.7 dB. For a 1/f density the mean per bin undercounts the
-flicker from 8 to 39 Hz, which is about a third of the in-band flicker. At
-typ that is about 6 % of the total, or 0.3 dB of SNDR in the model's
-favour. A tone must peak within one bin of its place and stand 20 dB over
-the median bin, or the SNDR is refused.
+Each SNDR record is 2^18 clocks (0.512 s) of jacmod_model output, taken
+after 1024 settling clocks, as +1 and -1. At 512 kHz a bin is 1.953 Hz and
+the 250 Hz tone falls exactly on bin 128. The record is windowed with the
+4-term Blackman-Harris window, whose main lobe is 4 bins to each side, so
+the DC lobe covers bins 0 to 4 (up to 7.8 Hz).
 
-Dynamic range is taken from an amplitude sweep at -70, -60, -50, -40, -30
-and -20 dBFS. A line of unit slope is fitted through the points, and the
-range runs from the amplitude where it reaches 0 dB SNDR to full scale, so
-DR = mean(SNDR - amplitude). The sweep is refused if its slope is more than
-0.2 off unity, so a sweep that is not noise-limited gives no figure.
+==========================  ==================================================
+Item                        Value
+==========================  ==================================================
+record                      2^18 clocks after 1024, 1.953 Hz a bin
+first counted bin           5 (9.8 Hz), the first clear of the DC lobe
+last counted bin            512 (1000 Hz)
+signal                      the tone's main lobe, bins 124 to 132
+noise and distortion        every other bin from 5 to 512, harmonics included
+filled bins                 none
+seeds                       1 to 8, the same at every corner
+==========================  ==================================================
+
+spectrum.py refuses a record whose DC lobe does not end below 10 Hz, so
+anything shorter than about 2^17.6 clocks (2^16 and 2^17 included) gives no
+figure. The noise under the tone's nine bins is not counted. For white noise
+that is 9 of 508 bins, or 0.08 dB in the SNDR's favour.
+
+The bench runs the -6 dBFS tone with each of the eight seeds. It averages
+the signal power and the noise-and-distortion power over the seeds and
+prints the SNDR of those means as sndr_db. Each seed's own SNDR is also
+computed, and the lowest is printed as sndr_worst_seed_db, with the seed
+as sndr_worst_seed. The worst seed's record is copied to dout_sndr.txt, so
+make model-spectrum draws the worst seed.
+
+Dynamic range
+^^^^^^^^^^^^^
+
+The amplitude sweep runs 20 levels from -100 to +1 dBFS (every 10 dB up to
+-10 dBFS, then -6, -4, -3, -2, -1.5, -1, -0.5, 0, +0.5 and +1 dBFS), each
+with the same eight seeds and the same record as the SNDR. Each level's
+SNDR is again taken from the seed-averaged powers. A line of unit slope is
+fitted through the levels from -80 to -20 dBFS, and dr_db is the mean of
+SNDR minus level over those points, so the range runs from where the line
+crosses 0 dB SNDR to full scale. The sweep is refused if its slope there is
+more than 0.2 off unity. dr_worst_seed_db is the same fit made on each seed
+alone, the lowest of the eight.
+
+Below -80 dBFS the tone is less than 20 dB over the median noise bin, so
+its presence cannot be checked. Those two points (-90 and -100 dBFS) are
+measured without the check and are used only for the curve. Above -20 dBFS
+a level whose tone is lost counts as collapsed and prints no sweep figure.
+The bench writes the sweep to sndr_amplitude.txt in its run folder (level,
+seed-averaged SNDR, worst-seed SNDR), and make model-sndr-amplitude draws
+doc/model_sndr_amplitude.png from the four corners' tables.
+
+Largest stable input
+^^^^^^^^^^^^^^^^^^^^
+
+The largest stable input is the highest sweep level reached by walking up
+from the level of peak SNDR until a level first falls more than 6 dB below
+that peak. The level just before that one is printed as
+largest_stable_input_dbfs. If no level above the peak collapses, the sweep
+has not found the edge and the bench fails rather than print the top of
+the sweep. With the present sweep the figure has a resolution of 0.5 dB
+near full scale.
+
+Overload recovery
+^^^^^^^^^^^^^^^^^
+
+Each seed runs 1024 clocks at 0 FS, then 1.0 FS (0.5 V) for 64 clocks,
+then 1024 clocks at 0 FS, all from integrators at zero. The output is
+taken as normal when every 16 consecutive bits hold 7 to 9 ones (8 is the
+mean at 0 FS). The recovery is the number of clocks from the first clock
+after the overload to the first clock from which every 16-bit window
+starting there or later is normal. It must stay normal for at least the
+last 256 clocks of the record, and the last 512 clocks before the overload
+must be normal too, or the bench fails. overload_recovery_clocks is the
+worst of the eight seeds and overload_recovery_mean_clocks their mean.
+
+A range taken from each seed's own stretch before the overload was tried
+first. At 0 FS the loop settles in one of several idle patterns (1010 gives
+8 ones in every window, others 7 to 9), and after the overload it may come
+back in another one, so at fast one seed never "recovered" by that range.
+
+Densities and agreement with the transistors
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Decision n is the comparator decision taken at rising edge n of CLK,
+counted from 0 at the first edge. DOUT takes it as CLK falls, so the level
+that bitstream.py reads at rising edge n is decision n - 1. The transistor
+benches read rising edges 16 to 271, which are decisions 15 to 270.
+jacmod_model_tb writes decision skip + k on line k, and the bench runs
+the density cases with skip = 15 and 256 clocks, which are also decisions
+15 to 270.
+Both windows come from bitstream.counted_decisions(). The densities use
+seed 1.
+
+Capacitors
+^^^^^^^^^^
+
+The model's capacitors are the nominal drawn values and are written so in
+model_params.txt, below the fitted parameters, under a comment line:
+cs1_unit_pf 0.5, ci1_pf 4.0, cp1_pf 0.2, cs2_pf 0.25, ci2_pf 0.5,
+cp2_pf 0.05. The drawn sizes at the kit's typical 1.5 fF/um2 and
+40 aF/um give 0.500 pF for an 18.2 um unit, 4.00 pF for eight of them,
+0.250 pF for the 12.86 um Cs2 and 0.496 pF for two 12.8 um Ci2 halves. The
+MIM corner scales every capacitor alike (0.9 or 1.1 of the area
+capacitance), which keeps the loop's ratios, so the corner moves only kT/C,
+by 10 %, about a third of the in-band noise. A parameter named both fitted
+and nominal stops the bench.
 
 Results
 ~~~~~~~
 
-``signoff sim signoff/jacmod.toml model --corner C -j 1``, ota1 and ota2
-schematic, comparator extracted, model seed 1. Every noise-dependent figure
-is a .noise estimate.
+``signoff sim signoff/jacmod.toml model --corner C -j 1 --out
+build/signoff/model-C``, ota1 and ota2 schematic, comparator extracted.
+Every noise-dependent figure is a .noise estimate.
 
-======================  =========  =========  =========  =========
-figure                  typ        slow       slow_cold  fast
-======================  =========  =========  =========  =========
-density_quarter         0.621      0.625      0.625      0.625
-density_negative_half   0.250      0.250      0.250      0.246
-sndr_db (min 80)        84.6       83.3       85.6       85.3
-dr_db (stretch, 90)     90.6       89.9       91.5       91.4
-ota1_gain_db            72.7       63.9       69.0       76.3
-ota1_gain_c2 (dB/V2)    -2.25      8.58       5.27       -2.23
-ota1_gain_c4 (dB/V4)    -2.36      -52.1      -31.0      -0.17
-ota1_clip_v             0.850      0.849      0.850      0.850
-ota1_unity_mhz          5.58       4.12       5.74       7.33
-ota1_phase_margin_deg   68.8       72.6       73.4       63.7
-ota1_slew_v_us          56.8       42.6       49.0       74.0
-ota2_gain_db            65.4       57.3       64.8       69.8
-ota2_unity_mhz          3.59       2.63       3.93       4.79
-ota2_phase_margin_deg   80.0       88.6       104.1      74.4
-ota2_slew_v_us          64.6       47.3       46.9       61.3
-comparator_offset_mv    -0.50      -0.48      -0.50      -0.48
-comparator_decision_ns  4.83       4.73       4.20       5.07
-comparator_tau_ns       0.503      0.557      0.456      0.487
-noise_ota1_thermal_v2   6.71e-11   7.57e-11   5.54e-11   6.04e-11
-noise_ota1_flicker_v2   2.70e-11   3.78e-11   2.33e-11   1.97e-11
-ktc_v2 (ota1_noise)     3.24e-11   3.86e-11   2.73e-11   2.73e-11
-ota1_settle_ns          142        185        126        150
-bench time (s)          18.2       19.9       16.8       17.5
-======================  =========  =========  =========  =========
+===============================  =========  =========  =========  =========
+figure                           typ        slow       slow_cold  fast
+===============================  =========  =========  =========  =========
+density_quarter                  0.625      0.625      0.625      0.625
+density_negative_half            0.250      0.250      0.254      0.250
+sndr_db (min 80, 8 seeds)        86.11      85.20      86.84      86.85
+sndr_worst_seed_db (seed 6)      85.43      84.51      86.19      86.31
+dr_db (stretch, 90)              92.14      91.32      92.88      92.93
+dr_worst_seed_db (seed 6)        91.60      90.69      92.37      92.47
+peak SNDR of the sweep (dB)      88.5       89.1       89.6       89.1
+largest_stable_input_dbfs        -1         -1         -1         -1
+overload_recovery_clocks         1          7          1          0
+overload_recovery_mean_clocks    0.13       1.13       0.13       0
+ota1_gain_db                     72.7       68.3       71.4       77.3
+ota1_gain_c2 (dB/V2)             -3.19      7.23       0.84       -3.73
+ota1_gain_c4 (dB/V4)             -0.38      -35.0      -14.3      0.44
+ota1_clip_v                      0.850      0.849      0.850      0.850
+ota1_unity_mhz                   3.53       2.65       3.59       4.66
+ota1_phase_margin_deg            71.1       73.0       76.0       68.4
+ota1_slew_v_us                   45.6       31.2       40.0       69.9
+ota2_gain_db                     65.4       57.3       64.8       69.8
+ota2_unity_mhz                   3.59       2.63       3.92       4.79
+ota2_phase_margin_deg            80.0       88.6       104.1      74.4
+ota2_slew_v_us                   64.6       47.3       46.9       61.3
+comparator_offset_mv             -0.50      -0.48      -0.50      -0.48
+comparator_decision_ns           4.83       4.73       4.20       5.07
+comparator_tau_ns                0.503      0.557      0.456      0.487
+noise_ota1_thermal_v2            2.44e-11   2.81e-11   2.01e-11   2.15e-11
+noise_ota1_flicker_v2            1.44e-11   2.02e-11   1.23e-11   1.05e-11
+ktc_v2 (ota1_noise)              3.24e-11   3.86e-11   2.73e-11   2.73e-11
+ota1_settle_ns                   223        281        194        169
+bench time (s, one core)         115        119        113        120
+===============================  =========  =========  =========  =========
 
-ota1_noise's own estimate (sndr_estimate_db) is 83.9, 83.1, 84.7 and
-84.6 dB at the same corners. The -6 dBFS spectra at typ and at the worst
-corner (slow) are in doc/model_spectrum.png, drawn by ``make
-model-spectrum`` from the runs above.
+The peak of the sweep lies at -2 or -3 dBFS. The -6 dBFS spectra of the
+worst seed at each corner are in doc/model_spectrum.png and the sweeps in
+doc/model_sndr_amplitude.png, drawn by ``make model-spectrum`` and ``make
+model-sndr-amplitude`` from the runs above.
 
 .. image:: model_spectrum.png
 
-Agreement with the transistors at typ: the modulator and modulator_negative
-benches count 160 (0.625) and 64 (0.250) ones in 256 clocks. The model
-gives 159 (0.621) and 64 (0.250), a difference of 0.004 and 0.000,
-within the 0.015 asked. No parameter was added for the
-agreement. The ideal loop from zero gives 159 to 161 and 63 to 66 over its
-start states (JACMOD architecture, Loop), and the one or two counts of difference
-are the phase of the first decisions: the model starts with the bit at 0 and
-y2 exactly at 0, where the comparator stays undecided for one clock.
+.. image:: model_sndr_amplitude.png
 
-The SNDR agrees with ota1_noise's estimate (sndr_estimate_db) to within
-about 1 dB at every corner. The dynamic range (stretch row, 90 dB) misses at
-the corners where the noise total is above 1.0e-10 V2.
+Agreement with the transistors at typ: the modulator and
+modulator_negative benches count 160 (0.625) and 64 (0.250) ones in
+decisions 15 to 270, and the model gives 160 and 64 in the same decisions,
+a difference of 0.000 at both levels against the 0.015 asked (figures of
+the whole-circuit runs under Whole circuit). No parameter was added for the
+agreement.
+
+The older measurement took one 2^16-clock record with seed 1, counted the
+bins from 39 Hz and filled the DC lobe and the tone lobe with the mean noise
+per bin. On the same circuit and parameters it read 0.8 dB high at typ and
+1.0 dB high at slow against the count above, not the 0.3 dB once estimated,
+because the filled bins left out part of the flicker and seed 1 was a
+favourable draw (design review, G6).
 
 Planted fault
 ~~~~~~~~~~~~~
 
-tests/faults/ota1_load_area.patch draws the ota1 loads M3 and M4 at
-24/0.6 um in 6 fingers where 240/6 um in 60 is meant, a hundredth of the
-area at the same W/L. Every block run and the fit complete at all four
-corners.
-
-=========  ==================  ==================  =========================
-corner     sndr_db good/fault  dr_db good/fault    flicker_v2 good/fault (V2)
-=========  ==================  ==================  =========================
-typ        84.6 / 74.1         90.6 / 80.1         2.70e-11 / 1.20e-9
-slow       83.3 / 71.9         89.9 / 78.4         3.78e-11 / 1.79e-9
-slow_cold  85.6 / 74.9         91.5 / 80.9         2.33e-11 / 1.01e-9
-fast       85.3 / 75.6         91.4 / 81.6         1.97e-11 / 8.42e-10
-=========  ==================  ==================  =========================
-
-The sndr row (at least 80 dB) fails at every corner. The load flicker grows
-with the lost area, and ota1's gain falls by 7 dB at typ (72.7 to 65.5 dB)
-and to 58.3 dB at slow. The densities stay at 0.625 and 0.246 to 0.250.
+tests/faults/ota1_load_area.patch draws the ota1 loads M3A, M3B, M4A and M4B
+at a hundredth of their area with the same W/L. The model bench at slow
+gives 73.9 dB of SNDR and 80.2 dB of dynamic range with it, against
+85.2 dB and 91.3 dB without it. ota1's flicker rises from 2.0e-11 to
+1.05e-9 V2 and its gain falls from 68.3 to 64.2 dB, so the sndr row fails.
 
 Not done
 ~~~~~~~~
@@ -2088,8 +2173,12 @@ floating plates and internal nets of every cell included), and its operating
 point holds them there, so the charge on every capacitor carries over. Only
 the internal nodes of the compact models (names with ``#``) are left to the
 operating point. The bench's own ``.ic`` lines set the first segment.
-``.option interp`` keeps 100 points a clock, so the boundary falls on a
-stored point.
+``.option interp`` keeps 100 points a clock, and each segment runs half a
+step (about 10 ns) past its last boundary, because stopped exactly on it
+ngspice's interp sometimes leaves out the last grid point (an 80-clock
+segment wrote 8000 rows and counted 79 clocks). The restart values are
+written with 12 significant digits, and a test fails if a value loses more
+than 1e-10 of itself.
 
 Where a loose segment stops, the record is cut at the last clock boundary it
 reached, and the next two clocks are run again from there with the tight
@@ -2329,9 +2418,18 @@ so that no select can start at mid-rail.
 Bench
 ~~~~~
 
+benches/selftest.sp holds the circuit, and the command bench ``selftest``
+(python/jacmod/selftest.py) adds the corner, the cells, the options and the
+transient. It runs the whole 319.5 clocks with the segments' loose options
+(trtol=1) first. Only when that run stops, or its table does not reach the
+last point of the 20 ns grid, does it run again with the tight options
+(trtol=1, reltol=1e-4). The frame is decoded from whichever run finished, and
+the bench also prints tight_options_needed (0 or 1), loose_seconds and, when
+the tight run was needed, tight_seconds. It exits 1 when both runs stop or
+the frame does not decode.
+
 The deck includes benches/sources.spice for the pin drive of the other whole-
-circuit benches (with the repeating PWL clock), sets their options (trtol=1,
-reltol=1e-4) and drives the inputs through 1 kohm a side at zero differential,
+circuit benches (with the repeating PWL clock) and drives the inputs through 1 kohm a side at zero differential,
 since the held units do not see them. sources.spice also ties its own HOLD and
 UNIT nets low; they stay unconnected here, and the core's selects are the nets
 SEL_HOLD and SEL_UNIT from the controller. TEST is driven through 50 ohm with
@@ -2390,29 +2488,30 @@ and garbled tables in tests/cases.
 Runs
 ~~~~
 
-The whole bench ran at typ with ``signoff sim`` of signoff/jacmod.toml
-(comparator extracted, other cells schematic, the committed RTL). It was not
-run at slow, slow_cold or fast, and the locked row asks for typ alone.
+The bench ran at typ with ``signoff sim`` of signoff/jacmod.toml (comparator
+extracted, other cells schematic, the committed RTL) on the ota1 that came
+before the current one, and again in the whole sign-off run (README,
+Results). It was not run at slow, slow_cold or fast, and the locked row asks
+for typ alone.
 
 =========================  ======
 Figure (selftest, typ)     Value
 =========================  ======
-count_a                    64
+count_a                    63
 count_b                    80
-count_difference           16
+count_difference           17
 pass                       1
+tight_options_needed       0
+loose_seconds              1735
 =========================  ======
 
-The frame sits on rising edges 295 to 312 as planned, and SO holds 1 to the
-end of the record. HOLD crosses VDDD/2 at edge 6.004 and UNIT at 150.001,
-both fall at 294.004, and DOUT sampled from selects.txt over edges 23 to 150
-and 167 to 294 gives the same 64 and 80 ones, so the controller counted
-exactly the bits the core put out. The count of 64 in hold is the ideal 0.5
-density, and 80 is the ideal 0.625 of +0.25 FS.
-
-The run took 2254 s for 319.5 clocks (7.1 s a clock, almost alone on the
-machine), close to the continuous modulator's 7.0 s a clock at typ, so the
-d_cosim controller adds no visible cost. The bench sets ``minutes = 80``.
+The loose run reached the end in 1735 s (5.4 s a clock, on a loaded
+machine), so no tight run was needed or timed. A tight run of the same
+deck took 2254 s (7.1 s a clock) alone on the machine before the bench
+tried the loose options first. A run that falls back costs the loose time up
+to its stop plus about 38 minutes, and the bench sets ``minutes = 90``. The
+frame sits on rising edges 295 to 312 as planned, and the count of 63 or 64
+in hold is the ideal 0.5 density, and 80 the ideal 0.625 of +0.25 FS.
 Like the other continuous benches it is over the 4.4 s a clock of the
 budget. Before a long run can start, the deck checks that the library is
 readable and exits 1 if not, because ngspice otherwise runs the whole

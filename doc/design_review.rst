@@ -232,9 +232,9 @@ still open names its row in signoff/pending.
      - Loads in strong inversion from their own gate voltage, a real
        first-stage common-mode loop, the pair towards gm/Id 15 to 18; aim at
        1.0e-10 V^2 in band at slow.
-     - ota1_noise at every corner (schematic): 8.15e-11 V^2 in band at slow,
-       6.71e-11 at typ, with the split by device group printed; sampled
-       thermal 2.66e-11 V^2 at slow stays 6 % over its line
+     - ota1_noise at every corner (schematic): 8.69e-11 V^2 in band at slow,
+       7.12e-11 at typ, with the split by device group printed; sampled
+       thermal 2.81e-11 V^2 at slow stays 12 % over its line
        (signoff/pending, ota1_noise_budget).
    * - G2
      - Analog power is 174 uW at typ and 192 uW at fast, 71 uA of ota1's
@@ -244,7 +244,7 @@ still open names its row in signoff/pending.
      - With G1's first stage, no resistive averaging and an output stage
        near 2 x 17 uA; aim at 140 uW or less at typ.
      - startup at every corner: 133.8 uW at typ and 148.8 uW at fast;
-       ota1 takes 73.7 uA (ota1_loop, typ), over its 45 uA line
+       ota1 takes 73.1 uA (ota1_loop, typ), over its 45 uA line
        (signoff/pending, ota1_current_budget).
    * - G3
      - ota1 at slow gives 63.9, 60.3 and 55.9 dB with the summing nodes at
@@ -255,8 +255,9 @@ still open names its row in signoff/pending.
        and settling prints its static error against the ideal step.
      - Own rows ota1_gain_input_cm, ota1_phase_margin_input_cm and
        ota1_cm_phase_margin_input_cm at 0.80, 0.825, 0.85 and 0.87 V:
-       67.6 dB at slow and 0.87 V. settling prints injection_step_mv
-       (7.5 mV at slow) and static_error_pct (-0.14 % at slow).
+       67.9 dB at slow and 0.87 V, and 65.6 dB at the crossing ff_hot_low.
+       settling prints injection_step_mv (7.2 mV at slow) and
+       static_error_pct (-0.16 % at slow).
    * - G4
      - ota1_loop at fast with the summing nodes at 0.80 V gives 45.7 degrees
        of common-mode margin against 45, while the datasheet quoted 49.3
@@ -264,7 +265,7 @@ still open names its row in signoff/pending.
      - costs margin
      - At least 50 degrees over the summing-node range at every corner; the
        datasheet quotes the worst figure with its condition.
-     - Own row ota1_cm_phase_margin_input_cm (at least 50 degrees): 54.8
+     - Own row ota1_cm_phase_margin_input_cm (at least 50 degrees): 57.7
        degrees at fast and 0.80 V, the figure the datasheet quotes.
    * - G5
      - The extracted comparator decides in 6.99 ns at slow against 4.35 ns
@@ -286,7 +287,9 @@ still open names its row in signoff/pending.
      - A record long enough to put the window's DC lobe under 10 Hz, every
        bin from there to 1 kHz counted, noise averaged over fixed seeds with
        the worst seed printed.
-     - Open. No covering run is recorded yet.
+     - model bench at every corner: 2^18 clocks counted from 9.8 Hz, eight
+       seeds, worst seed printed (85.2 dB mean and 84.5 dB worst seed at
+       slow); python/jacmod/test_spectrum.py and test_model_bench.py.
    * - G7
      - The flow's 15 density and fill DRC items are left out of violations,
        both slack corners are timed on one nominal-RC SPEF and the logic has
@@ -306,7 +309,11 @@ still open names its row in signoff/pending.
      - Distinct values for every fitted parameter, a test of the model
        bench's run plan, a precision test of the restart values, one window
        of clocks on both sides.
-     - Open. No covering run is recorded yet.
+     - python/jacmod/test_model_fit.py (every parameter from distinct
+       inputs), test_model_bench.py (run plan with a stand-in model and
+       ngspice), test_segmented.py (12-digit restart values, 79 and 80 clocks
+       with interp) and test_bitstream.py (one window, decisions 15 to 270,
+       on both sides).
    * - G9
      - Statements that were not true: a typical settling of 174 ns above its
        stated maximum of 155 ns; ``make comparator-sweep`` simulated the
@@ -342,5 +349,5 @@ still open names its row in signoff/pending.
      - references at typ, slow and fast and overload at slow_cold
        (integration/integration.toml, ``make overload``), startup at fast
        and 85 C (``make power-hot``), python/jacmod/test_recovery.py and
-       test_overload.py. SNDR against amplitude, the largest stable input
-       and the model's overload recovery wait for the model bench.
+       test_overload.py; SNDR against amplitude, the largest stable input and
+       the overload recovery on the model (model bench, every corner).

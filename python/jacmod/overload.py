@@ -5,8 +5,6 @@ import os
 import re
 import sys
 
-import numpy as np
-
 from jacmod import segmented
 from jacmod.segmented import SegmentError
 from jacmod.spiceinit import write_spiceinit
@@ -42,29 +40,13 @@ def simulate_levels(runner, levels, segment, rerun, loose=segmented.LOOSE, tight
     A segment never crosses from one deck to the next, so the input changes
     exactly at the boundary, in the quiet end of P2.
     """
-    position, state, pieces = 0, None, []
-
-    def keep(record):
-        pieces.append(record if not pieces else record[1:])
-
+    position, state, records = 0, None, []
     for deck, clocks in levels:
         runner.body = deck
-        end = position + clocks
-        while position < end:
-            count = min(segment, end - position)
-            reached, record, after = runner.run(position, count, state, loose)
-            if reached:
-                keep(record)
-                position, state = position + reached, after
-            if reached == count:
-                continue
-            count = min(rerun, end - position)
-            reached, record, after = runner.run(position, count, state, tight)
-            if reached != count:
-                raise SegmentError(f"clocks {position} to {position + count} stopped with {tight} too")
-            keep(record)
-            position, state = position + reached, after
-    return np.vstack(pieces)
+        pieces, state = segmented.advance(runner, position, position + clocks, state, segment, rerun, loose, tight)
+        records += pieces
+        position += clocks
+    return segmented.join(records)
 
 
 def main(argv=None):

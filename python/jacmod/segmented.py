@@ -211,24 +211,38 @@ class Runner:
         return reached, record, node_state(names, kinds, values[end])
 
 
-def simulate(runner, total, segment, rerun, loose=LOOSE, tight=TIGHT):
-    """Run total clocks in loose segments, with tight reruns where a segment stops."""
-    position, state, pieces = 0, None, []
-    while position < total:
-        clocks = min(segment, total - position)
+def advance(runner, position, end, state, segment, rerun, loose=LOOSE, tight=TIGHT):
+    """Run clocks position to end in loose segments, with tight reruns where a segment stops.
+
+    Returns the records of the runs in order and the node state at end.
+    """
+    records = []
+    while position < end:
+        clocks = min(segment, end - position)
         reached, record, after = runner.run(position, clocks, state, loose)
         if reached:
-            pieces.append(record if not pieces else record[1:])
+            records.append(record)
             position, state = position + reached, after
         if reached == clocks:
             continue
-        clocks = min(rerun, total - position)
+        clocks = min(rerun, end - position)
         reached, record, after = runner.run(position, clocks, state, tight)
         if reached != clocks:
             raise SegmentError(f"clocks {position} to {position + clocks} stopped with {tight} too")
-        pieces.append(record if not pieces else record[1:])
+        records.append(record)
         position, state = position + reached, after
-    return np.vstack(pieces)
+    return records, state
+
+
+def join(records):
+    """One record from consecutive runs, each of which repeats the last row of the one before."""
+    return np.vstack([records[0]] + [record[1:] for record in records[1:]])
+
+
+def simulate(runner, total, segment, rerun, loose=LOOSE, tight=TIGHT):
+    """Run total clocks in loose segments, with tight reruns where a segment stops."""
+    records, _ = advance(runner, 0, total, None, segment, rerun, loose, tight)
+    return join(records)
 
 
 def write_table(path, names, record):
