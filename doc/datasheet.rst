@@ -218,26 +218,27 @@ Modulator on transistors
      - modulator_negative, typ only
    * - First integrator settling to 0.1 %, full-scale step
      - at most 400 ns at slow and slow_cold
-     - 106 ns (fast)
-     - 174 ns (typ)
-     - 174 ns (typ)
-     - settling; typ and fast from ``signoff sim``
+     - 214 ns (fast)
+     - 271 ns (typ)
+     - 317 ns (slow_cold)
+     - settling; typ and fast outside the row
    * - Output common mode after power-up
      - at most 50 mV
-     - 3.8 mV (fast)
-     - 5.2 mV (typ)
-     - 7.0 mV (slow_cold)
+     - 0.9 mV (slow)
+     - 16.3 mV (typ)
+     - 29.4 mV (fast)
      - startup
    * - Analog supply power in operation
      - at most 200 uW at typ
-     - 142.4 uW (slow_cold)
-     - 174.2 uW (typ)
-     - 192.0 uW (fast)
-     - startup; slow, slow_cold and fast from ``signoff sim``
+     - 113.3 uW (slow_cold)
+     - 132.8 uW (typ)
+     - 147.9 uW (fast)
+     - startup
 
-Settling is slowest at typ (174 ns), ahead of slow (155 ns) and slow_cold
-(148 ns), and the cause has not been looked into. The power at the hottest
-fast case is under Integration.
+The output common-mode error is largest at fast, where the supply is 1.32 V
+and the outputs have the most headroom. At the slow corners, where the
+-6 dBFS swing leaves the least room at 1.08 V, it is 7.1 mV or less. The
+power at the hottest fast case is under Integration.
 
 Blocks
 ~~~~~~
@@ -377,7 +378,7 @@ Model
    * - Model against transistors, ones density
      - at most 0.015
      -
-     - MODEL_AGREEMENT (typ)
+     - 0.000, 0.000 (typ)
      -
      - model and modulator benches, typ only
 
@@ -440,16 +441,15 @@ VDDA must stay within 1.08 to 1.32 V. The benches drive it through 1 ohm.
      - Value
      - Run
    * - Analog supply power at ff, 1.32 V, 85 C (fast passives)
-     - 200.5 uW (VDDA current 151.9 uA)
+     - 154.6 uW (VDDA current 117.1 uA)
      - startup at fast with temp=85 (``make power-hot``), transistors
    * - Output common mode after power-up at the same case
-     - 4.5 mV
+     - 28.4 mV
      - same run
 
-The specification's limit of 200 uW applies at typ (174.2 uW). The hottest
-fast case draws more than the fast corner (192.0 uW at -20 C) and lies
-0.5 uW over 200 uW, so a supply budget for the whole range must allow
-about 201 uW.
+The specification's limit of 200 uW applies at typ (132.8 uW). The hottest
+fast case draws the most of every case run, 154.6 uW, against 147.9 uW at
+the fast corner (-20 C).
 
 References, VCM and bias
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -470,37 +470,37 @@ the references bench at +0.25 FS (transistors, average over 16 clocks after
      - slow
      - fast
    * - VREFP, average current out of the source
-     - 0.290 uA
-     - 0.307 uA
-     - 0.261 uA
+     - 0.276 uA
+     - 0.285 uA
+     - 0.249 uA
    * - VREFP, charge a clock
-     - 0.566 pC
-     - 0.599 pC
-     - 0.510 pC
+     - 0.540 pC
+     - 0.556 pC
+     - 0.486 pC
    * - VREFN, average current into the source
-     - 0.275 uA
-     - 0.305 uA
-     - 0.250 uA
+     - 0.279 uA
+     - 0.311 uA
+     - 0.254 uA
    * - VREFN, charge a clock
-     - 0.538 pC
-     - 0.595 pC
-     - 0.489 pC
+     - 0.546 pC
+     - 0.607 pC
+     - 0.495 pC
    * - VCM, average current out of the source
-     - -0.24 nA
-     - -0.21 nA
-     - -0.18 nA
+     - 0.11 nA
+     - 0.02 nA
+     - 0.26 nA
    * - Largest current through the 100 ohm, VREFP and VREFN
-     - 0.188, 0.182 mA
-     - 0.172, 0.162 mA
-     - 0.209, 0.208 mA
+     - 0.202, 0.206 mA
+     - 0.183, 0.182 mA
+     - 0.225, 0.236 mA
    * - Largest pin movement, VREFP, VREFN and VCM
-     - 18.8, 18.2, 0.31 mV
-     - 17.2, 16.2, 0.32 mV
-     - 20.9, 20.8, 0.38 mV
+     - 20.2, 20.6, 0.28 mV
+     - 18.3, 18.2, 0.19 mV
+     - 22.5, 23.6, 0.41 mV
    * - VINP and VINN, average current out of the source
-     - -0.7, -2.5 nA
-     - 38.5, -36.6 nA
-     - -30.5, 28.2 nA
+     - 3.7, 1.9 nA
+     - -28.2, 44.2 nA
+     - -26.4, 32.3 nA
 
 The pin movement is the largest step of the pin away from its source level,
 the drop across the 100 ohm at the largest current. The ones densities of
@@ -520,7 +520,7 @@ the 1 kohm source of the benches the sampling time constant is about 6 ns
 against a P1 of about 970 ns. In P2 the same capacitors carry the DAC level,
 so each clock the source must recharge Cs1 from the last DAC level to the
 input. The average input current is close to zero, because the ones density
-follows the input (at most 38 nA over typ, slow and fast in the references bench). The input common mode must lie from 0.60 to
+follows the input (at most 44 nA over typ, slow and fast in the references bench). The input common mode must lie from 0.60 to
 0.65 V (Operating conditions).
 
 Clock
@@ -544,8 +544,8 @@ about 10 ns after the falling edge at slow.
    * - Duty cycle
      - 40 to 60 %
      - each phase then lasts at least 781 ns, about twice the 400 ns of the
-       settling row and four times the slowest settling measured (174 ns,
-       settling at typ); only 50 % was simulated
+       settling row and more than twice the slowest settling measured
+       (317 ns, settling at slow_cold); only 50 % was simulated
    * - Rise and fall time
      - 1 ns through 50 ohm
      - the edges of every whole-circuit bench; slower edges were not run
@@ -581,9 +581,9 @@ references bench (transistors).
    * - Corner
      - CLK falling to DOUT
    * - typ
-     - 1.35 to 1.45 ns (10 changes)
+     - 1.35 to 1.45 ns (12 changes)
    * - slow
-     - 2.11 to 2.25 ns (9 changes)
+     - 2.10 to 2.25 ns (11 changes)
    * - fast
      - 0.91 to 0.97 ns (7 changes)
 
@@ -782,13 +782,13 @@ Area
      - 3,972 um2 of standard cells in a block of 120 um by 120 um
      - routed layout from the flow bench
    * - rest of the analog core
-     - about 28,000 um2, an estimate
-     - not drawn; the netlists hold 14,640 um2 of MIM capacitor and
-       4,400 um2 of transistor gate, taken with 30 % around the capacitors
+     - about 27,000 um2, an estimate
+     - not drawn; the netlists hold 14,920 um2 of MIM capacitor and
+       3,740 um2 of transistor gate, taken with 30 % around the capacitors
        and twice the gate area
 
 With the logic block as routed, the whole modulator comes to about
-0.043 mm2, an estimate until the analog core is drawn.
+0.042 mm2, an estimate until the analog core is drawn.
 
 .. image:: comparator_layout.png
    :alt: comparator layout

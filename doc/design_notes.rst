@@ -2093,55 +2093,58 @@ event. Three things together complete every whole-circuit run:
      -
      -
    * - startup: common-mode error, power
-     - 5.2 mV, 174.2 uW
-     - 6.3 mV, 157.3 uW
-     - 7.0 mV, 142.4 uW
-     - 3.8 mV, 192.0 uW
+     - 16.3 mV, 132.8 uW
+     - 0.9 mV, 118.6 uW
+     - 7.1 mV, 113.3 uW
+     - 29.4 mV, 147.9 uW
    * - settling
-     - 174 ns
-     - 155 ns
-     - 148 ns
-     - 106 ns
+     - 271 ns
+     - 297 ns
+     - 317 ns
+     - 214 ns
 
-These are from the whole ``signoff run`` of signoff/jacmod.toml with the
-second-cut ota1, except settling at typ and fast, which ``signoff sim`` gave
-with the same netlists. Settling is slowest at typ, not at slow, and the
-cause was not looked into. The ideal count at +0.25 FS is 158 to 161 and at
--0.5 FS 63 to 66.
+These are from ``signoff sim`` of signoff/jacmod.toml with the current ota1,
+each bench at the four corners side by side on the 8-core machine. The ideal
+count at +0.25 FS is 158 to 161 and at -0.5 FS 63 to 66. The common-mode
+error of startup follows ota1's static output common mode (out_cm_v of
+ota1_loop, -29 mV at fast), which the CMFB leaves where MC's gate voltage
+differs from the diode voltage VBN. It is largest at fast, where 1.32 V
+leaves the outputs the most headroom, and 7.1 mV or less at the slow
+corners, where the -6 dBFS swing leaves the least.
 
 Simulation cost
 ~~~~~~~~~~~~~~~
 
 The budget is 4.4 s a clock on one ngspice thread (20 minutes for 272
-clocks). With the segments, run at every corner side by side on the 8-core
-machine (``signoff sim``), no segment stopped:
+clocks). With the current ota1 the segments at every corner, run side by side
+with about eight other simulations on the 8-core machine (``signoff sim``),
+gave:
 
-====================  =====  =======  ==========  =================
-Bench, corner         Ones   Seconds  s a clock   Continuous, tight
-====================  =====  =======  ==========  =================
-modulator, typ        160    1047     3.85        2529 s, 160
-modulator, slow       159    1042     3.83        2324 s, 159
-modulator, slow_cold  160    1114     4.10        2208 s, 160
-modulator, fast       160    1119     4.11        2360 s, 160
-modulator_negative    64     1017     3.74        2302 s, 64
-====================  =====  =======  ==========  =================
+====================  =====  =======  ==========  ======================
+Bench, corner         Ones   Seconds  s a clock   Segments, tight reruns
+====================  =====  =======  ==========  ======================
+modulator, typ        160    1667     6.1         8, 0
+modulator, slow       159    1643     6.0         8, 0
+modulator, slow_cold  160    1853     6.8         10, 2
+modulator, fast       160    1797     6.6         13, 7
+modulator_negative    64     1517     5.6         9, 1
+====================  =====  =======  ==========  ======================
 
-The last column is the same bench run as one continuous transient with the
-tight set, in a whole sign-off run. The counts are the same. The bit
-sequence at typ is the same as the continuous run's for the first 78 clocks
-and then differs in 68 of the remaining bits, because the looser step control
-moves decisions made on inputs of a few microvolts. The count of ones, which
-the rows judge, does not move.
+The machine was loaded, so the seconds run over the budget. The second-cut
+ota1 gave 3.7 to 4.1 s a clock with the machine less busy, and no loose
+segment stopped. With the current ota1 loose segments stop at slow_cold,
+fast and on the negative half, each time at a clock edge, and the tight
+reruns of two clocks complete them. A continuous tight run of the second cut
+gave the same counts as its segments, and the bit sequence at typ matched
+for the first 78 clocks.
 
-In CI (``.ci/run`` on a clean clone, whole ``signoff run`` on 8 cores) the
-modulator took 1117 to 1216 s over the corners (4.1 to 4.5 s a clock) and
-modulator_negative 1091 s, with the same counts and no tight rerun. The
-selftest bench, which cannot be cut into segments because ngspice cannot set
-the state of the logic in d_cosim, took 2372 s (7.4 s a clock), and startup
-357 to 395 s. Summed over every bench, corner, mismatch sample and fault
-rerun the run took 10318 s (172 minutes), under the 200 minutes that a
-2-core machine allows inside CI's 120-minute limit. The whole CI run ended
-after about 52 minutes, set by the selftest bench.
+In CI with the second-cut ota1 (``.ci/run`` on a clean clone, whole
+``signoff run`` on 8 cores) the modulator took 1117 to 1216 s over the
+corners and modulator_negative 1091 s. The selftest bench took 2372 s with
+the tight options (7.4 s a clock), and startup 357 to 395 s. Summed over
+every bench, corner, mismatch sample and fault rerun the run took 10318 s
+(172 minutes), and the whole CI run ended after about 52 minutes, set by
+the selftest bench.
 
 Three attempts to cut the cost inside one continuous deck were recorded
 before the segments, all on copies of the tree:

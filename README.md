@@ -47,16 +47,15 @@ input_unit, 3 um against 1 um in branch2; switch_ron at slow_cold).
 
 ## Results
 
-Transistor figures are from the whole `signoff run` of signoff/jacmod.toml,
-at the corners of the locked limits: typ (tt, 1.2 V, 27 C), slow (ss,
-1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
-The comparator is drawn, and every bench that contains it runs its extracted
-netlist (capacitance only). The other cells are schematic netlists with
-estimated wire loads. Figures at corners that a row does not ask for, the
-segmented modulator runs, and the model, logic, flow and selftest figures
-come from `signoff sim` of the same netlists. The model's noise, and the
-SNDR and dynamic range that follow from it, are .noise estimates. A row not
-shown as met here stands in `signoff/pending` with its reason. The datasheet
+Transistor figures are from `signoff sim` of signoff/jacmod.toml on the
+committed netlists, at the corners of the locked limits: typ (tt, 1.2 V,
+27 C), slow (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast (ff,
+1.32 V, -20 C). The comparator is drawn, and every bench that contains it
+runs its extracted netlist (capacitance only). The other cells are schematic
+netlists with estimated wire loads. The whole `signoff run` that CI makes
+runs the same benches on the same netlists. The model's noise, and the SNDR
+and dynamic range that follow from it, are .noise estimates. A row not shown
+as met here stands in `signoff/pending` with its reason. The datasheet
 (doc/datasheet.rst) gives the same figures as min, typ and max.
 
 | Row | Limit | Bench | typ | slow | slow_cold | fast |
@@ -65,22 +64,25 @@ shown as met here stands in `signoff/pending` with its reason. The datasheet
 | Ones density at -0.5 FS, 256 clocks | 0.23 to 0.27 | modulator_negative | 0.250 (64 ones) | | | |
 | Comparator decision time at 1 mV | at most 20 ns (stretch 10 ns) | comparator_delay | 6.80 ns | 6.99 ns | 6.68 ns | 6.94 ns |
 | Comparator offset, sigma of 30 samples | at most 8 mV | comparator_offset | 2.43 mV | | | |
-| First OTA DC gain under integrator load | at least 60 dB | ota1_loop | 72.7 dB | 63.9 dB | 69.0 dB | 76.3 dB |
-| First OTA gain, summing nodes at 0.80 and 0.85 V (own row) | at least 63 dB | ota1_loop | 72.7 dB | 63.9 dB | 69.0 dB | 76.3 dB |
-| First OTA phase margin | at least 60 deg | ota1_loop | 68.8 | 72.6 | 73.4 | 63.7 |
-| First OTA common-mode phase margin | at least 45 deg | ota1_loop | 61.4 | 71.0 | 76.4 | 49.3 |
+| First OTA DC gain under integrator load | at least 60 dB | ota1_loop | 72.7 dB | 68.3 dB | 71.4 dB | 77.3 dB |
+| First OTA gain, summing nodes 0.80 to 0.87 V (own row) | at least 63 dB | ota1_loop | 72.3 dB | 67.9 dB | 71.0 dB | 76.9 dB |
+| First OTA phase margin | at least 60 deg | ota1_loop | 71.1 | 73.0 | 76.0 | 68.4 |
+| First OTA phase margin, 0.80 to 0.87 V (own row) | at least 63 deg | ota1_loop | 71.1 | 73.0 | 76.0 | 68.4 |
+| First OTA common-mode phase margin | at least 45 deg | ota1_loop | 62.9 | 64.9 | 65.4 | 59.9 |
+| First OTA common-mode margin, 0.80 to 0.87 V (own row) | at least 50 deg | ota1_loop | 61.4 | 63.7 | 64.2 | 57.7 |
+| First OTA phase margin and gain, 10 mismatch samples (own rows) | at least 60 deg, 60 dB | ota1_loop | | 72.7, 67.7 dB | | |
 | Second OTA phase margin | at least 45 deg | ota2_loop | 80.0 | 88.6 | 104.1 | 74.4 |
 | Second OTA common-mode phase margin | at least 45 deg | ota2_loop | 60.6 | 69.3 | 79.5 | 58.1 |
-| First integrator settling to 0.1 % | at most 400 ns | settling | 174 ns | 155 ns | 148 ns | 106 ns |
-| Output common mode after power-up | at most 50 mV | startup | 5.2 mV | 6.3 mV | 7.0 mV | 3.8 mV |
-| Analog supply power | at most 200 uW | startup | 174.2 uW | 157.3 uW | 142.4 uW | 192.0 uW |
+| First integrator settling to 0.1 % | at most 400 ns | settling | 271 ns | 297 ns | 317 ns | 214 ns |
+| Output common mode after power-up | at most 50 mV | startup | 16.3 mV | 0.9 mV | 7.1 mV | 29.4 mV |
+| Analog supply power | at most 200 uW | startup | 132.8 uW | 118.6 uW | 113.3 uW | 147.9 uW |
 | Decision logic select errors (own row) | 0 | decision_logic | 0 | 0 | 0 | 0 |
-| SNDR, -6 dBFS 250 Hz tone, 1 kHz band | at least 80 dB | model | 84.6 dB | 83.3 dB | 85.6 dB | 85.3 dB |
-| Dynamic range, 1 kHz band (stretch) | at least 90 dB | model | 90.6 dB | 89.9 dB | 91.5 dB | 91.4 dB |
-| Model ones density at +0.25 FS | 0.605 to 0.645 | model | 0.621 (159 ones) | | | |
+| SNDR, -6 dBFS 250 Hz tone, 1 kHz band, 8 seeds | at least 80 dB | model | 86.1 dB | 85.2 dB | 86.8 dB | 86.9 dB |
+| Dynamic range, 1 kHz band, 8 seeds (stretch) | at least 90 dB | model | 92.1 dB | 91.3 dB | 92.9 dB | 92.9 dB |
+| Model ones density at +0.25 FS | 0.605 to 0.645 | model | 0.625 (160 ones) | | | |
 | Model ones density at -0.5 FS | 0.23 to 0.27 | model | 0.250 (64 ones) | | | |
-| Model against transistors, +0.25 and -0.5 FS | at most 0.015 | model, modulator | 0.004, 0.000 | | | |
-| Self-test count difference B - A | 12 to 20 | selftest | 16 (A 64, B 80) | | | |
+| Model against transistors, +0.25 and -0.5 FS | at most 0.015 | model, modulator | 0.000, 0.000 | | | |
+| Self-test count difference B - A | 12 to 20 | selftest | SELFTEST_ROW | | | |
 | Test-mode logic bench failures | 0 | logic | 0 | | | |
 | Test-mode logic unknown outputs after reset | 0 | logic | 0 | | | |
 | Test-mode logic worst slack, slow and fast, 5 % derate | at least 0 ns | flow | 0.346 ns, 0.115 ns (1) | | | |
@@ -93,23 +95,30 @@ rules. (3) The logic has no LVS, because the flow's make lvs fails as
 installed. Each stands in `signoff/pending` (flow_nominal_rc,
 flow_density_rules, flow_no_lvs).
 
-The phase-margin column of the own input common-mode row is the worse of
-0.80 and 0.85 V, which is 0.80 V at fast (63.4 degrees).
+The own rows over the summing-node range give the worst of 0.80, 0.825,
+0.85 and 0.87 V. The gain is lowest at 0.87 V and the common-mode margin at
+0.80 V. The comparator, second-OTA, decision-logic and flow figures come
+from runs of cells that did not change with the current ota1.
 
 Design benches without a row:
 
 | Figure | typ | slow | slow_cold | fast | Bench |
 |---|---|---|---|---|---|
-| ota1 in-band noise, flicker + sampled thermal + kT/C (.noise estimate) | 1.26e-10 V^2 | 1.52e-10 V^2 | 1.06e-10 V^2 | 1.07e-10 V^2 | ota1_noise |
-| SNDR that this noise leaves at -6 dBFS | 83.9 dB | 83.1 dB | 84.7 dB | 84.6 dB | ota1_noise |
-| ota1 unity gain under integrator load | 5.58 MHz | 4.12 MHz | 5.73 MHz | 7.33 MHz | ota1_loop |
-| ota1 DC gain at +/-0.35 V a side, the -6 dBFS peak (budget 50 dB at slow) | 70.9 dB | 55.7 dB | 64.7 dB | 75.1 dB | ota1_swing |
-| ota1 DC gain at +/-0.40 V a side | 70.1 dB | 46.7 dB | 57.3 dB | 74.8 dB | ota1_swing |
+| ota1 in-band noise, flicker + sampled thermal + kT/C (.noise estimate) | 7.12e-11 V^2 | 8.69e-11 V^2 | 5.97e-11 V^2 | 5.93e-11 V^2 | ota1_noise |
+| SNDR that this noise leaves at -6 dBFS | 86.4 dB | 85.6 dB | 87.2 dB | 87.2 dB | ota1_noise |
+| ota1 unity gain under integrator load | 3.53 MHz | 2.65 MHz | 3.59 MHz | 4.66 MHz | ota1_loop |
+| ota1 supply current with its bias branch | 73.1 uA | 72.7 uA | 70.8 uA | 73.7 uA | ota1_loop |
+| ota1 DC gain at +/-0.35 V a side, the -6 dBFS peak (budget 50 dB at slow) | 70.9 dB | 63.9 dB | 68.7 dB | 75.5 dB | ota1_swing |
+| ota1 DC gain at +/-0.40 V a side | 70.3 dB | 56.4 dB | 64.6 dB | 75.0 dB | ota1_swing |
+| Model SNDR of the worst of 8 seeds | 85.4 dB | 84.5 dB | 86.2 dB | 86.3 dB | model |
+| Model largest stable input | -1 dBFS | -1 dBFS | -1 dBFS | -1 dBFS | model |
 | Test-mode logic, standard-cell area | 3972 um2 | | | | flow |
 
 At the crossings of the specification's ranges (fast transistors hot at
 1.08 V, slow transistors cold at 1.32 V, passives at the other end) every
-block's shortest bench meets its limits (design notes, Crossings).
+block's shortest bench meets its limits (design notes, Crossings). The
+tightest case for ota1 is fast transistors at 85 C and 1.08 V, where its
+gain is 65.6 dB at 0.87 V on the summing nodes.
 
 ## Using it
 
@@ -138,7 +147,8 @@ make
 ```
 
 Run the main job, the whole modulator on transistors at the typical corner
-(272 clocks in segments, about 18 minutes on one ngspice thread):
+(272 clocks in segments, 18 to 30 minutes on one ngspice thread, depending
+on the machine's load):
 
 ```
 make modulator
@@ -172,8 +182,9 @@ make references
 
 The real-number model (model/jacmod_model.sv) is run by the model bench,
 which first simulates ota1, ota2 and the comparator at its corner and fits
-the model's parameters to them. `make model-spectrum` runs it at every
-corner and draws doc/model_spectrum.png. The test-mode logic
+the model's parameters to them. `make model-spectrum` and
+`make model-sndr-amplitude` run it at every corner (about 2 minutes a
+corner) and draw doc/model_spectrum.png and doc/model_sndr_amplitude.png. The test-mode logic
 (rtl/jacmod_test.sv) has its benches in tb/ (`bash tb/logic.sh`) and its
 stock OpenROAD flow in flow/ (`bash flow/run.sh`, about two minutes).
 
