@@ -618,9 +618,15 @@ ones, the +0.25 FS density of 0.625 (python/jacmod/recovery.py).
    * - Ones in the 64 clocks at 1.0 FS
      - 61
    * - Clocks from the step to the +0.25 FS density (recovery_clocks)
-     - 11
-   * - Ones density after recovery, 117 clocks
-     - 0.615
+     - 0
+   * - Ones density over the 128 clocks after the step
+     - 0.633
+
+The 16-clock window is coarse for a fast recovery. The stream holds eight
+ones in a row after the step, while the integrators unwind, and from clock
+72 on it alternates as at +0.25 FS. The first window after the step holds 11
+ones, within 10 +/- 1, so the count reads 0. The run took 684 s on one
+thread with one tight rerun of two clocks.
 
 Model predictions
 ~~~~~~~~~~~~~~~~~

@@ -2250,8 +2250,11 @@ holds 10 +/- 1 ones (0.625 +/- 0.0625). recovery_clocks counts from clock 64,
 so it includes the loop's own delay of one to two clocks. The ideal loop
 gives 9 to 11 ones in every 16-clock window at +0.25 FS, so the tolerance
 passes a settled loop, and a stream that settles only in its last 32 clocks
-gives no figure. At slow_cold the run took 836 s on one thread (4.4 s a
-clock) and no segment stopped.
+gives no figure. At slow_cold the run took 684 s on one thread (3.6 s a
+clock) with one tight rerun, and gave 61 ones at 1.0 FS, recovery_clocks 0
+and a density of 0.633 after the step. The window is coarse for so fast a
+recovery: the stream holds eight ones in a row after the step before it
+alternates, and the first window still holds 11 ones.
 
 The references bench (benches/references.sp) runs the whole circuit for 24
 clocks at +0.25 FS with the modulator's pin drive and averages, over the last

@@ -37,18 +37,20 @@ yet.
      - costs margin
      - NMOS input pairs of about 100 um^2 a device at L near 2 um, long loads,
        flicker line 3.2e-11 V^2, total 1.0e-10 V^2.
-     - ota1_noise at every corner (run): flicker 2.7e-11 V^2 at typ, within
-       its line, sampled thermal 6.7e-11 V^2, over its line and listed as
-       open. The sndr row on the model (run): 83.3 dB at slow, the worst
-       corner, against 80 dB (.noise estimate).
+     - ota1_noise at every corner (run, current ota1): flicker 2.0e-11 V^2
+       at slow, within its line, sampled thermal 2.8e-11 V^2 at slow, over
+       its line and listed as open, total 8.7e-11 V^2. The sndr row on the
+       model (run): 85.2 dB at slow, the worst corner, against 80 dB
+       (.noise estimate).
    * - R3
      - A two-pole loop at 60 degrees settles to 0.1% in 8.35/wc, not 7/wc, so
        the first 4.5 MHz loop used the whole 400 ns.
      - costs margin
      - Budget 8.4/wc with wc of at least 2 pi 5.5 MHz at both slow corners,
        65 degrees by design, transfer and slewing within 80 ns.
-     - settling (run): 155 ns at slow, 148 ns at slow_cold. ota1_loop gives
-       4.1 MHz of unity gain at slow, under the budget and listed as open.
+     - settling (run, current ota1): 297 ns at slow, 317 ns at slow_cold.
+       ota1_loop gives 2.65 MHz of unity gain at slow, under the budget and
+       listed as open.
    * - R4
      - At -6 dBFS the first integrator output reaches 0.95 V a side at
        1.08 V, leaving 0.03 V above a 0.1 V saturation voltage.
@@ -56,11 +58,12 @@ yet.
      - Output common-mode error budgeted at 20 mV, output devices at 60 mV
        saturation voltage or less at ss and 85 C, gain fitted out to 0.40 V a
        side.
-     - ota1_swing at every corner (run): 70.1 dB at 0.40 V a side at typ,
-       46.7 dB at slow. The output devices reach about 140 to 150 mV of
-       saturation voltage at slow, not 60 mV (design notes), so the budget
-       became at least 50 dB at the -6 dBFS peak: 55.7 dB at 0.35 V at slow.
-       The model fits the gain out to 0.40 V a side (run).
+     - ota1_swing at every corner (run, current ota1): 70.3 dB at 0.40 V a
+       side at typ, 56.4 dB at slow. Saturation voltages of 60 mV cannot be
+       had in weak inversion, so the budget became at least 50 dB at the
+       -6 dBFS peak: 63.9 dB at 0.35 V at slow. The output common mode after
+       power-up is 7.1 mV or less at the slow corners (startup). The model
+       fits the gain out to 0.40 V a side (run).
    * - R5
      - A 272-clock transistor run was estimated at 14 to 55 minutes, so ten
        long runs took two waves on 8 cores.
@@ -160,7 +163,7 @@ below has its failing case, and its fix is in the cells and benches now.
        resistor that spread the unity gain to 16 MHz at slow_cold.
      - costs margin
      - Second cut: pair 20/10, loads 240/6, Cc 1.7 pF, a nulling resistor whose gate follows a replica of the output stage (Rz gm5 1.7 to 2.4), the ((Cs + Cp)/Cs)^2 factor replaced by 1 after a derivation. Start-up detectors added after the larger loads slowed the power-up.
-     - ota1_noise at every corner: 83.1 dB estimated at slow (1.52e-10 V^2), 84.7 dB at slow_cold. Unity gain at slow 4.12 MHz against 5.5 MHz, listed as open with three attempts.
+     - ota1_noise at every corner: with the second cut 83.1 dB estimated at slow (1.52e-10 V^2); the current ota1 (G1 below) gives 85.6 dB (8.7e-11 V^2). Unity gain at slow is listed as open.
    * - F4
      - startup measured its windows without checking that the transient
        reached them, and comparator_delay printed a negative glitch count
@@ -202,8 +205,9 @@ below has its failing case, and its fix is in the cells and benches now.
        above 0.857 V on the summing nodes.
      - blocks a requirement for inputs off VCM
      - The 20/10 pair and 240/6 loads leave the pair out of triode at slow, and the own gain row now asks for 63 dB.
-     - Own rows ota1_gain_input_cm (now at least 63 dB) and
-       ota1_phase_margin_input_cm at 0.80 and 0.85 V: 63.9 dB at slow and 0.85 V, 68.8 dB at 0.80 V.
+     - Own rows ota1_gain_input_cm (at least 63 dB) and
+       ota1_phase_margin_input_cm, now over 0.80 to 0.87 V: 67.9 dB at slow
+       and 0.87 V (current ota1, G3).
 
 Signed-off design
 -----------------
