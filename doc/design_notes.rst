@@ -2495,31 +2495,32 @@ Runs
 ~~~~
 
 The bench ran at typ with ``signoff sim`` of signoff/jacmod.toml (comparator
-extracted, other cells schematic, the committed RTL) on the ota1 that came
-before the current one, and again in the whole sign-off run (README,
-Results). It was not run at slow, slow_cold or fast, and the locked row asks
-for typ alone.
+extracted, other cells schematic, the committed RTL), with the current ota1.
+It was not run at slow, slow_cold or fast, and the locked row asks for typ
+alone.
 
 =========================  ======
 Figure (selftest, typ)     Value
 =========================  ======
-count_a                    63
+count_a                    64
 count_b                    80
-count_difference           17
+count_difference           16
 pass                       1
 tight_options_needed       0
-loose_seconds              1735
+loose_seconds              1446
 =========================  ======
 
-The loose run reached the end in 1735 s (5.4 s a clock, on a loaded
-machine), so no tight run was needed or timed. A tight run of the same
-deck took 2254 s (7.1 s a clock) alone on the machine before the bench
-tried the loose options first. A run that falls back costs the loose time up
-to its stop plus about 38 minutes, and the bench sets ``minutes = 90``. The
-frame sits on rising edges 295 to 312 as planned, and the count of 63 or 64
-in hold is the ideal 0.5 density, and 80 the ideal 0.625 of +0.25 FS.
-Like the other continuous benches it is over the 4.4 s a clock of the
-budget. Before a long run can start, the deck checks that the library is
+The loose run reached the end in 1446 s (4.5 s a clock, beside other
+simulations), so no tight run was needed or timed. The same bench with the
+ota1 before the current one gave 63, 80 and 17 in 1735 s, also with the
+loose options alone. A tight run of the same deck took 2254 s (7.1 s a
+clock) alone on the machine before the bench tried the loose options first.
+A run that falls back costs the loose time up to its stop plus about 38
+minutes, and the bench sets ``minutes = 90``. The frame sits on rising edges
+295 to 312 as planned. The count of 64 in hold is the ideal 0.5 density,
+and 80 the ideal 0.625 of +0.25 FS.
+
+Before a long run can start, the bench checks that the library is
 readable and exits 1 if not, because ngspice otherwise runs the whole
 transient with the controller's outputs at their undefined level.
 

@@ -1,35 +1,21 @@
 import numpy as np
 import pytest
 
-from jacmod import overload, segmented
+from jacmod import overload, segmented, test_segmented
 from jacmod.segmented import SegmentError
 
-PERIOD = 1e-6
 
-
-class FakeRunner:
-    """Stops a loose segment at the given absolute clock and notes the deck of every call."""
+class FakeRunner(test_segmented.FakeRunner):
+    """The segment runner's stand-in, noting the deck of every call as well."""
 
     def __init__(self, loose_stops=(), tight_stops=()):
-        self.loose_stops = set(loose_stops)
-        self.tight_stops = set(tight_stops)
+        super().__init__(loose_stops, tight_stops)
         self.body = None
-        self.calls = []
 
     def run(self, start, clocks, state, options):
-        self.calls.append((self.body, start, clocks, options))
-        stops = self.loose_stops if options == segmented.LOOSE else self.tight_stops
-        reached = clocks
-        for stop in sorted(stops):
-            if start <= stop < start + clocks:
-                reached = stop - start
-                stops.discard(stop)
-                break
-        if reached == 0:
-            return 0, None, None
-        points = segmented.POINTS_PER_CLOCK
-        time = start * PERIOD + np.linspace(0, reached * PERIOD, reached * points + 1)
-        return reached, np.column_stack([time, time]), {"a": float(start + reached)}
+        result = super().run(start, clocks, state, options)
+        self.calls[-1] = (self.body,) + self.calls[-1]
+        return result
 
 
 def test_levels_change_at_the_drive_boundary():

@@ -82,7 +82,7 @@ as met here stands in `signoff/pending` with its reason. The datasheet
 | Model ones density at +0.25 FS | 0.605 to 0.645 | model | 0.625 (160 ones) | | | |
 | Model ones density at -0.5 FS | 0.23 to 0.27 | model | 0.250 (64 ones) | | | |
 | Model against transistors, +0.25 and -0.5 FS | at most 0.015 | model, modulator | 0.000, 0.000 | | | |
-| Self-test count difference B - A | 12 to 20 | selftest | SELFTEST_ROW | | | |
+| Self-test count difference B - A | 12 to 20 | selftest | 16 (A 64, B 80) | | | |
 | Test-mode logic bench failures | 0 | logic | 0 | | | |
 | Test-mode logic unknown outputs after reset | 0 | logic | 0 | | | |
 | Test-mode logic worst slack, slow and fast, 5 % derate | at least 0 ns | flow | 0.346 ns, 0.115 ns (1) | | | |
