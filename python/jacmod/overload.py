@@ -65,10 +65,9 @@ def main(argv=None):
         print("overload: --drive must lie between 0 and --clocks", file=sys.stderr)
         return 1
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
-    except KeyError as error:
-        print(f"overload: {error.args[0]} is not set", file=sys.stderr)
+        folder, includes = segmented.run_paths()
+    except SegmentError as error:
+        print(f"overload: {error}", file=sys.stderr)
         return 1
     drive = os.path.abspath(args.body)
     try:

@@ -252,6 +252,14 @@ def write_table(path, names, record):
             handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
 
 
+def run_paths():
+    """The run folder, and the corner's header and cells, that signoff gives a command bench."""
+    try:
+        return os.environ["SIGNOFF_DIR"], [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+    except KeyError as error:
+        raise SegmentError(f"{error.args[0]} is not set") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("body", help="the bench's circuit, without a transient")
@@ -265,10 +273,9 @@ def main(argv=None):
     parser.add_argument("--output", default="dout.txt")
     args = parser.parse_args(argv)
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
-    except KeyError as error:
-        print(f"segmented: {error.args[0]} is not set", file=sys.stderr)
+        folder, includes = run_paths()
+    except SegmentError as error:
+        print(f"segmented: {error}", file=sys.stderr)
         return 1
     runner = Runner(os.path.abspath(args.body), includes, args.period, folder, args.keep)
     try:

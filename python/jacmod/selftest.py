@@ -90,10 +90,9 @@ def main(argv=None):
     parser.add_argument("--ngspice", default="ngspice")
     args = parser.parse_args(argv)
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
-    except KeyError as error:
-        print(f"selftest: {error.args[0]} is not set", file=sys.stderr)
+        folder, includes = segmented.run_paths()
+    except segmented.SegmentError as error:
+        print(f"selftest: {error}", file=sys.stderr)
         return 1
     if not (ROOT / CONTROLLER).is_file():
         print(f"selftest: no {CONTROLLER}, run make cosim", file=sys.stderr)

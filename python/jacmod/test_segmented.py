@@ -219,3 +219,13 @@ def test_restart_values_keep_their_digits():
     for name, value in state.items():
         # a value cut to 4 digits is off by up to 5e-5 of itself
         assert abs(written[name] - value) <= 1e-10 * abs(value)
+
+
+def test_run_paths_need_every_signoff_variable(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", "/run")
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    assert segmented.run_paths() == ("/run", ["/run/header.spice", "/run/cells.spice"])
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(SegmentError, match="SIGNOFF_NETLIST"):
+        segmented.run_paths()
