@@ -116,7 +116,7 @@ model-sndr-amplitude: model-runs
 # each block's shortest bench at the crossings of the specification's ranges
 CROSSINGS := ff_hot_low,ss_cold_high,ss_fast_passives,ff_slow_passives
 crossings: netlists layout
-	for bench in phases switch_ron decision_logic comparator_delay ota1_loop ota2_loop settling; do \
+	for bench in phases switch_ron decision_logic comparator_delay ota1_loop ota2_loop settling startup; do \
 	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; \
 	done
 

@@ -25,27 +25,52 @@ Vp2b p2b 0 0
 
 Xdut vdda 0 inp inn outp outn vcm ibn cms cmg p1 p1b p2 p2b ota1
 
-* integrator load: Cs1 through its top-plate gate, Ci1 crossed, parasitics, Cs2 of the next stage
-Vref dac 0 0.6
-Rtp sump topp 300
-Cs1p topp dac 2p
-Rtn sumn topn 300
-Cs1n topn dac 2p
-Cip outp sumn 4p
-Cin outn sump 4p
-Cpp sump 0 0.2p
-Cpn sumn 0 0.2p
-Cwp outp 0 0.1p
-Cwn outn 0 0.1p
-Rs2p outp s2p 300
-Cs2p s2p 0 0.25p
-Rs2n outn s2n 300
-Cs2n s2n 0 0.25p
+* integration-phase load as in integrator1: the four input units with their
+* top plates on the summing nodes and bottom plates on the DAC level, Ci1 as
+* its eight cap_cmim a side, and branch2 with its sampling switches open
+Vrefp vrefp 0 0.85
+Vrefn vrefn 0 0.35
+Vlo lo 0 0
+Vhi hi 0 {vdd}
+xunit0 vdda 0 vcm vcm vcm vrefp vrefn vrefp sump sumn p1 p1b p2 p2b lo hi lo hi hi lo lo hi input_unit
+xunit1 vdda 0 vcm vcm vcm vrefp vrefn vrefp sump sumn p1 p1b p2 p2b lo hi lo hi hi lo lo hi input_unit
+xunit2 vdda 0 vcm vcm vcm vrefp vrefn vrefp sump sumn p1 p1b p2 p2b lo hi lo hi hi lo lo hi input_unit
+xunit3 vdda 0 vcm vcm vcm vrefp vrefn vrefp sump sumn p1 p1b p2 p2b lo hi lo hi hi lo lo hi input_unit
 
-* DC paths that are open in the AC sweep: summing nodes held at vsum, split
-* so that the outputs stay balanced (an input offset from mismatch would
-* otherwise drive them to the rails), and CMS held where the
-* switched-capacitor CMFB settles (OUT - CMS = VCM - VBN)
+xcip1 sumn outp cap_cmim w=18.2u l=18.2u m=1
+xcip2 sumn outp cap_cmim w=18.2u l=18.2u m=1
+xcip3 sumn outp cap_cmim w=18.2u l=18.2u m=1
+xcip4 sumn outp cap_cmim w=18.2u l=18.2u m=1
+xcip5 sumn outp cap_cmim w=18.2u l=18.2u m=1
+xcip6 sumn outp cap_cmim w=18.2u l=18.2u m=1
+xcip7 sumn outp cap_cmim w=18.2u l=18.2u m=1
+xcip8 sumn outp cap_cmim w=18.2u l=18.2u m=1
+xcin1 sump outn cap_cmim w=18.2u l=18.2u m=1
+xcin2 sump outn cap_cmim w=18.2u l=18.2u m=1
+xcin3 sump outn cap_cmim w=18.2u l=18.2u m=1
+xcin4 sump outn cap_cmim w=18.2u l=18.2u m=1
+xcin5 sump outn cap_cmim w=18.2u l=18.2u m=1
+xcin6 sump outn cap_cmim w=18.2u l=18.2u m=1
+xcin7 sump outn cap_cmim w=18.2u l=18.2u m=1
+xcin8 sump outn cap_cmim w=18.2u l=18.2u m=1
+
+* branch2 samples the first integrator in P1 (P1D), so its input switches are
+* open here; its summing nodes are those of ota2, held at VCMI
+xbranch vdda 0 outp outn vrefp vrefn vrefp vrefp vrefp p1 p1b p2 p2b lo hi hi lo lo hi branch2
+
+* summing-node and output routing, estimated as in integrator1
+Cwsp sump 0 40f
+Cwsn sumn 0 40f
+Cwop outp 0 30f
+Cwon outn 0 30f
+
+* DC servo, the one ideal element of the bench. The switched circuit sets
+* the DC points only over many clocks, and an AC sweep has no clocks, so
+* these sources reach the circuit through 1e12 H and are open at every
+* frequency of the sweep. They hold the summing nodes at vsum, split so
+* that the outputs stay balanced (an input offset from mismatch would
+* otherwise drive them to the rails), and CMS where the switched-capacitor
+* CMFB settles (OUT - CMS = VCM - VBN).
 Vsum vsum_pin 0 {vsum}
 Bsp sum_dc_p 0 V = v(vsum_pin) + 0.5*(v(outn) - v(outp))
 Bsn sum_dc_n 0 V = v(vsum_pin) - 0.5*(v(outn) - v(outp))

@@ -437,13 +437,22 @@ Loop testbenches
 ~~~~~~~~~~~~~~~~
 
 ota1_loop and ota2_loop hold the CMFB switches in P2 with DC levels and load
-the OTA with its integration-phase network. The summing nodes get their DC
-through 1e12 H inductors from a vsum source (in ota1_loop a servo splits it
-so that the outputs stay balanced against a mismatch offset). CMS gets its DC through an
-inductor from a behavioural source that imposes OUT - CMS = VCM - VBN, which
-is where the switched-capacitor CMFB settles. The inductors are open at every
-analysed frequency, so the common-mode margin is that of a continuous
-stand-in for the switched feedback. Both loops are broken with Middlebrook's
+the OTA with its integration-phase network. In ota1_loop that network is the
+circuit itself: the four input_unit cells with P2 closed, their top plates on
+the summing nodes and their bottom plates on VREFP and VREFN through the DAC
+switches, Ci1 as its eight cap_cmim a side, branch2 with its P1D sampling
+switches open, and the routing estimates of integrator1 (40 fF on each
+summing node, 30 fF on each output). ota2_loop still uses ideal capacitors
+and resistors for its load.
+
+The one ideal element of ota1_loop is its DC servo. The summing nodes get
+their DC through 1e12 H inductors from a vsum source, split so that the
+outputs stay balanced against a mismatch offset, and CMS gets its DC through
+an inductor from a behavioural source that imposes OUT - CMS = VCM - VBN,
+which is where the switched-capacitor CMFB settles. The switched circuit
+sets these points only over many clocks, which an AC analysis does not have.
+The inductors are open at every analysed frequency, so the common-mode
+margin is that of a continuous stand-in for the switched feedback. Both loops are broken with Middlebrook's
 double injection: a differential pair of probes between the summing nodes
 and the OTA inputs, and one probe between CMS and CMG. The combination
 T = (Tv Ti - 1)/(Tv + Ti + 2) was checked on a test loop with a known gain
