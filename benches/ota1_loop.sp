@@ -90,8 +90,6 @@ Ipc 0 cmg dc 0 ac 0
 .control
 op
 let out_cm = (v(outp) + v(outn))/2
-let gm1 = 0
-let gm1 = @n.xdut.xm1.nsg13_lv_nmos[gm]
 let sum_cm = (v(sump) + v(sumn))/2
 let idd = -i(vdd)
 let vos = 1e3*(v(inp) - v(inn))
@@ -154,24 +152,22 @@ alter ipc acmag=0
 alter vprp acmag=0.5
 alter vprn acmag=-0.5
 ac lin 1 0.01 0.01
+* The pair is read through its gain, not a device's gm, because the
+* extracted netlist splits M1 into fingers with other names. FP is M1's
+* drain, so a positive conductance gives a negative first-stage gain.
 let a1 = real((v(xdut.fp) - v(xdut.fn))/(v(inp) - v(inn)))
 let a2 = real((v(outp) - v(outn))/(v(inp) - v(inn)))
 alter vprp acmag=0
 alter vprn acmag=0
-let g1 = 0
-if op1.gm1 > 0 and a1 < 0
-  let g1 = -op1.gm1/a1
-end
-let g1us = g1*1e6
-if op1.gm1 <= 0
-  echo "ota1_loop: no gm for the input pair in the operating point"
-  quit 1
+let a1db = 0
+if a1 < 0
+  let a1db = db(-a1)
 end
 if a2 <= 0 or real(ac2.t[0]) <= 0
   echo "ota1_loop: the low-frequency gain has the wrong sign"
   quit 1
 end
-if g1 <= 0
+if a1 >= 0
   echo "ota1_loop: the first-stage DC conductance is negative"
   quit 1
 end
@@ -212,7 +208,7 @@ echo "cm_loop_gain_1khz_db = $&cmlf"
 echo "out_cm_v = $&ocm"
 echo "sum_cm_v = $&scm"
 echo "supply_ua = $&iua"
-echo "first_stage_us = $&g1us"
+echo "first_stage_gain_db = $&a1db"
 let osmv = op1.vos
 echo "input_offset_mv = $&osmv"
 .endc

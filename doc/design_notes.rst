@@ -733,16 +733,15 @@ pair MX1/MX2 overcompensates the load conductance would read as high gain.
 The bench runs one more AC point at 0.01 Hz with the differential probe
 and fails, with no figure, when
 
-* the input pair's gm cannot be read from the operating point,
 * the low-frequency gain (OUTP - OUTN)/(INP - INN) at 0.01 Hz or the loop
   gain at 10 Hz has a negative real part, or
-* the first-stage DC conductance is negative.
+* the first-stage gain (FP - FN)/(INP - INN) at 0.01 Hz is not negative,
+  which is what a negative first-stage DC conductance gives, since FP is the
+  drain of M1.
 
-The first-stage conductance is gm1 over the first-stage gain
-(FP - FN)/(INP - INN) at 0.01 Hz, and it is printed as ``first_stage_us`` (table under Results). It
-takes in everything on FP and FN (the pair, the loads, MX, MR and the
-nulling resistor chain), so it reads a little above the device-sum figures of
-the redesign notes (2.03 uS at slow, 1.01 uS at typ, 0.88 uS at fast).
+The first-stage gain is printed as ``first_stage_gain_db``. The check reads
+the gain rather than the pair's gm, because the extracted netlist splits M1
+into fingers whose names are not the schematic's.
 
 ota1_swing holds the differential output at a target with a DC servo on the
 summing nodes and sweeps the target outward from zero in both directions.
