@@ -52,19 +52,24 @@ $(COSIM)/jacmod_test.so: $(COSIM_SOURCES)
 	g++ --shared $(COSIM)/obj/verilator_shim.o $(COSIM)/obj/verilated.o $(COSIM)/obj/verilated_threads.o \
 	  $(COSIM)/obj/Vlng__ALL.a -pthread -o $@
 
-layout: build/layout/comparator.gds
+DRAWN := comparator ota1
 
-build/layout/comparator.gds: layout/comparator.tcl
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# ota1.tcl also writes build/layout/ota1.lef
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/comparator.tcl > build/layout/comparator.log 2>&1
-	@test -s $@ || { echo "no GDS from layout/comparator.tcl"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
+	@test -s $@ || { echo "no GDS from $<"; exit 1; }
 
 layout-rules: layout
-	PYTHONPATH=python python3 -m jacmod.layout_rules build/layout/comparator.gds
+	for cell in $(DRAWN); do \
+	  PYTHONPATH=python python3 -m jacmod.layout_rules build/layout/$$cell.gds || exit 1; \
+	done
 
-layout-png: doc/comparator_layout.png
+layout-png: $(DRAWN:%=doc/%_layout.png)
 
-doc/comparator_layout.png: build/layout/comparator.gds layout/render.py
+doc/%_layout.png: build/layout/%.gds layout/render.py
 	python3 layout/render.py $< $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp $@
 
 modulator: netlists

@@ -229,7 +229,8 @@ C {lab_pin.sym} 1440 -35 0 1 {name=l1066 lab=ZN}
 C {lab_pin.sym} 1440 40 0 1 {name=l1067 lab=OUTN}
 T {CC1, CC2 44 x 44: Cc 2.9 pF,
 phase margin and the
-sampled thermal noise} 560 60 0 0 0.2 0.2 {}
+sampled thermal noise; bottom
+plate on the output} 560 60 0 0 0.2 0.2 {}
 T {MZ1, MZ2 40/0.5 triode: Rz near
 1/gm5, Vsg from the ZG chain} 1420 -190 0 0 0.2 0.2 {}
 T {nulling-resistor bias} 1660 -460 0 0 0.3 0.3 {}
@@ -269,7 +270,9 @@ N 760 430 760 460 {lab=CMS}
 N 760 460 880 460 {lab=CMS}
 N 880 430 880 460 {lab=CMS}
 C {lab_pin.sym} 820 460 3 0 {name=l76 lab=CMS}
-T {sense, 0.1 pF a side} 720 490 0 0 0.2 0.2 {}
+T {sense, 0.1 pF a side; bottom
+plate on CMS, which is tied to CMG
+outside, so it adds to CCM} 720 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 400 0 0 {name=CR1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1160 400 0 0 {name=CR2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 370 0 0 {name=l77 lab=RPT}
@@ -364,51 +367,5 @@ C {lab_pin.sym} 1500 370 0 1 {name=l1076 lab=CMG}
 C {lab_pin.sym} 1500 430 0 1 {name=l1077 lab=VSSA}
 T {CCM 17 x 17: 0.45 pF on CMG sets the
 common-mode crossover (0.4 to 0.6 MHz),
-with 10 dB or more of loop gain at 1 kHz} 1620 380 0 0 0.2 0.2 {}
-T {estimated wire loads, until the cell is drawn} -620 940 0 0 0.3 0.3 {}
-C {capa.sym} -600 1040 0 0 {name=CwFP m=1 value=5f}
-C {lab_pin.sym} -600 1010 0 0 {name=l1078 lab=FP}
-C {lab_pin.sym} -600 1070 0 0 {name=l1079 lab=VSSA}
-C {capa.sym} -480 1040 0 0 {name=CwFN m=1 value=5f}
-C {lab_pin.sym} -480 1010 0 0 {name=l1080 lab=FN}
-C {lab_pin.sym} -480 1070 0 0 {name=l1081 lab=VSSA}
-C {capa.sym} -360 1040 0 0 {name=CwOUTP m=1 value=5f}
-C {lab_pin.sym} -360 1010 0 0 {name=l1082 lab=OUTP}
-C {lab_pin.sym} -360 1070 0 0 {name=l1083 lab=VSSA}
-C {capa.sym} -240 1040 0 0 {name=CwOUTN m=1 value=5f}
-C {lab_pin.sym} -240 1010 0 0 {name=l1084 lab=OUTN}
-C {lab_pin.sym} -240 1070 0 0 {name=l1085 lab=VSSA}
-C {capa.sym} -120 1040 0 0 {name=CwTAIL m=1 value=3f}
-C {lab_pin.sym} -120 1010 0 0 {name=l1086 lab=TAIL}
-C {lab_pin.sym} -120 1070 0 0 {name=l1087 lab=VSSA}
-C {capa.sym} 0 1040 0 0 {name=CwPG m=1 value=3f}
-C {lab_pin.sym} 0 1010 0 0 {name=l1088 lab=PG}
-C {lab_pin.sym} 0 1070 0 0 {name=l1089 lab=VSSA}
-C {capa.sym} 120 1040 0 0 {name=CwVBP m=1 value=3f}
-C {lab_pin.sym} 120 1010 0 0 {name=l1090 lab=VBP}
-C {lab_pin.sym} 120 1070 0 0 {name=l1091 lab=VSSA}
-C {capa.sym} 240 1040 0 0 {name=CwZG m=1 value=3f}
-C {lab_pin.sym} 240 1010 0 0 {name=l1092 lab=ZG}
-C {lab_pin.sym} 240 1070 0 0 {name=l1093 lab=VSSA}
-C {capa.sym} 360 1040 0 0 {name=CwZP m=1 value=2f}
-C {lab_pin.sym} 360 1010 0 0 {name=l1094 lab=ZP}
-C {lab_pin.sym} 360 1070 0 0 {name=l1095 lab=VSSA}
-C {capa.sym} 480 1040 0 0 {name=CwZN m=1 value=2f}
-C {lab_pin.sym} 480 1010 0 0 {name=l1096 lab=ZN}
-C {lab_pin.sym} 480 1070 0 0 {name=l1097 lab=VSSA}
-C {capa.sym} 600 1040 0 0 {name=CwZA m=1 value=1f}
-C {lab_pin.sym} 600 1010 0 0 {name=l1098 lab=ZA}
-C {lab_pin.sym} 600 1070 0 0 {name=l1099 lab=VSSA}
-C {capa.sym} 720 1040 0 0 {name=CwRPT m=1 value=1f}
-C {lab_pin.sym} 720 1010 0 0 {name=l1100 lab=RPT}
-C {lab_pin.sym} 720 1070 0 0 {name=l1101 lab=VSSA}
-C {capa.sym} 840 1040 0 0 {name=CwRPB m=1 value=1f}
-C {lab_pin.sym} 840 1010 0 0 {name=l1102 lab=RPB}
-C {lab_pin.sym} 840 1070 0 0 {name=l1103 lab=VSSA}
-C {capa.sym} 960 1040 0 0 {name=CwRNT m=1 value=1f}
-C {lab_pin.sym} 960 1010 0 0 {name=l1104 lab=RNT}
-C {lab_pin.sym} 960 1070 0 0 {name=l1105 lab=VSSA}
-C {capa.sym} 1080 1040 0 0 {name=CwRNB m=1 value=1f}
-C {lab_pin.sym} 1080 1010 0 0 {name=l1106 lab=RNB}
-C {lab_pin.sym} 1080 1070 0 0 {name=l1107 lab=VSSA}
-T {long routes 5 fF, inner nodes 1 to 3 fF} -620 1110 0 0 0.2 0.2 {}
+with 10 dB or more of loop gain at 1 kHz;
+bottom plate on VSSA} 1620 380 0 0 0.2 0.2 {}
