@@ -784,6 +784,9 @@ Area
    * - comparator
      - 530 um2 (25.0 um by 21.2 um)
      - drawn layout (comparator.area_um2, signoff/comparator.toml)
+   * - ota1
+     - 18,620 um2 (100.0 um by 186.2 um)
+     - drawn layout (ota1.area_um2, signoff/ota1.toml)
    * - test-mode logic
      - 3,972 um2 of standard cells in a block of 120 um by 120 um
      - routed layout from the flow bench

@@ -213,6 +213,17 @@ Nulling resistor too large when cold
    and the loop gain flattened between 2 and 20 MHz. The tracking nulling
    resistor of the second cut removes the spread.
 
+Wide layout fingers broke the extracted ota1
+   The first ota1 layout drew M5 and M6 as ten 30 um fingers and the loads
+   as 24.5 um fingers, fewer and wider than the schematic's 5 um. LVS
+   matched, but ota1_loop on the extracted cell stopped on a low-frequency
+   gain of the wrong sign: FP sat 0.12 V lower at typ (0.756 V against
+   0.878 V), because the kit's PMOS model carries far less current per um
+   above a finger width of about 12.5 um, and the cross-coupled pair then
+   turned the first-stage conductance negative. PMOS fingers are now at most
+   12.5 um and the NMOS mirrors keep the schematic's 5 um, and the extracted
+   figures agree with the schematic within 0.4 degree and 0.42 dB.
+
 Resonance of the broken common-mode loop
    With CMG held (CMS to CMG broken), the first-stage common-mode network
    peaks near 110 kHz, 66 dB high at slow_cold. The closed loop has no such

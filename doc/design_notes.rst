@@ -516,8 +516,12 @@ CCM         17 x 17       -      0.45 pF on CMG, sets the common-mode crossover 
 ==========  ============  =====  ==============================================================
 
 The CMFB (CS1, CS2, CR1, CR2 and the eight transmission gates) is unchanged.
-Every internal node has an estimated wire load: FP, FN, OUTP and OUTN 5 fF,
-TAIL, PG, VBP and ZG 3 fF, ZP and ZN 2 fF, ZA and the four CMFB plates 1 fF.
+The schematic carries no estimated wire loads, because the cell is drawn
+and its extracted netlist carries the wiring (Drawn first OTA, below). The
+figures under Results were taken while the schematic still had its wire
+loads (5 fF on FP, FN, OUTP and OUTN, 1 to 3 fF on the inner nodes). Without
+them ota1_loop gives the same figures within 0.1 dB and 0.1 degree at every
+corner.
 
 The schematic is drawn as the other redrawn cells: each stage with its
 supplies at top and bottom and wires within it (load bias and common-mode
@@ -780,9 +784,9 @@ A fixed-seed mismatch run of ota1_loop at slow (10 samples, own rows
 ota1_phase_margin_mismatch and ota1_gain_mismatch) gives a worst phase
 margin of 72.7 degrees and a worst gain of 67.7 dB.
 
+ota1_swing gain (dB) at the differential output a side:
+
 =========  ======  =====  =====  =====  =====
-ota1_swing gain (dB) at the differential output a side
------------------------------------------------
 corner     0       +0.35  -0.35  +0.40  -0.40
 =========  ======  =====  =====  =====  =====
 typ        72.5    70.9   70.9   70.3   70.3
@@ -820,6 +824,228 @@ The planted fault tests/faults/ota1_load_area.patch draws M3A, M3B, M4A and
 M4B at a hundredth of their area. The model bench at slow then gives
 73.9 dB of SNDR (85.2 dB without it), so the sndr row fails (Real-number
 model, Planted fault).
+
+Drawn first OTA
+~~~~~~~~~~~~~~~
+
+ota1 is drawn. cells/ota1.sch is the one source of its netlist, and
+layout/ota1.tcl draws its layout in Magic and writes build/layout/ota1.gds
+and an abstract, build/layout/ota1.lef. The drawn cell is signed off in its
+own configuration, signoff/ota1.toml, against the locked ota1 limits (phase
+margin under integrator load, extracted, at every corner). signoff/jacmod.toml
+does not give ota1 its layout yet, so the benches there still run the
+schematic.
+
+Floorplan
+^^^^^^^^^
+
+The cell is 100.0 um wide and 186.2 um high (18,620 um2, ota1.area_um2 from
+the lvs check). It is built in bands, from the bottom, and the P half sits on
+the left of every band and the N half on the right:
+
+=================  =========================================================
+Band (y in um)     Contents
+=================  =========================================================
+0 to 13.4          VSSA rail with substrate ties, NMOS mirrors (MNB, M7, MB
+                   with MT, M8, MC, MZB), VSSA rail
+13.4 to 45.8       input pair in two rows, VSSA rail above
+45.8 to 80.2       NWell with ties at both ends: loads and MBP in two rows,
+                   VDDA rail
+80.2 to 115.0      output stage in two rows with MZA, MX and MDP beside it;
+                   MZ1, MZ2 and MZD in wells of their own; VDDA rail
+117.4 to 162.6     Miller capacitors, CC1 left and CC2 right
+163.4 to 186.2     CMFB: VSSA rail, NMOS switch row, PMOS switch row, VDDA
+                   rail; CS1 and CR1 left, CCM in the middle, CR2 and CS2 right
+=================  =========================================================
+
+Both side edges carry VSSA on Metal1 and tie the VSSA rails together. The
+VDDA rails stop 1.2 um short of the edges and are joined by the output stage
+sources and by a Metal3 riser in the middle. Routing follows one pattern:
+vertical Metal1 straps from every gate and diffusion contact, horizontal
+Metal2 tracks, one net a track, and vertical Metal3 risers between the bands.
+The risers run in the side margins, those of the P side and of VBP and IBN
+on the left, those of the N side and of PG and ZG on the right. TAIL, CMG
+and a VDDA riser run on the centre line, and the
+TAIL track of each pair row lies between the FP and FN tracks, so FP and FN
+see the same coupling to TAIL (10.5 and 9.8 fF).
+
+Every port is labelled on Metal2 at a side edge, except VSSA on its Metal1
+rail. INP, OUTP, IBN, VDDA, VCM and the four phases are on the left edge,
+INN, OUTN, CMG and CMS on the right one.
+
+Matching
+^^^^^^^^
+
+The input pair is a crossed quad. Each row holds one drain-sharing pair of
+M1 fingers and one of M2, in the opposite order in the other row, so both
+devices have their centroid in the middle of the quad in x and in y. A
+dummy finger with gate, source and drain on TAIL closes each row end.
+
+========  =====================================================================
+Strip     Order (diffusion [gate] diffusion ...)
+========  =====================================================================
+pair, A   TAIL [dummy] TAIL [M1] FP [M1] TAIL [M2] FN [M2] TAIL [dummy] TAIL
+pair, B   TAIL [dummy] TAIL [M2] FN [M2] TAIL [M1] FP [M1] TAIL [dummy] TAIL
+loads     VBP [MBP] VDDA [3B] FP [3A] VDDA [4B] FN [4B] VDDA [4A] FN [4B] VDDA
+          [3B] FP [3B] VDDA [dummy] VDDA, and above it the same gates with the
+          FP and FN drains exchanged
+tail      IBN [dummy] IBN [MB] VSSA [MT] TAIL [MT] VSSA ... TAIL [MT] VSSA [MB]
+          IBN [dummy] IBN
+output    VDDA [pair] VDDA ... twelve drain-sharing pairs in the order
+          A B B A A B B A A B B A, and B A A B ... in the row above
+========  =====================================================================
+
+The loads are common centroid in both directions for M3 against M4 and also
+for M3A against M4A alone. MB sits at both ends of the tail mirror. The CMFB
+halves are mirror images, capacitors and switches alike, and each
+transmission gate has its NMOS and PMOS one above the other on the same
+diffusion straps. The output stage has no dummies, since its mismatch is
+divided by the first-stage gain.
+
+Finger widths
+^^^^^^^^^^^^^
+
+The kit's PMOS model falls off a cliff above a finger width of about
+12.5 um. At the same Vsg a 30 um finger of 0.5 um length carries a
+thirtieth of the current of six 5 um fingers, and a 24.5/7 finger 22 % less
+per um than a 4.9/7 one. Up to 12.5 um the current per um stays within 4 %
+of the 5 um finger at tt, ss and ff, cold and hot. NMOS current per um rises
+smoothly with width, 12 % from 5 to 10 um at L = 2 um. We therefore draw
+fewer fingers than the schematic's ng only where this costs nothing: PMOS
+fingers of at most 12.5 um, and the NMOS mirrors at the schematic's own 5 um,
+so that every mirror ratio holds. LVS compares total W and L only.
+
+==============================  ==================  ======================
+Device                          schematic W/L, ng   drawn fingers
+==============================  ==================  ======================
+M1, M2                          45/10, 9            4 of 11.25 um each
+M3B, M4B                        73.5/7, 15          6 of 12.25 um
+M3A, M4A, MBP                   24.5/7, 5           2 of 12.25 um
+M5, M6                          300/0.5, 60         24 of 12.5 um
+MZ1, MZ2                        40/0.5, 8           4 of 10 um
+MZA                             30/0.5, 6           3 of 10 um
+MDP                             17.6/2.5, 4         2 of 8.8 um
+MB, MT1..MT4                    10/2, 2 each        2 and 8 of 5 um
+M7, M8, MNB, MZB, MC, MX1,      any                 the schematic's fingers
+MX2, MZD, CMFB switches
+==============================  ==================  ======================
+
+The extracted netlist holds 140 MOS devices (48 NMOS, 92 PMOS), 8 of them
+shorted dummies, and 7 MIM capacitors, against 42 MOS instances and the
+same 7 capacitors in the schematic. Most of the count is the output stage
+(48 fingers).
+
+Capacitor plates
+^^^^^^^^^^^^^^^^
+
+Magic draws a cap_cmim as the MIM layer over a Metal5 bottom plate, with a
+Vmim field under a TopMetal1 top plate, and extracts it as cap_cmim with the
+top plate first. Each top plate reaches Metal3 through a TopVia1 on a Metal5
+island beside the plate and a Via4 and Via3 below it.
+
+=========  ========  ===========  ==================================================
+Capacitor  Top       Bottom       Reason
+=========  ========  ===========  ==================================================
+CC1, CC2   ZP, ZN    OUTP, OUTN   the output drives the bottom plate's substrate
+                                  capacitance, the nulling node stays light
+CS1, CS2   OUTP,     CMS          CMS is tied to CMG outside the cell, so the
+           OUTN                   bottom-plate capacitance only adds to CCM
+CR1, CR2   RPT, RNT  RPB, RNB     as in the schematic, RPB and RNB switch between
+                                  CMS and IBN
+CCM        CMG       VSSA         bottom plate on ground
+=========  ========  ===========  ==================================================
+
+Checks
+^^^^^^
+
+==============  ===============================================================
+Check           Result (signoff run signoff/ota1.toml)
+==============  ===============================================================
+drc             no violation in the kit's KLayout deck (density and antenna
+                rules not run); Magic's own DRC count is 0
+lvs             match, 132 fingers merged to the 42 schematic MOS devices and
+                the 8 shorted dummies dropped
+pex             959.7 fF of wiring capacitance, capacitance only
+lef             pass; build/layout/ota1.lef has the ports as pins and the rest
+                as obstruction
+faults          ota1_pair_crossover caught by lvs
+spec            no figure, see below
+==============  ===============================================================
+
+``make layout-rules`` reports no LU.b or wide-line violation on ota1.gds (12 N+
+areas against 4 substrate ties). The only wide Metal1 lines are the 0.8 um
+rails, and the Metal5 of each capacitor keeps 0.6 um or more to any other
+Metal5.
+
+The spec check gives no figure, because ota1_loop reads the pair's gm as
+@n.xdut.xm1.nsg13_lv_nmos[gm], and the extracted netlist names its devices
+X0 to X146. ngspice stops on the missing device, so the locked row
+ota1_phase_margin stays unjudged until the bench reads gm1 in a way that
+holds for both netlists. The figures below come from a copy of the deck,
+kept outside the repository, in which gm1 is the sum of the gm of the four
+extracted M1 fingers. ota1_noise reads its per-group split by schematic
+instance names as well, so on the extracted cell the group figures read 0
+and only the totals hold.
+
+The planted fault (tests/faults/ota1_pair_crossover.patch) gives the upper
+pair row the lower row's gate order. Half of the INP fingers then drain into
+FN and half of the INN fingers into FP, and LVS fails.
+
+Extracted capacitance
+^^^^^^^^^^^^^^^^^^^^^
+
+Wiring capacitance per node, summed over the coupling and ground capacitors
+of the extracted netlist (junctions and gate capacitance are in the device
+models and not counted):
+
+======  ========  ============================================
+Node    Total     Largest parts
+======  ========  ============================================
+FP      104.9 fF  37.1 fF to VDDA, 18.8 fF to FN, 10.5 fF to TAIL
+FN      109.0 fF  37.1 fF to VDDA, 18.8 fF to FP, 9.8 fF to TAIL
+OUTP    86.7 fF   33.1 fF to VSSA, 19.9 fF to VDDA
+OUTN    86.9 fF   36.1 fF to VSSA, 20.9 fF to VDDA
+ZP, ZN  16.3 fF   7.5 fF to VSSA, 4.2 fF to the output
+TAIL    88.8 fF   55.4 fF to VSSA
+INP     66.5 fF   51.0 fF to VSSA
+INN     64.1 fF   50.3 fF to VSSA
+VBP     176.4 fF  133.9 fF to VDDA
+PG      88.1 fF   45.8 fF to VDDA
+CMG     32.6 fF   14.3 fF to VSSA
+CMS     34.3 fF   11.6 fF to VCM, 11.2 fF to IBN
+======  ========  ============================================
+
+Magic's IHP rules give every poly area, gate area included, 87 aF/um2 to the
+substrate. That is where most of the VBP, INP, INN and TAIL figures come
+from (the load, pair and dummy gates), and it is under 1 % of the gate
+capacitance that the model already has. FP and FN carry about 100 fF, against
+the 5 fF that the schematic estimated, most of it on the long tracks and
+risers to the loads, the output gates and the nulling devices.
+
+Results
+^^^^^^^
+
+ota1_loop with the summing nodes at 0.85 V, each cell giving the extracted
+figure first and the schematic one second. The extracted runs use the copy
+of the deck described under Checks, the schematic runs are
+``signoff sim signoff/jacmod.toml ota1_loop`` on the schematic without wire
+loads.
+
+==========  ===============  ================  ===================  ===========  ===========
+corner      dc_gain_db       phase_margin_deg  cm_phase_margin_deg  unity (MHz)  supply_ua
+==========  ===============  ================  ===================  ===========  ===========
+typ         72.76 / 72.70    70.80 / 71.19     63.04 / 62.89        3.55 / 3.53  73.6 / 73.1
+slow        68.09 / 68.33    72.71 / 73.06     65.08 / 64.96        2.66 / 2.65  73.2 / 72.7
+slow_cold   71.23 / 71.42    75.83 / 76.08     65.71 / 65.46        3.62 / 3.59  71.3 / 70.8
+fast        77.76 / 77.34    68.05 / 68.46     60.14 / 59.93        4.70 / 4.66  74.2 / 73.7
+==========  ===============  ================  ===================  ===========  ===========
+
+The layout costs at most 0.4 degree of phase margin and 0.24 dB of gain, and
+the locked 60 degrees hold with 8 degrees to spare at fast. ota1_noise at
+slow on the extracted cell (a local copy of signoff/jacmod.toml that gives
+ota1 its layout) gives 2.00e-11 V2 of flicker, 2.72e-11 V2 of sampled thermal
+noise and 8.58e-11 V2 in all (85.6 dB of estimated SNDR), against 2.02e-11,
+2.81e-11 and 8.69e-11 V2 on the schematic. These are .noise estimates.
 
 Second OTA (ota2)
 ~~~~~~~~~~~~~~~~~

@@ -532,5 +532,5 @@ drc catchup
 puts "Magic DRC count: [drc listall count total]"
 file mkdir build/layout
 gds write build/layout/ota1.gds
-lef write build/layout/ota1.lef
+lef write build/layout/ota1.lef -hide
 quit -noprompt
