@@ -1040,6 +1040,30 @@ slow_cold   71.23 / 71.42    75.83 / 76.08     65.71 / 65.46        3.62 / 3.59 
 fast        77.76 / 77.34    68.05 / 68.46     60.14 / 59.93        4.70 / 4.66  74.2 / 73.7
 ==========  ===============  ================  ===================  ===========  ===========
 
+The own rows of signoff/jacmod.toml over the summing-node range, run the
+same way on the extracted cell (a local copy of signoff/jacmod.toml that
+gives ota1 its layout and the copied deck), give these worst figures over
+0.80 to 0.87 V:
+
+=========  =========  ==================  =====================
+corner     gain (dB)  phase margin (deg)  cm phase margin (deg)
+=========  =========  ==================  =====================
+typ        72.4       70.7                61.6
+slow       67.4       72.7                63.9
+slow_cold  70.6       75.8                64.5
+fast       77.3       68.0                58.1
+=========  =========  ==================  =====================
+
+The fixed-seed mismatch run at slow (10 samples) gives a worst phase margin
+of 72.4 degrees and a worst gain of 68.0 dB. Its draw is not the
+schematic's, because the extracted netlist has one device a finger.
+
+settling at slow with the extracted ota1 gives 297.2 ns against 296.5 ns on
+the schematic. The extracted cell costs simulation time: that settling run
+took 79 s on one thread against 60 s with the schematic ota1, since the
+extracted ota1 has 140 PSP devices where the schematic has 42 multi-finger
+ones.
+
 The layout costs at most 0.4 degree of phase margin and 0.24 dB of gain, and
 the locked 60 degrees hold with 8 degrees to spare at fast. ota1_noise at
 slow on the extracted cell (a local copy of signoff/jacmod.toml that gives

@@ -234,7 +234,8 @@ bus 43.75 18.65 81.35
 #   lower: VBP [MBP] VDDA [M3B] FP [M3A] VDDA [M4B] FN [M4B] VDDA [M4A] FN [M4B] VDDA [M3B] FP [M3B] VDDA [dummy] VDDA
 #   upper: the same gates, M3 and M4 exchanged
 # Fingers wider than about 12.5 um fall off a cliff in the kit's PMOS model
-# (a 30 um finger carries a thirtieth of six 5 um fingers at the same Vsg),
+# (a 30 um finger carries a thirtieth of the current of six 5 um fingers at
+# the same Vsg),
 # so no PMOS finger here is wider than 12.5 um.
 r nwell 11.4 46.3 88.6 80.6
 ntap 46.5 11.8 88.2
@@ -253,7 +254,7 @@ foreach {y vbp pg fp fn} {49.4 47.8 48.4 62.35 62.95 65.15 63.55 64.15 78.1 78.7
     foreach i {4 6} { strap $x $y $w $l $i $far }
 }
 
-# sources of the lower row straight up into the upper row, and on to RV1
+# sources of the lower row straight up into the upper row, and on to the VDDA rail
 foreach i {1 3 5 7 9 10} {
     col [dx $x $l $i] 61.55 65.25
     strap_rail $x 65.15 $w $l $i 79.8
@@ -392,7 +393,7 @@ foreach {x ys} {
     73.0 {95.7}
 } { foreach y $ys { via2 $x $y } }
 
-# VDDA from RV2 up to the switch row
+# VDDA from the output-stage rail up to the switch row
 foreach y {114.6 175.8} { via1 49.0 $y; via2 49.0 $y }
 
 # ---------------------------------------------------------------- Miller capacitors
