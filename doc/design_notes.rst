@@ -1058,11 +1058,13 @@ The fixed-seed mismatch run at slow (10 samples) gives a worst phase margin
 of 72.4 degrees and a worst gain of 68.0 dB. Its draw is not the
 schematic's, because the extracted netlist has one device a finger.
 
-settling at slow with the extracted ota1 gives 297.2 ns against 296.5 ns on
-the schematic. The extracted cell costs simulation time: that settling run
-took 79 s on one thread against 60 s with the schematic ota1, since the
-extracted ota1 has 140 PSP devices where the schematic has 42 multi-finger
-ones.
+With the extracted ota1 in the same local configuration, settling at slow
+gives 297.2 ns against 296.5 ns with the schematic ota1, and startup at typ
+gives 14.1 mV of common-mode error and 133.3 uW against 16.0 mV and
+132.8 uW. The extracted cell costs simulation time, because it has 140 PSP
+devices where the schematic has 42 multi-finger ones: on one thread the
+settling run took 79 s against 60 s, and the 40-clock startup run 8.1 minutes
+against 6.6, about a quarter more.
 
 The layout costs at most 0.4 degree of phase margin and 0.24 dB of gain, and
 the locked 60 degrees hold with 8 degrees to spare at fast. ota1_noise at
