@@ -12,7 +12,7 @@ CELLS := ota1 ota2 comparator input_unit branch2 phase_gen decision_logic bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RUNS := build/signoff
 
-.PHONY: all netlists layout cosim layout-rules layout-png modulator test signoff comparator-sweep switch-ron ota-plots model-runs model-spectrum model-sndr-amplitude crossings power-hot overload references clean
+.PHONY: all netlists layout cosim layout-rules layout-png modulator test signoff comparator-sweep switch-ron ota-plots model-runs model-spectrum model-sndr-amplitude crossings power-hot overload references ota1-noise-split clean
 
 all: netlists layout cosim
 
@@ -124,6 +124,10 @@ crossings: netlists layout
 	for bench in phases switch_ron decision_logic comparator_delay ota1_loop ota2_loop settling startup; do \
 	  signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; \
 	done
+
+# ota1 noise by device group, on the schematic, whose device names the split reads
+ota1-noise-split: netlists
+	signoff sim integration/schematic.toml ota1_noise_split --corner typ,slow -j 2 --out $(RUNS)/ota1-noise-split
 
 # analog power at the hottest fast case (ff, 1.32 V, 85 C), about 6 minutes
 power-hot: netlists layout
