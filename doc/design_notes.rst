@@ -3,12 +3,11 @@ Design notes
 
 These notes describe the current design of JACMOD block by block: how each
 block works, why it has its sizes, and which bench shows it. Every figure
-names its bench, its corner and its netlist. The comparator is drawn, and
-every bench that contains it runs its extracted netlist (capacitance only),
-because signoff/jacmod.toml, crossings/crossings.toml and
-integration/integration.toml give it its layout.
-The other cells are schematic netlists with an estimated wire load on every
-internal node. What went wrong on the way, and how it was mended, is kept
+names its bench, its corner and its netlist. The comparator and ota1 are
+drawn, and every bench that contains them runs their extracted netlists
+(capacitance only), because signoff/jacmod.toml, crossings/crossings.toml and
+integration/integration.toml give them their layouts. The other cells are
+schematic netlists with an estimated wire load on every internal node. What went wrong on the way, and how it was mended, is kept
 apart in the design failures (doc/design_failures.rst). Documents that the
 repository does not hold are cited by title and section (References, at
 the end).
