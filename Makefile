@@ -127,7 +127,7 @@ crossings: netlists layout
 
 # ota1 noise by device group, on the schematic, whose device names the split reads
 ota1-noise-split: netlists
-	signoff sim integration/schematic.toml ota1_noise_split --corner typ,slow -j 2 --out $(RUNS)/ota1-noise-split
+	signoff sim integration/integration.toml ota1_noise_split --schematic --corner typ,slow -j 2 --out $(RUNS)/ota1-noise-split
 
 # analog power at the hottest fast case (ff, 1.32 V, 85 C), about 6 minutes
 power-hot: netlists layout

@@ -2,7 +2,7 @@ ota1 noise by device group, schematic netlist
 
 * The groups are read by the schematic's device names, which an extracted
 * netlist does not keep, so this deck runs only on the schematic (make
-* ota1-noise-split). Every figure is a .noise estimate.
+* ota1-noise-split, with --schematic). Every figure is a .noise estimate.
 
 .include ota1_noise_circuit.spice
 
