@@ -12,7 +12,7 @@ CELLS := ota1 ota2 comparator input_unit branch2 phase_gen decision_logic bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RUNS := build/signoff
 
-.PHONY: all netlists layout cosim layout-rules layout-png modulator test signoff comparator-sweep switch-ron ota-plots model-runs model-spectrum model-sndr-amplitude crossings power-hot overload references clean
+.PHONY: all netlists layout cosim layout-rules layout-png modulator test signoff comparator-sweep switch-ron ota-plots model-runs model-spectrum model-sndr-amplitude crossings power-hot overload references gate-netlist top-check area-estimate clean
 
 all: netlists layout cosim
 
@@ -131,6 +131,27 @@ overload: netlists layout
 # reference, VCM and input currents and DOUT delay, about 4 minutes a corner
 references: netlists layout
 	signoff sim integration/integration.toml references --corner typ,slow,fast -j 1 --out $(RUNS)/references
+
+# SPICE of the test-mode logic from the flow's final netlist, on the kit's
+# standard cells; the flow runs first when its netlist is missing or stale
+FLOW_NETLIST := build/flow/results/ihp-sg13g2/jacmod_test/base/6_final.v
+STDCELL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
+
+$(FLOW_NETLIST): rtl/jacmod_test.sv $(wildcard flow/*)
+	bash flow/run.sh
+
+gate-netlist: $(FLOW_NETLIST)
+	PYTHONPATH=python python3 -m jacmod.gate_spice $(FLOW_NETLIST) \
+	  --library $(STDCELL)/spice/sg13g2_stdcell.spice --lef $(STDCELL)/lef/sg13g2_stdcell.lef \
+	  --source "the flow's final netlist (6_final.v)" --output spice/jacmod_test.spice
+
+# the delivered top read by ngspice, through the first clock edge (about 2 minutes)
+top-check: netlists layout
+	signoff sim $(CONFIG) top --corner typ -j 1 --out $(RUNS)/top-check
+
+# areas of the blocks not drawn yet, calibrated on the drawn comparator
+area-estimate: netlists
+	PYTHONPATH=python python3 -m jacmod.area_estimate --comparator-area 530
 
 clean:
 	rm -rf build

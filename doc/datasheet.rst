@@ -73,26 +73,20 @@ Pins
 Top netlist
 ~~~~~~~~~~~
 
-Today the IP's top netlist is jacmod_core (spice/jacmod_core.spice), the
-analog core. Its ports are VDDA, VSSA, VINP, VINN, VREFP, VREFN, VCM, IBIAS,
-CLK, HOLD, UNIT and DOUT. VDDD, VSSD, TEST and SO belong to the test-mode
-logic, jacmod_test (rtl/jacmod_test.sv), a separate standard-cell block on
-VDDD. It reads CLK, TEST and DOUT and drives HOLD and UNIT of jacmod_core,
-which are internal nets of the part. The selftest bench joins the two, with
-jacmod_test in d_cosim. A top netlist with every pin of the table above is
-not built yet.
+The delivered netlist is the subcircuit jacmod in spice/jacmod.spice. Its
+ports are the pins of the table above, in the same order:
 
-.. list-table::
-   :header-rows: 1
+.. code-block:: text
 
-   * - Pins
-     - Netlist
-   * - VDDA, VSSA, VINP, VINN, VREFP, VREFN, VCM, IBIAS, CLK, DOUT
-     - jacmod_core
-   * - VDDD, VSSD, TEST, SO
-     - jacmod_test (CLK and DOUT are its inputs too)
-   * - HOLD, UNIT (internal)
-     - driven by jacmod_test, inputs of jacmod_core
+   .subckt jacmod VDDA VSSA VDDD VSSD VINP VINN VREFP VREFN VCM IBIAS CLK TEST DOUT SO
+
+It holds two instances. jacmod_core (spice/jacmod_core.spice) is the analog
+modulator on VDDA and VSSA. jacmod_test is the test-mode logic as the
+OpenROAD flow routed it, a gate netlist of 260 kit standard cells on VDDD and
+VSSD (spice/jacmod_test.spice, generated from the flow's final netlist). The
+logic reads CLK, TEST and DOUT and drives SO, and two internal nets, HOLD and
+UNIT, into the core's decision logic. HOLD and UNIT pass from VDDD to VDDA
+with no level shifter, so VDDD must equal VDDA.
 
 Operating conditions
 --------------------
@@ -775,26 +769,60 @@ frame, about 0.60 ms.
 Area
 ----
 
+Only the comparator and the test-mode logic are laid out. Every other block
+is estimated from its schematic netlist (``make area-estimate``, run on the
+current netlists): the cap_cmim plate area times 1.3 for the plate
+enclosure and spacing, plus twice each transistor's gate area (W times L)
+and 37 um2 a transistor for contacts, spacing, wells and ties. The 37 um2
+is what the drawn comparator needs beyond twice its gate area (12 devices
+with 43.1 um2 of gate in 530 um2). Wiring between the analog blocks is
+taken as 15 % of their area.
+
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - Area
+     - Area (um2)
      - Source
    * - comparator
-     - 530 um2 (25.0 um by 21.2 um)
+     - 530 (25.0 um by 21.2 um)
      - drawn layout (comparator.area_um2, signoff/comparator.toml)
+   * - ota1
+     - drawn area not entered yet
+     - drawn layout
    * - test-mode logic
-     - 3,972 um2 of standard cells in a block of 120 um by 120 um
-     - routed layout from the flow bench
-   * - rest of the analog core
-     - about 27,000 um2, an estimate
-     - not drawn; the netlists hold 14,920 um2 of MIM capacitor and
-       3,740 um2 of transistor gate, taken with 30 % around the capacitors
-       and twice the gate area
+     - 14,400 (120 um by 120 um)
+     - routed block from the flow bench: 3,972 um2 of placed standard
+       cells (fill left out) in a core of 6,024 um2, inside the power ring
+   * - four input units with Ci1
+     - 14,000, estimate
+     - 7,950 um2 of cap_cmim, 96 transistors with 58.6 um2 of gate
+   * - ota2
+     - 3,760, estimate
+     - 1,568 um2 of cap_cmim, 32 transistors with 267 um2 of gate
+   * - branch2 with Ci2
+     - 2,030, estimate
+     - 986 um2 of cap_cmim, 20 transistors with 5.5 um2 of gate
+   * - bias
+     - 700, estimate
+     - 8 transistors with 200 um2 of gate
+   * - phase_gen
+     - 1,920, estimate
+     - 50 transistors with 36.7 um2 of gate
+   * - decision_logic
+     - 3,980, estimate
+     - 106 transistors with 29.6 um2 of gate
+   * - wiring between analog blocks
+     - 4,040, estimate
+     - 15 % of the analog rows above, ota1 left out
+   * - total without ota1
+     - 45,400, estimate
+     - sum of the rows above
 
-With the logic block as routed, the whole modulator comes to about
-0.042 mm2, an estimate until the analog core is drawn.
+The total is an estimate until the analog core is drawn, and it does not
+contain ota1 yet. The logic block counts with its routed outline, because it
+is delivered as routed. Its standard cells alone take 3,972 um2, so a
+denser placement beside the analog core would save most of the difference.
 
 .. image:: comparator_layout.png
    :alt: comparator layout

@@ -380,6 +380,23 @@ Startup printed a figure from a stopped run
    them, so a stop between clock 24 and 39 printed 0 mV (design review, F4).
    Every whole-circuit bench checks its end time first.
 
+Delivered top
+-------------
+
+Operating point of the top did not converge
+   An ``op`` of jacmod alone, without the .ic of the whole-circuit benches,
+   ran for over 10 minutes at typ and was stopped. The top bench takes its
+   operating point as the transient's initial point with .ic on the summing
+   nodes and the integrator outputs, as the other whole-circuit benches do,
+   which converges after gmin stepping.
+
+Gate-level logic made the top slow
+   The first top bench let TEST rise and waited for HOLD over 6.5 clocks.
+   With the 2,480 PSP devices of the gate netlist beside the 355 of the core
+   it took about 3 minutes a clock and was stopped after 10 minutes. The
+   bench now ends after the first clock edge, and the self-test keeps the
+   RTL in d_cosim.
+
 Self-test bench
 ---------------
 

@@ -112,6 +112,8 @@ RENAMED = {
     ("jacmod_core", "xcmp"): {"INP": "OUT2P", "INN": "OUT2N", "RST": "P1B", "OUTP": "CMPP",
                               "OUTN": "CMPN", "IBN": "IB_CMP"},
     ("jacmod_core", "xlogic"): {"OUTP": "CMPP", "OUTN": "CMPN"},
+    ("jacmod", "xcore"): {},
+    ("jacmod", "xtest"): {},
 }
 
 
