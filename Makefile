@@ -12,7 +12,7 @@ CELLS := ota1 ota2 comparator input_unit branch2 phase_gen decision_logic bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RUNS := build/signoff
 
-.PHONY: all netlists layout cosim layout-rules layout-png modulator test signoff comparator-sweep switch-ron ota-plots model-runs model-spectrum model-sndr-amplitude crossings power-hot overload references gate-netlist top-check area-estimate clean
+.PHONY: all netlists layout cosim layout-rules layout-png modulator test signoff comparator-sweep switch-ron ota-plots model-runs model-spectrum model-sndr-amplitude crossings power-hot overload references gate-netlist top-check top-start area-estimate clean
 
 all: netlists layout cosim
 
@@ -148,6 +148,10 @@ gate-netlist: $(FLOW_NETLIST)
 # the delivered top read by ngspice, through the first clock edge (about 2 minutes)
 top-check: netlists layout
 	signoff sim $(CONFIG) top --corner typ -j 1 --out $(RUNS)/top-check
+
+# the gate-level logic leaves reset and sets HOLD, on transistors at typ (about 9 minutes)
+top-start: netlists layout
+	signoff sim integration/integration.toml top_start --corner typ -j 1 --out $(RUNS)/top-start
 
 # areas of the blocks not drawn yet, calibrated on the drawn comparator
 area-estimate: netlists

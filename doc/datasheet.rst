@@ -88,6 +88,14 @@ logic reads CLK, TEST and DOUT and drives SO, and two internal nets, HOLD and
 UNIT, into the core's decision logic. HOLD and UNIT pass from VDDD to VDDA
 with no level shifter, so VDDD must equal VDDA.
 
+ngspice reads the whole of jacmod and takes its first clock edge with TEST
+low at every corner (top bench, HOLD, UNIT and SO stay under 7 mV). At typ
+the gate netlist leaves reset after TEST rises, raises HOLD 1.16 ns after
+the third rising CLK edge, and the input units switch to VCM in the P1 of
+the fourth, as in the RTL (top_start, transistors with the logic as gates).
+The self-test figures below come from the RTL in d_cosim, because a whole
+self-test with the logic as gates would take about 10 hours of simulation.
+
 Operating conditions
 --------------------
 

@@ -2464,35 +2464,88 @@ reach the root of the logic's clock tree. It prints the delay from the CLK
 pin to that root, the highest level that HOLD, UNIT and SO reach, and the
 VDDD current before the edge.
 
-.. list-table:: top bench, netlist: jacmod with the extracted comparator, the other cells schematic, the logic as gates
+.. list-table:: top bench (signoff sim), netlist: jacmod with the extracted comparator, the other analog cells schematic, the logic as gates
    :header-rows: 1
 
    * - Figure
      - typ
+     - slow
+     - slow_cold
+     - fast
    * - clock_root_ns, CLK pin to the clock-tree root
      - 0.261
+     - 0.361
+     - 0.397
+     - 0.196
    * - selects_max_mv, highest of HOLD and UNIT
      - 4.5
+     - 3.4
+     - 3.5
+     - 6.9
    * - so_max_mv
      - 0.50
-   * - vddd_static_ua, logic cleared, before the edge
+     - 0.30
+     - 0.35
+     - 0.72
+   * - vddd_static_ua, average from 20 to 95 ns
      - 0.038
-   * - seconds on one thread (``make top-check``)
+     - 0.029
+     - 0.002
+     - 0.100
+   * - seconds on one thread
      - 100
+     - 95
+     - 140
+     - 81
 
-A run of several clocks would cost far more. A probe of the same deck
-through 0.6 us took 62 s of transient (523 time points, about 25 ms a
-Newton iteration, three quarters of it in loading the devices), and one
-through 2.1 us took 200 s. A first version of the bench that let TEST rise
-and waited for HOLD over 6.5 clocks was stopped after 10 minutes, so we cut
-it to the first edge. At about 3 minutes a clock the
-310 clocks of a self-test on gates would take over 15 hours, which is why
-the selftest bench keeps the RTL in d_cosim.
+One integration run, outside sign-off, takes the logic through the start
+of a test (top_start in integration/integration.toml, ``make top-start``).
+It is the same deck with TEST rising in the low phase after the first clock
+edge, and it runs 8.4 us. It fails when the transient stops early or when
+HOLD or SCM never rises, and it prints the rising edge, counted from the
+first one after TEST rises, after which HOLD rises and the one whose P1
+first connects the input units to VCM (SCM), the highest level of SIN from
+that edge on, and the highest levels of UNIT and SO.
+
+.. list-table:: top_start (signoff sim at typ), netlist as in the top bench
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - Expected
+   * - hold_edge
+     - 3
+     - 3 (Sequence and frame)
+   * - hold_delay_ns, rising CLK edge at the pin to HOLD
+     - 1.16
+     -
+   * - scm_edge
+     - 4
+     - 4, the P1 after the P2 in which the select latch takes HOLD
+   * - sin_after_mv, SIN from edge 4 on
+     - 2.0
+     - low, the input switches stay open
+   * - unit_max_mv, so_max_mv
+     - 4.5, 0.51
+     - low
+   * - seconds on one thread
+     - 525
+     -
+
+So the gate netlist leaves reset, counts its clocks and drives the core's
+select latch exactly as the RTL does in the selftest bench. The run costs
+about 2 minutes a clock, against 4 to 7 s for jacmod_core alone, because
+the 260 cells hold 2,480 PSP devices. Of a probe through 0.6 us, 62 s went
+to the transient (523 time points, about 25 ms a Newton iteration, three
+quarters of it in loading the devices). At that rate the 310 clocks of a
+whole self-test on gates would take about 10 hours, which is why the
+selftest bench keeps the RTL in d_cosim.
 
 Not checked: the gate netlist against the routed layout (the flow's make
 lvs fails as installed, flow_no_lvs in signoff/pending), the logic's wiring
-parasitics, which the gate netlist does not carry, and the gate netlist
-through a whole self-test on transistors. The committed gate netlist is
+parasitics, which the gate netlist does not carry, the gate netlist
+through a whole self-test on transistors, and top_start at any corner but
+typ. The committed gate netlist is
 compared with a fresh flow run only when ``make gate-netlist`` is run. Two
 runs of the flow, one through signoff's flow bench and one through ``make
 gate-netlist``, gave the same gate netlist.

@@ -347,11 +347,12 @@ still open names its row in signoff/pending.
        conditions, and a pin table with pins that jacmod_core lacks.
      - costs margin (integration)
      - The datasheet's Integration section, each figure from a named run,
-       and a statement of which netlist is the IP's top and which pins
-       belong to the test-mode logic. A top netlist with every pin is not
-       built yet.
+       and the delivered top, jacmod in spice/jacmod.spice, with every pin
+       of the table in its order and the test-mode logic as the flow's gate
+       netlist.
      - references at typ, slow and fast and overload at slow_cold
        (integration/integration.toml, ``make overload``), startup at fast
        and 85 C (``make power-hot``), python/jacmod/test_recovery.py and
        test_overload.py; SNDR against amplitude, the largest stable input and
-       the overload recovery on the model (model bench, every corner).
+       the overload recovery on the model (model bench, every corner);
+       tests/test_top.py and the top bench at every corner.

@@ -53,7 +53,10 @@ jacmod_core and the test-mode logic as the gate netlist that the OpenROAD
 flow routed (spice/jacmod_test.spice, 260 kit standard cells on VDDD). The
 benches below run jacmod_core, with HOLD and UNIT driven by the bench or, in
 selftest, by the RTL of jacmod_test in d_cosim. The top bench reads the whole
-of jacmod in ngspice and takes one clock edge (design notes, Top netlists).
+of jacmod in ngspice and takes one clock edge at every corner, and the
+top_start integration run takes the gate netlist through the start of a
+self-test at typ, where it sets HOLD after the third clock edge as the RTL
+does (design notes, Top netlists).
 
 ## Results
 
@@ -200,7 +203,8 @@ stock OpenROAD flow in flow/ (`bash flow/run.sh`, about two minutes).
 
 `make gate-netlist` regenerates spice/jacmod_test.spice from the flow's
 final netlist, running the flow first when its netlist is missing or stale.
-`make top-check` runs the top bench on jacmod at typ (about 2 minutes), and
+`make top-check` runs the top bench on jacmod at typ (about 2 minutes),
+`make top-start` the top_start run (about 9 minutes), and
 `make area-estimate` prints the area estimate of the blocks that are not
 drawn yet (datasheet, Area).
 
