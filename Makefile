@@ -154,9 +154,9 @@ gate-netlist: $(FLOW_NETLIST)
 	  --library $(STDCELL)/spice/sg13g2_stdcell.spice --lef $(STDCELL)/lef/sg13g2_stdcell.lef \
 	  --source "the flow's final netlist (6_final.v)" --output spice/jacmod_test.spice
 
-# the delivered top read by ngspice, through the first clock edge (about 2 minutes)
+# the delivered top read by ngspice, through the first clock edge, every corner (about 2 minutes a corner)
 top-check: netlists layout
-	signoff sim $(CONFIG) top --corner typ -j 1 --out $(RUNS)/top-check
+	signoff sim $(CONFIG) top --corner typ,slow,slow_cold,fast -j 2 --out $(RUNS)/top-check
 
 # the gate-level logic leaves reset and sets HOLD, on transistors at typ (about 9 minutes)
 top-start: netlists layout

@@ -405,7 +405,7 @@ Gate-level logic made the top slow
    The first top bench let TEST rise and waited for HOLD over 6.5 clocks.
    With the 2,480 PSP devices of the gate netlist beside the 355 of the core
    it ran at 2 to 3 minutes a clock and was stopped after 10 minutes. The
-   top bench in sign-off now ends after the first clock edge, the start of
+   top bench now ends after the first clock edge, the start of
    a test runs as an integration run (top_start, 4.25 clocks), and the
    self-test keeps the RTL in d_cosim.
 

@@ -2716,7 +2716,9 @@ Checks
      - ngspice reads jacmod with the kit models, finds the operating point
        and takes the first rising CLK edge with TEST low
 
-The top bench drives every pin as the other whole-circuit benches do, with
+Sign-off runs the top bench at typ for its own row top_selects_idle
+(HOLD and UNIT at most 100 mV with TEST low), and ``make top-check`` runs it
+at every corner. The top bench drives every pin as the other whole-circuit benches do, with
 VDDD through 1 ohm and TEST held low, so the logic is cleared. It runs
 150 ns and fails when the transient stops early or the clock edge does not
 reach the root of the logic's clock tree. It prints the delay from the CLK

@@ -355,4 +355,4 @@ still open names its row in signoff/pending.
        and 85 C (``make power-hot``), python/jacmod/test_recovery.py and
        test_overload.py; SNDR against amplitude, the largest stable input and
        the overload recovery on the model (model bench, every corner);
-       tests/test_top.py and the top bench at every corner.
+       tests/test_top.py, and the top bench at typ in sign-off (top_selects_idle) and at every corner by ``make top-check``.

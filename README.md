@@ -53,7 +53,8 @@ jacmod_core and the test-mode logic as the gate netlist that the OpenROAD
 flow routed (spice/jacmod_test.spice, 260 kit standard cells on VDDD). The
 benches below run jacmod_core, with HOLD and UNIT driven by the bench or, in
 selftest, by the RTL of jacmod_test in d_cosim. The top bench reads the whole
-of jacmod in ngspice and takes one clock edge at every corner, and the
+of jacmod in ngspice and takes one clock edge (own row top_selects_idle at
+typ in sign-off, every corner with `make top-check`), and the
 top_start integration run takes the gate netlist through the start of a
 self-test at typ, where it sets HOLD after the third clock edge as the RTL
 does (design notes, Top netlists).
