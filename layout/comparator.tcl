@@ -26,6 +26,11 @@ proc via2 {x y} {
     r via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
 proc pcon {x y} {
     r poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     r pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
@@ -37,9 +42,13 @@ proc col {x y0 y1} {
     r m1 [expr {$x - 0.08}] [expr {min($y0, $y1)}] [expr {$x + 0.08}] [expr {max($y0, $y1)}]
 }
 
-# horizontal Metal2 bus, 0.3 um high
+# horizontal Metal2 bus and vertical Metal3 riser, 0.3 um wide
 proc bus {y x0 x1} {
     r m2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+}
+
+proc riser {x y0 y1} {
+    r m3 [expr {$x - 0.15}] [expr {min($y0, $y1)}] [expr {$x + 0.15}] [expr {max($y0, $y1)}]
 }
 
 # A strip is one active area with n gates of length l and n + 1 contacted
@@ -70,151 +79,242 @@ proc stretch {x0 y0 w l i ybar} {
     }
 }
 
-set width 25.0
-
-# VSSA rail and substrate ties
-r m1 0 0 $width 0.8
-r psd 0.3 0.2 [expr {$width - 0.3}] 0.6
-r psc 0.42 0.32 [expr {$width - 0.42}] 0.48
-
-# tail mirror MB, MT: IBN [MB] VSSA [MT] TAIL [MT] VSSA [MB] IBN, one gate bar at IBN
-set x 1.0; set y 2.0; set w 2.0; set l 2.0
-strip ndiff ndc $x $y $w $l 4
-foreach i {1 2 3 4} { stretch $x $y $w $l $i 4.48 }
-r poly [gx $x $l 1] 4.18 [expr {[gx $x $l 4] + $l}] 4.48
-pcon 4.8 4.33
-foreach i {1 3} { col [dx $x $l $i] 0.4 [expr {$y + 0.1}] }
-foreach i {0 4} { col [dx $x $l $i] [expr {$y + 1.0}] 5.15; via1 [dx $x $l $i] 5.15 }
-col 4.8 4.33 5.15
-via1 4.8 5.15
-bus 5.15 0 11.0
-col [dx $x $l 2] [expr {$y + 1.0}] 6.05
-via1 [dx $x $l 2] 6.05
-
-# latch ML1, ML2: OUTP [ML1] VSSA [ML2] OUTN [ML2] VSSA [ML1] OUTP
-# ML2's gates meet on the lower bar, ML1's pass beside it to the upper one
-set x 12.0; set y 2.0; set w 1.0; set l 0.5
-strip ndiff ndc $x $y $w $l 4
-foreach i {2 3} { stretch $x $y $w $l $i 3.48 }
-foreach i {1 4} { stretch $x $y $w $l $i 3.96 }
-r poly [gx $x $l 2] 3.18 [expr {[gx $x $l 3] + $l}] 3.48
-r poly [gx $x $l 1] 3.66 [expr {[gx $x $l 4] + $l}] 3.96
-pcon 13.55 3.33
-pcon 14.0 3.81
-foreach i {1 3} { col [dx $x $l $i] 0.4 [expr {$y + 0.1}] }
-foreach i {0 4} { col [dx $x $l $i] [expr {$y + 0.5}] 4.75; via1 [dx $x $l $i] 4.75 }
-col 13.55 3.33 4.75
-via1 13.55 4.75
-col [dx $x $l 2] [expr {$y + 0.5}] 5.45
-via1 [dx $x $l 2] 5.45
-
-# reset MR1, MR2: OUTP [MR1] VSSA [MR2] OUTN, gates on one bar below
-set x 16.6; set y 2.0; set w 0.5; set l 0.13
-strip ndiff ndc $x $y $w $l 2
-foreach i {1 2} { stretch $x $y $w $l $i 1.52 }
-r poly [gx $x $l 1] 1.52 18.6 1.82
-pcon 18.45 1.67
-r m1 18.32 1.54 $width 1.8
-col [dx $x $l 1] 0.4 [expr {$y + 0.1}]
-col [dx $x $l 0] [expr {$y + 0.25}] 4.75
-via1 [dx $x $l 0] 4.75
-col [dx $x $l 2] [expr {$y + 0.25}] 5.45
-via1 [dx $x $l 2] 5.45
-bus 4.75 12.0 20.9
-bus 5.45 13.8 21.7
-
-# input pair, common centroid with a dummy at each end:
-# TAIL [dummy] TAIL [M1] DP [M1] TAIL [M2] DN [M2] TAIL [M2] DN [M2] TAIL [M1] DP [M1] TAIL [dummy] TAIL
-set x 1.3; set y 7.0; set w 3.0; set l 0.5
-strip ndiff ndc $x $y $w $l 10
-foreach i {4 5 6 7} { stretch $x $y $w $l $i 6.52 }
-r poly [gx $x $l 4] 6.52 [expr {[gx $x $l 7] + $l}] 6.82
-foreach i {2 3 8 9} { stretch $x $y $w $l $i 10.66 }
-r poly [gx $x $l 2] 10.36 [expr {[gx $x $l 9] + $l}] 10.66
-foreach i {0 1 3 5 7 9 10} { col [dx $x $l $i] 6.05 [expr {$y + 1.0}]; via1 [dx $x $l $i] 6.05 }
-bus 6.05 1.2 10.8
-
-# dummy gates are tied to TAIL, so each dummy is shorted
-foreach i {1 10} {
-    stretch $x $y $w $l $i 6.52
-    set g [expr {[gx $x $l $i] + $l / 2}]
-    pcon $g 6.67
-    r m1 [expr {[dx $x $l [expr {$i - 1}]] - 0.08}] 6.54 [expr {[dx $x $l $i] + 0.08}] 6.8
+# Gate bar 0.36 um off the strip, so that fingers of the other device stop
+# 0.18 um short of it. Fingers in the list reach it, x0 and x1 give its ends.
+proc bar {x0 y0 w l side fingers xa xb} {
+    if {$side eq "below"} {
+        set yb [expr {$y0 - 0.66}]
+        foreach i $fingers { stretch $x0 $y0 $w $l $i $yb }
+    } else {
+        set yb [expr {$y0 + $w + 0.36}]
+        foreach i $fingers { stretch $x0 $y0 $w $l $i [expr {$yb + 0.3}] }
+    }
+    r poly $xa $yb $xb [expr {$yb + 0.3}]
+    return [expr {$yb + 0.15}]
 }
 
-# INN from below, INP from above, both at the middle of the pair
-pcon 5.1 6.67
-via1 5.1 6.67
-bus 6.67 0 5.25
-pcon 6.0 10.51
-col 6.0 10.51 11.15
-via1 6.0 11.15
-bus 11.15 0 6.15
+# dummy finger i shorted to the diffusions on both sides of it
+proc dummy {x0 y0 w l i side} {
+    if {$side eq "below"} {
+        set y [expr {$y0 - 0.51}]
+        set ys [expr {$y0 + 0.1}]
+        stretch $x0 $y0 $w $l $i [expr {$y - 0.15}]
+    } else {
+        set y [expr {$y0 + $w + 0.51}]
+        set ys [expr {$y0 + $w - 0.1}]
+        stretch $x0 $y0 $w $l $i [expr {$y + 0.15}]
+    }
+    pcon [expr {[gx $x0 $l $i] + $l / 2}] $y
+    set left [dx $x0 $l [expr {$i - 1}]]
+    set right [dx $x0 $l $i]
+    col $left $ys $y
+    col $right $ys $y
+    r m1 [expr {$left - 0.08}] [expr {$y - 0.13}] [expr {$right + 0.08}] [expr {$y + 0.13}]
+}
 
-# DP and DN buses, shared with the diode row above
-foreach i {2 8} { col [dx $x $l $i] [expr {$y + 2.0}] 11.85; via1 [dx $x $l $i] 11.85 }
-foreach i {4 6} { col [dx $x $l $i] [expr {$y + 2.0}] 12.55; via1 [dx $x $l $i] 12.55 }
-bus 11.85 1.2 16.5
-bus 12.55 1.2 16.5
+# cell outline
+set width 20.0
+set height 24.3
+set xc 10.0
+set xdp 0.85
+set xdn 19.15
 
-# PMOS well, VDDA rail on top with its well ties
-r nwell 0.2 13.2 [expr {$width - 0.2}] 21.2
-r m1 0 20.0 $width 20.8
-r nsd 0.6 20.2 [expr {$width - 0.6}] 20.6
-r nsc 0.72 20.32 [expr {$width - 0.72}] 20.48
+# VSSA rails with substrate ties, bottom and top, joined along the left edge
+foreach y0 [list 0 [expr {$height - 0.5}]] {
+    r m1 0 $y0 $width [expr {$y0 + 0.5}]
+    r psd 0.6 [expr {$y0 + 0.1}] [expr {$width - 0.3}] [expr {$y0 + 0.4}]
+    r psc 0.72 [expr {$y0 + 0.17}] [expr {$width - 0.42}] [expr {$y0 + 0.33}]
+}
+r m1 0 0 0.4 $height
 
-# mirror diodes MPD1, MPD2, 5 fingers each, interleaved 1 2 2 1 1 2 2 1 1 2:
-# DP [1] VDDA [2] DN [2] VDDA [1] DP [1] VDDA [2] DN [2] VDDA [1] DP [1] VDDA [2] DN
-set x 2.1; set y 14.2; set w 0.5; set l 1.0
-strip pdiff pdc $x $y $w $l 10
-foreach i {1 4 5 8 9} { stretch $x $y $w $l $i 13.54 }
-r poly [gx $x $l 1] 13.54 [expr {[gx $x $l 9] + $l}] 13.84
-foreach i {2 3 6 7 10} { stretch $x $y $w $l $i 15.36 }
-r poly [gx $x $l 2] 15.06 [expr {[gx $x $l 10] + $l}] 15.36
-foreach i {0 4 8} { col [dx $x $l $i] 11.85 [expr {$y + 0.25}] ; via1 [dx $x $l $i] 11.85 }
-foreach i {2 6 10} { col [dx $x $l $i] 12.55 [expr {$y + 0.25}] ; via1 [dx $x $l $i] 12.55 }
-pcon 7.9 13.69
-pcon 10.7 15.21
-col 10.7 [expr {$y + 0.25}] 15.21
-foreach i {1 3 5 7 9} { col [dx $x $l $i] [expr {$y + 0.25}] 15.85; via1 [dx $x $l $i] 15.85 }
-bus 15.85 0.5 24.65
+# reset MR1 under OUTP and MR2 under OUTN: VSSA [MR1] OUTP ... OUTN [MR2] VSSA
+set xp [expr {$xc - 0.9}]
+set xn [expr {$xc + 0.9}]
+set y 1.2; set w 0.5; set l 0.13
+set x1 [expr {$xp - 0.73}]
+set x2 [expr {$xn - 0.2}]
+strip ndiff ndc $x1 $y $w $l 1
+strip ndiff ndc $x2 $y $w $l 1
+stretch $x1 $y $w $l 1 1.02
+stretch $x2 $y $w $l 1 1.02
+r poly [gx $x1 $l 1] 0.72 [expr {[gx $x2 $l 1] + $l}] 1.02
+col [dx $x1 $l 0] 0.25 [expr {$y + 0.1}]
+col [dx $x2 $l 1] 0.25 [expr {$y + 0.1}]
 
-# mirror outputs MPO1, MPO2, 8 fingers each as drain-sharing pairs 1 2 2 1 1 2 2 1:
-# VDDA [1] OUTP [1] VDDA [2] OUTN [2] VDDA [2] OUTN [2] VDDA [1] OUTP [1] VDDA ... mirrored
-set x 1.3; set y 17.0; set w 0.5; set l 1.0
-strip pdiff pdc $x $y $w $l 16
-foreach i {1 2 7 8 9 10 15 16} { stretch $x $y $w $l $i 16.34 }
-r poly [gx $x $l 1] 16.34 [expr {[gx $x $l 16] + $l}] 16.64
-foreach i {3 4 5 6 11 12 13 14} { stretch $x $y $w $l $i 18.16 }
-r poly [gx $x $l 3] 17.86 [expr {[gx $x $l 14] + $l}] 18.16
-foreach i {0 2 4 6 8 10 12 14 16} { col [dx $x $l $i] 15.85 [expr {$y + 0.25}]; via1 [dx $x $l $i] 15.85 }
-foreach i {1 7 9 15} { col [dx $x $l $i] [expr {$y + 0.25}] 18.75; via1 [dx $x $l $i] 18.75 }
-foreach i {3 5 11 13} { col [dx $x $l $i] [expr {$y + 0.25}] 19.45; via1 [dx $x $l $i] 19.45 }
-bus 18.75 2.7 $width
-bus 19.45 5.5 $width
+# RST reaches both gates from two contacts, one under each output
+# and leaves over the VSSA rail on the left, away from the output buses
+foreach xr [list [expr {$xc - 0.7}] [expr {$xc + 0.7}]] {
+    pcon $xr 0.87
+    via1 $xr 0.87
+    r m2 [expr {$xr - 0.15}] 0.25 [expr {$xr + 0.15}] 0.87
+}
+bus 0.25 0 [expr {$xc + 0.85}]
 
-# VDDA bus to the rail at both ends
-foreach xe {0.65 24.5} { via1 $xe 15.85; col $xe 15.85 20.0; r m1 [expr {$xe - 0.15}] 15.7 [expr {$xe + 0.15}] 20.0 }
+# latch ML1, ML2 with a dummy at each end:
+# VSSA [dummy] VSSA [ML1] OUTP [ML1] VSSA [ML2] OUTN [ML2] VSSA [dummy] VSSA
+# ML2's gates meet below and take OUTP there, ML1's meet above and take OUTN
+set x [expr {$xc - 2.9}]; set y 3.05; set w 1.0; set l 0.5
+strip ndiff ndc $x $y $w $l 6
+set ybelow [bar $x $y $w $l below {4 5} [expr {$xp - 0.15}] [expr {[gx $x $l 5] + $l}]]
+set yabove [bar $x $y $w $l above {2 3} [gx $x $l 2] [expr {$xn + 0.15}]]
+pcon $xp $ybelow
+pcon $xn $yabove
+dummy $x $y $w $l 1 below
+dummy $x $y $w $l 6 below
+foreach i {0 1 3 5 6} { col [dx $x $l $i] 0.25 [expr {$y + 0.1}] }
 
-# DP and DN up to the output row gates on Metal3
-pcon 8.5 16.49
-via1 8.5 16.49
-via2 8.5 16.49
-via2 8.5 11.85
-r m3 8.35 11.85 8.65 16.49
-pcon 9.9 18.01
-via1 9.9 18.01
-via2 9.9 18.01
-via2 9.9 12.55
-r m3 9.75 12.55 10.05 18.01
+# OUTP and OUTN straps from the reset drains through the latch drains, and
+# the middle VSSA strap up between them as the foot of the riser shield
+set ystack 4.9
+foreach xo [list $xp $xn] {
+    col $xo 1.3 $ystack
+    stack $xo $ystack
+}
+r m1 [expr {$xn - 0.15}] [expr {$yabove - 0.13}] [expr {$xn + 0.15}] $ystack
+r m2 [expr {$xn - 0.2}] $ystack [expr {$xn + 0.2}] 5.5
+col $xc [expr {$y + 0.9}] $ystack
+stack $xc $ystack
 
-# OUTP and OUTN down to the latch on Metal3
-via2 20.5 4.75
-via2 20.5 18.75
-r m3 20.35 4.75 20.65 18.75
-via2 21.3 5.45
-via2 21.3 19.45
-r m3 21.15 5.45 21.45 19.45
+# PMOS well with two VDDA rails and their well ties
+r nwell 0.8 5.0 19.4 14.0
+foreach y0 {7.75 11.3} {
+    r m1 0.6 $y0 $width [expr {$y0 + 0.8}]
+    r nsd 1.2 [expr {$y0 + 0.2}] 19.1 [expr {$y0 + 0.6}]
+    r nsc 1.32 [expr {$y0 + 0.32}] 18.98 [expr {$y0 + 0.48}]
+}
+r m1 19.6 7.75 $width 12.1
+
+# mirror outputs MPO1, MPO2 in two rows, 8 fingers each, drain-sharing pairs
+# 1 2 2 1 in the lower row and 2 1 1 2 in the upper one, a dummy at each end.
+# Each row takes OUTN below and OUTP above, 1.5 um apart across the strip.
+set x [expr {$xc - 7.2}]; set w 0.5; set l 1.0
+foreach {y dpfingers dnfingers outp outn} {
+    6.15 {2 3 8 9} {4 5 6 7} {2 8} {4 6}
+    9.75 {4 5 6 7} {2 3 8 9} {4 6} {2 8}
+} {
+    strip pdiff pdc $x $y $w $l 10
+    set ydp [bar $x $y $w $l below $dpfingers $xdp [expr {[gx $x $l [lindex $dpfingers end]] + $l}]]
+    set ydn [bar $x $y $w $l above $dnfingers [gx $x $l [lindex $dnfingers 0]] $xdn]
+    pcon $xdp $ydp
+    pcon $xdn $ydn
+    dummy $x $y $w $l 1 above
+    dummy $x $y $w $l 10 below
+    foreach i $outp { col [dx $x $l $i] [expr {$y + 0.25}] [expr {$y + 1.15}]; via1 [dx $x $l $i] [expr {$y + 1.15}] }
+    foreach i $outn { col [dx $x $l $i] [expr {$y + 0.25}] [expr {$y - 0.65}]; via1 [dx $x $l $i] [expr {$y - 0.65}] }
+    lappend dpbars $ydp
+    lappend dnbars $ydn
+}
+
+# sources up to the middle rail from the lower row, down to it from the upper
+foreach i {0 1 3 5 7 9 10} {
+    col [dx $x $l $i] 6.4 7.9
+    col [dx $x $l $i] 8.4 10.0
+}
+
+# output buses: OUTN under the lower row and over the middle rail, OUTP over
+# each row; the long pair runs out to the pins on either side of the rail
+bus 5.5 [dx $x $l 4] [dx $x $l 6]
+bus 7.3 [dx $x $l 2] $width
+bus 9.1 [dx $x $l 2] $width
+bus 10.9 [dx $x $l 4] [dx $x $l 6]
+# OUTP and OUTN rise side by side over the same crossings, each taking its
+# own two buses, with a VSSA riser between them. Equal lengths keep the two
+# latch nodes equal, since a 3 % difference acts like 1 mV of input.
+foreach xo [list $xp $xc $xn] { riser $xo [expr {$ystack - 0.15}] 11.05 }
+via2 $xp 7.3
+via2 $xp 10.9
+via2 $xn 5.5
+via2 $xn 9.1
+
+# VSSA shield over the middle rail, between the long OUTP and OUTN runs
+bus 8.2 0.2 19.4
+via1 0.2 8.2
+
+# mirror diodes MPD1, MPD2, 5 fingers each, with a dummy at each end shorted to its drain:
+# DP [d] DP [1] VDDA [2] DN [2] VDDA [1] DP [1] VDDA [2] DN [2] VDDA [1] DP [1] VDDA [2] DN [d] DN
+set x [expr {$xc - 8.6}]; set y 13.0; set w 0.5; set l 1.0
+strip pdiff pdc $x $y $w $l 12
+lappend dpbars [bar $x $y $w $l below {1 2 5 6 9 10} $xdp [expr {[gx $x $l 10] + $l}]]
+lappend dnbars [bar $x $y $w $l above {3 4 7 8 11 12} [gx $x $l 3] $xdn]
+pcon $xdp [lindex $dpbars end]
+pcon $xdn [lindex $dnbars end]
+foreach i {2 4 6 8 10} { col [dx $x $l $i] 11.9 [expr {$y + 0.25}] }
+foreach i {0 1 5 9} { col [dx $x $l $i] [expr {$y + 0.25}] 14.55; via1 [dx $x $l $i] 14.55 }
+foreach i {3 7 11 12} { col [dx $x $l $i] [expr {$y + 0.25}] 15.25; via1 [dx $x $l $i] 15.25 }
+
+# DP and DN buses between the diodes and the input pair
+bus 14.55 $xdp [dx $x $l 9]
+bus 15.25 3.3 $xdn
+
+# DP down the left edge and DN down the right edge to every gate bar; the
+# lower DN bar takes a step down, clear of the OUTP bus
+foreach ybar $dpbars { stack $xdp $ybar }
+via2 $xdp 14.55
+riser $xdp [lindex $dpbars 0] 14.55
+col $xdn 6.6 [lindex $dnbars 0]
+stack $xdn 6.6
+foreach ybar [lrange $dnbars 1 end] { stack $xdn $ybar }
+via2 $xdn 15.25
+riser $xdn 6.6 15.25
+
+# input pair, common centroid in two rows, a dummy at each end of each row:
+# TAIL [dummy] TAIL [M1] DP [M1] TAIL [M2] DN [M2] TAIL [dummy] TAIL, lower row
+# TAIL [dummy] TAIL [M2] DN [M2] TAIL [M1] DP [M1] TAIL [dummy] TAIL, upper row
+# INN is one bar between the rows; the INP bars meet in poly on the right.
+set x 1.5; set w 3.0; set l 0.5
+set y1 15.6; set y2 19.62
+strip ndiff ndc $x $y1 $w $l 6
+strip ndiff ndc $x $y2 $w $l 6
+set xinp 7.75
+set yinp1 [bar $x $y1 $w $l below {2 3} [gx $x $l 2] [expr {$xinp + 0.15}]]
+set yinn [bar $x $y1 $w $l above {4 5} 0.95 [expr {[gx $x $l 5] + $l}]]
+foreach i {2 3} { stretch $x $y2 $w $l $i [expr {$y2 - 0.36}] }
+set yinp2 [bar $x $y2 $w $l above {4 5} [gx $x $l 4] [expr {$xinp + 0.15}]]
+r poly [expr {$xinp - 0.15}] [expr {$yinp1 - 0.15}] [expr {$xinp + 0.15}] [expr {$yinp2 + 0.15}]
+pcon 1.1 $yinn
+via1 1.1 $yinn
+bus $yinn 0 1.1
+pcon $xinp $yinp2
+via1 $xinp $yinp2
+bus $yinp2 0 $xinp
+
+# dummies: the outer ones to their own straps, the right-hand pair to one
+# contact in the TAIL bar
+dummy $x $y1 $w $l 1 below
+dummy $x $y2 $w $l 1 above
+stretch $x $y1 $w $l 6 [expr {$yinn + 0.15}]
+stretch $x $y2 $w $l 6 [expr {$yinn - 0.15}]
+pcon [expr {[gx $x $l 6] + $l / 2}] $yinn
+
+# TAIL bar between the rows, out to the tail mirror
+foreach i {0 1 3 5 6} {
+    col [dx $x $l $i] [expr {$y1 + $w - 0.1}] $yinn
+    col [dx $x $l $i] [expr {$y2 + 0.1}] $yinn
+}
+r m1 [expr {[dx $x $l 0] - 0.08}] [expr {$yinn - 0.15}] 14.08 [expr {$yinn + 0.15}]
+
+# drains: the lower row straight down, the upper row on Metal3 over it
+col [dx $x $l 2] [expr {$y1 + 0.1}] 14.55
+via1 [dx $x $l 2] 14.55
+col [dx $x $l 4] [expr {$y1 + 0.1}] 15.25
+via1 [dx $x $l 4] 15.25
+stack [dx $x $l 2] [expr {$y2 + 0.4}]
+stack [dx $x $l 4] [expr {$y2 + 0.4}]
+riser [dx $x $l 2] 15.25 [expr {$y2 + 0.4}]
+riser [dx $x $l 4] 14.55 [expr {$y2 + 0.4}]
+via2 [dx $x $l 2] 15.25
+via2 [dx $x $l 4] 14.55
+
+# tail mirror MB, MT: IBN [MB] VSSA [MT] TAIL [MT] VSSA [MB] IBN, one gate bar at IBN
+set x 9.0; set y 20.6; set w 2.0; set l 2.0
+strip ndiff ndc $x $y $w $l 4
+foreach i {1 2 3 4} { stretch $x $y $w $l $i [expr {$y - 0.18}] }
+r poly [expr {[dx $x $l 0] - 0.15}] [expr {$y - 0.48}] [expr {[gx $x $l 4] + $l}] [expr {$y - 0.18}]
+pcon [dx $x $l 0] [expr {$y - 0.33}]
+foreach i {1 3} { col [dx $x $l $i] [expr {$y + $w - 0.1}] [expr {$height - 0.4}] }
+foreach i {0 4} { col [dx $x $l $i] [expr {$y + 0.1}] 19.8; via1 [dx $x $l $i] 19.8 }
+col [dx $x $l 2] [expr {$y + 0.1}] $yinn
+bus 19.8 [dx $x $l 0] $width
 
 # ports, on metal at the cell edge
 proc pin {name layer x0 y0 x1 y1} {
@@ -222,14 +322,14 @@ proc pin {name layer x0 y0 x1 y1} {
     label $name c $layer
     port make
 }
-pin VDDA m1 0 20.0 0.8 20.8
-pin VSSA m1 0 0 0.8 0.8
-pin INP m2 0 11.0 0.4 11.3
-pin INN m2 0 6.52 0.4 6.82
-pin RST m1 24.6 1.54 $width 1.8
-pin OUTP m2 24.6 18.6 $width 18.9
-pin OUTN m2 24.6 19.3 $width 19.6
-pin IBN m2 0 5.0 0.4 5.3
+pin VDDA m1 19.6 7.75 $width 8.55
+pin VSSA m1 0 0 0.8 0.5
+pin INP m2 0 [expr {$yinp2 - 0.15}] 0.4 [expr {$yinp2 + 0.15}]
+pin INN m2 0 [expr {$yinn - 0.15}] 0.4 [expr {$yinn + 0.15}]
+pin RST m2 0 0.1 0.4 0.4
+pin OUTP m2 19.6 7.15 $width 7.45
+pin OUTN m2 19.6 8.95 $width 9.25
+pin IBN m2 19.6 19.65 $width 19.95
 
 select top cell
 drc on
@@ -238,4 +338,5 @@ drc catchup
 puts "Magic DRC count: [drc listall count total]"
 file mkdir build/layout
 gds write build/layout/comparator.gds
+lef write build/layout/comparator.lef
 quit -noprompt
