@@ -141,14 +141,14 @@ r poly [gx $x1 $l 1] 0.72 [expr {[gx $x2 $l 1] + $l}] 1.02
 col [dx $x1 $l 0] 0.25 [expr {$y + 0.1}]
 col [dx $x2 $l 1] 0.25 [expr {$y + 0.1}]
 
-# RST reaches both gates from two contacts, one under each output
-# and leaves over the VSSA rail on the left, away from the output buses
+# RST reaches both gates from two contacts, one under each output, and
+# leaves down the middle, so that it crosses OUTP and OUTN alike
 foreach xr [list [expr {$xc - 0.7}] [expr {$xc + 0.7}]] {
     pcon $xr 0.87
     via1 $xr 0.87
-    r m2 [expr {$xr - 0.15}] 0.25 [expr {$xr + 0.15}] 0.87
 }
-bus 0.25 0 [expr {$xc + 0.85}]
+bus 0.87 [expr {$xc - 1.2}] [expr {$xc + 1.2}]
+r m2 [expr {$xc - 0.15}] 0 [expr {$xc + 0.15}] 0.87
 
 # latch ML1, ML2 with a dummy at each end:
 # VSSA [dummy] VSSA [ML1] OUTP [ML1] VSSA [ML2] OUTN [ML2] VSSA [dummy] VSSA
@@ -175,12 +175,13 @@ r m2 [expr {$xn - 0.2}] $ystack [expr {$xn + 0.2}] 5.5
 col $xc [expr {$y + 0.9}] $ystack
 stack $xc $ystack
 
-# PMOS well with two VDDA rails and their well ties
+# PMOS well with two VDDA rails and their well ties; the upper rail is
+# narrower to keep it off the upper OUTP bus
 r nwell 0.8 5.0 19.4 14.0
-foreach y0 {7.75 11.3} {
-    r m1 0.6 $y0 $width [expr {$y0 + 0.8}]
-    r nsd 1.2 [expr {$y0 + 0.2}] 19.1 [expr {$y0 + 0.6}]
-    r nsc 1.32 [expr {$y0 + 0.32}] 18.98 [expr {$y0 + 0.48}]
+foreach {y0 y1} {7.75 8.55 11.5 12.1} {
+    r m1 0.6 $y0 $width $y1
+    r nsd 1.2 [expr {$y0 + 0.1}] 19.1 [expr {$y1 - 0.1}]
+    r nsc 1.32 [expr {$y0 + 0.22}] 18.98 [expr {$y1 - 0.22}]
 }
 r m1 19.6 7.75 $width 12.1
 
@@ -212,21 +213,27 @@ foreach i {0 1 3 5 7 9 10} {
 }
 
 # output buses: OUTN under the lower row and over the middle rail, OUTP over
-# each row; the long pair runs out to the pins on either side of the rail
-bus 5.5 [dx $x $l 4] [dx $x $l 6]
-bus 7.3 [dx $x $l 2] $width
-bus 9.1 [dx $x $l 2] $width
+# each row. The lower OUTN bus reaches one pitch past its drains at each end,
+# which balances the upper rail and diode bar beside the upper OUTP bus and
+# takes the offset of the extracted cell at typ from +0.38 mV to 0.
+bus 5.5 [expr {[dx $x $l 4] - 1.4}] [expr {[dx $x $l 6] + 1.4}]
+bus 7.3 [dx $x $l 2] [dx $x $l 8]
+bus 9.1 [dx $x $l 2] [dx $x $l 8]
 bus 10.9 [dx $x $l 4] [dx $x $l 6]
+
 # OUTP and OUTN rise side by side over the same crossings, each taking its
-# own two buses, with a VSSA riser between them. Equal lengths keep the two
-# latch nodes equal, since a 3 % difference acts like 1 mV of input.
-foreach xo [list $xp $xc $xn] { riser $xo [expr {$ystack - 0.15}] 11.05 }
+# own two buses, with a VSSA riser between them. They carry on down to the
+# pins. Equal lengths keep the two latch nodes equal, since a 3 % difference
+# acts like 1 mV of input.
+riser $xp 0 11.05
+riser $xn 0 11.05
+riser $xc 1.3 11.05
 via2 $xp 7.3
 via2 $xp 10.9
 via2 $xn 5.5
 via2 $xn 9.1
 
-# VSSA shield over the middle rail, between the long OUTP and OUTN runs
+# VSSA shield over the middle rail, between the long OUTP and OUTN buses
 bus 8.2 0.2 19.4
 via1 0.2 8.2
 
@@ -246,16 +253,13 @@ foreach i {3 7 11 12} { col [dx $x $l $i] [expr {$y + 0.25}] 15.25; via1 [dx $x 
 bus 14.55 $xdp [dx $x $l 9]
 bus 15.25 3.3 $xdn
 
-# DP down the left edge and DN down the right edge to every gate bar; the
-# lower DN bar takes a step down, clear of the OUTP bus
+# DP down the left edge and DN down the right edge to every gate bar
 foreach ybar $dpbars { stack $xdp $ybar }
+foreach ybar $dnbars { stack $xdn $ybar }
 via2 $xdp 14.55
-riser $xdp [lindex $dpbars 0] 14.55
-col $xdn 6.6 [lindex $dnbars 0]
-stack $xdn 6.6
-foreach ybar [lrange $dnbars 1 end] { stack $xdn $ybar }
 via2 $xdn 15.25
-riser $xdn 6.6 15.25
+riser $xdp [lindex $dpbars 0] 14.55
+riser $xdn [lindex $dnbars 0] 15.25
 
 # input pair, common centroid in two rows, a dummy at each end of each row:
 # TAIL [dummy] TAIL [M1] DP [M1] TAIL [M2] DN [M2] TAIL [dummy] TAIL, lower row
@@ -316,7 +320,7 @@ foreach i {0 4} { col [dx $x $l $i] [expr {$y + 0.1}] 19.8; via1 [dx $x $l $i] 1
 col [dx $x $l 2] [expr {$y + 0.1}] $yinn
 bus 19.8 [dx $x $l 0] $width
 
-# ports, on metal at the cell edge
+# ports, on metal at the cell edge; OUTP, OUTN and RST leave at the bottom
 proc pin {name layer x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $layer
@@ -326,9 +330,9 @@ pin VDDA m1 19.6 7.75 $width 8.55
 pin VSSA m1 0 0 0.8 0.5
 pin INP m2 0 [expr {$yinp2 - 0.15}] 0.4 [expr {$yinp2 + 0.15}]
 pin INN m2 0 [expr {$yinn - 0.15}] 0.4 [expr {$yinn + 0.15}]
-pin RST m2 0 0.1 0.4 0.4
-pin OUTP m2 19.6 7.15 $width 7.45
-pin OUTN m2 19.6 8.95 $width 9.25
+pin RST m2 [expr {$xc - 0.15}] 0 [expr {$xc + 0.15}] 0.3
+pin OUTP m3 [expr {$xp - 0.15}] 0 [expr {$xp + 0.15}] 0.3
+pin OUTN m3 [expr {$xn - 0.15}] 0 [expr {$xn + 0.15}] 0.3
 pin IBN m2 19.6 19.65 $width 19.95
 
 select top cell
