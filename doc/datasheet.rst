@@ -252,18 +252,24 @@ Blocks
      - Typ
      - Max
      - Bench, netlist
-   * - Comparator decision time at 1 mV
+   * - Comparator decision time at 1 mV, worse direction
      - at most 20 ns at slow and slow_cold (stretch 10 ns)
-     - 6.68 ns (slow_cold)
-     - 6.80 ns (typ)
-     - 6.99 ns (slow)
+     - 5.29 ns (slow_cold)
+     - 5.33 ns (typ)
+     - 5.56 ns (fast)
      - comparator_delay, extracted; typ and fast from ``signoff sim``
+   * - Comparator decision time, BIT rising and falling
+     -
+     - 4.98 and 5.29 ns (slow_cold)
+     - 5.10 and 5.33 ns (typ)
+     - 5.41 and 5.56 ns (fast)
+     - comparator_delay, extracted
    * - Comparator offset, sigma of 30 samples
      - at most 8 mV
-     -
-     - 2.43 mV (typ)
-     -
-     - comparator_offset, extracted, typ only
+     - 2.24 mV (slow_cold, fast)
+     - 2.26 mV (typ)
+     - 2.31 mV (slow)
+     - comparator_offset, extracted, from ``signoff sim``
    * - Second OTA phase margin
      - at least 45 deg
      - 74.4 (fast)
@@ -688,9 +694,9 @@ time, from RST falling to OUTP at VDDA/2, at several input differences. It
 runs at typ on the schematic and on the extracted comparator
 (``make comparator-sweep``). The time falls as 1/Idc, and a tenfold larger
 input saves only a constant. At 1 mV and 4.11 uA of Idc the schematic decides
-in 3.08 ns and the extracted cell in 4.73 ns. The dotted lines are the
+in 3.08 ns and the extracted cell in 3.94 ns. The dotted lines are the
 prediction from the latch's three transient phases with each run's own latch
-capacitance (11.6 fF schematic, 15.5 fF extracted). The decision time of the
+capacitance (11.6 fF schematic, 15.7 fF extracted). The decision time of the
 rows, to BIT behind the decision logic, is in the Blocks table.
 
 .. image:: comparator_sweep.png
@@ -782,7 +788,7 @@ Area
      - Area
      - Source
    * - comparator
-     - 530 um2 (25.0 um by 21.2 um)
+     - 486 um2 (20.0 um by 24.3 um)
      - drawn layout (comparator.area_um2, signoff/comparator.toml)
    * - test-mode logic
      - 3,972 um2 of standard cells in a block of 120 um by 120 um

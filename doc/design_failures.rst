@@ -49,10 +49,25 @@ Schematic picture lost its wires
    ImageMagick. rsvg-convert renders it completely.
 
 Extracted comparator slower than the schematic
-   The drawn comparator decides in 6.99 ns at slow in comparator_delay,
-   against 4.35 ns on the schematic without wire loads. The
-   latch outputs carry 9.0 and 9.6 fF of wiring, about 5.1 fF of it coupling
-   between OUTP and OUTN. The layout fix is open (design review, G5).
+   The first drawn comparator decided in 6.99 ns at slow in comparator_delay,
+   against 4.35 ns on the schematic without wire loads, and 6.06 ns in the
+   other direction. Its latch outputs carried 9.0 and 9.6 fF of wiring, about
+   5.1 fF of it coupling between long parallel OUTP and OUTN runs, which
+   regeneration sees twice, and OUTP sat on both end diffusions of the latch.
+   The redrawn cell puts the latch under the mirror outputs, keeps the outputs
+   1.5 um apart with VSSA between them (0.82 fF of coupling) and gives each
+   output one shared diffusion. It decides in 5.09 and 5.42 ns at slow.
+
+Redrawn comparator lost the +1 mV decision
+   The first redraw decided +1 mV low at slow and slow_cold, so
+   comparator_delay printed no figure (at 3 mV it decided in 4.8 ns). OUTP
+   rose 6 um on Metal3 and OUTN 3.6 um, and RST ran past the OUTP pin run, so
+   OUTP carried about 0.45 fF more to ground and RST pulled it down harder
+   when the reset opened. With 1 mV of input the differential current is 3 %
+   of Idc, so a 3 % difference in node capacitance is worth about 1 mV of
+   offset. The outputs now rise side by side to the same height, RST leaves
+   between them, and the lower OUTN bus is one pitch longer at each end,
+   which brings the nominal offset of the extracted cell to -0.01 mV.
 
 Sweep plot showed the wrong netlist
    Once the comparator had its layout key, ``make comparator-sweep``

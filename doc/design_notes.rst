@@ -981,21 +981,21 @@ The slow column uses the gm/I of the slow corner (15.4 /V latch, 24.8 /V pair). 
      - Extracted
    * - C a latch node (cap_ff)
      - 11.6 fF
-     - 15.5 fF
+     - 15.7 fF
    * - Idc at 5 uA of IBN
      - 4.11 uA
      - 4.11 uA
    * - decision at 1 mV, to OUTP at VDDA/2
      - 3.08 ns (predicted 3.00)
-     - 4.73 ns (predicted 4.03)
+     - 3.94 ns (predicted 4.07)
    * - Idc from 1.17 to 14.9 uA, 1 mV
      - 10.79 to 0.86 ns
-     - 16.49 to 1.35 ns
+     - 13.87 to 1.10 ns
    * - 0.1, 1, 10 and 100 mV at 5 uA
      - 3.75, 3.08, 2.32, 1.30 ns
-     - 5.21, 4.73, 3.59, 1.98 ns
+     - 4.77, 3.94, 2.97, 1.66 ns
 
-Both netlists lie on straight lines through the origin of 1/Idc. On the schematic the prediction is within 5 % over the whole bias range. On the extracted cell it is 14 to 18 % low, because C is taken from the first rise of OUTP, while in regeneration the latch sees the 5.1 fF between OUTP and OUTN about twice. A decade less input costs 0.7 to 0.8 ns on the schematic and 0.5 to 1.1 ns extracted. At 100 mV the pair is saturated and both runs are faster than the prediction.
+Both netlists lie on straight lines through the origin of 1/Idc, and the prediction is within 5 % of the schematic and within 6 % of the extracted cell over the whole bias range. The plot uses C in every phase. A decade less input costs 0.7 to 0.8 ns on the schematic and 0.8 to 1.3 ns extracted. At 100 mV the pair is saturated and both runs are faster than the prediction. The phases of the extracted cell, with the coupling between its outputs, are worked out under Drawn comparator, Latch phases, below.
 
 A failed measure keeps its old value, so the bench sets every event to -1
 before it measures and checks each one before it prints a figure, and it
@@ -1030,7 +1030,7 @@ The offset is set by four pairs of devices, each referred to the input through t
      -
      - 4.2 mV
 
-comparator_offset over 30 mismatch samples at typ (netlist: schematic) gives a sigma of 3.18 mV, from -5.13 to +5.93 mV, against 8 mV. The estimate is 30 % above the measurement, which is about the uncertainty of a sigma from 30 samples. The latch is the largest term, so a larger latch is the first step if the extracted layout comes out worse.
+comparator_offset over 30 mismatch samples at typ (netlist: schematic) gives a sigma of 3.18 mV, from -5.13 to +5.93 mV, against 8 mV. The estimate is 30 % above the measurement, which is about the uncertainty of a sigma from 30 samples. The latch is the largest term, so a larger latch would be the first step if more margin were needed. The extracted cell gives 2.26 mV at typ (Drawn comparator, Offset, below).
 
 The bench finds the trip point of one sample by a 12-step binary search between -40 mV and +40 mV (20 uV resolution), each step one decision from a fresh operating point, and prints it with its sign. signoff keeps the sample's mismatch across the alterparam and reset of each step. The comparator outputs are loaded by 5 fF each in place of decision_logic, whose first, standard-cell version made every operating point 1.3 s long (18 s a sample). A sample now takes about 1 s.
 
@@ -1061,78 +1061,117 @@ carries the wiring and LVS refuses ideal elements.
 Layout
 ^^^^^^
 
-The cell is 25.0 um wide and 21.2 um high (530 um2, comparator.area_um2 from
-the lvs check). It is built in rows, from the bottom:
+The cell is 20.0 um wide and 24.3 um high (486 um2, comparator.area_um2 from
+the lvs check). The output stage sits at the bottom, the PMOS mirrors in one
+n-well above it and the input stage at the top:
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
+   * - Rows, from the bottom
      - Contents
    * - VSSA rail
-     - 0.8 um Metal1 over a p+ substrate tie strip along the whole width
-   * - NMOS, first row
-     - tail mirror MB, MT (W 2 um, L 2 um a finger), latch ML1, ML2 (1 um, 0.5 um), reset MR1, MR2 (0.5 um, 0.13 um)
-   * - NMOS, second row
-     - input pair M1, M2 (3 um, 0.5 um a finger) with a dummy at each end
-   * - NWell, first row
-     - diodes MPD1, MPD2 (0.5 um, 1 um a finger)
-   * - NWell, second row
-     - mirror outputs MPO1, MPO2 (0.5 um, 1 um a finger)
-   * - VDDA rail
-     - 0.8 um Metal1 over an n+ well tie strip
+     - 0.5 um Metal1 over a p+ substrate tie strip, joined to the top rail along the left edge
+   * - reset and latch
+     - MR1 under OUTP and MR2 under OUTN (W 0.5 um, L 0.13 um), the latch ML1, ML2 above them (W 1 um, L 0.5 um a finger)
+   * - n-well, lower mirror row
+     - MPO1, MPO2 (W 0.5 um, L 1 um a finger)
+   * - n-well, middle rail
+     - VDDA, 0.8 um Metal1 over an n+ well tie strip, with a VSSA shield on Metal2 along it
+   * - n-well, upper mirror row
+     - MPO1, MPO2
+   * - n-well, upper rail and diodes
+     - VDDA, 0.6 um, and the diodes MPD1, MPD2 (W 0.5 um, L 1 um a finger)
+   * - input stage
+     - the input pair M1, M2 (W 3 um, L 0.5 um a finger) in two rows, and the tail mirror MB, MT (W 2 um, L 2 um) beside it
+   * - VSSA rail
+     - as at the bottom
 
-Each group of devices is one active strip with shared diffusions, so a finger
-of one device sits beside a finger of its partner. The finger orders are:
+Each strip is one active area with shared diffusions:
 
 .. list-table::
    :header-rows: 1
 
    * - Strip
      - Order (diffusion [gate] diffusion ...)
-   * - input pair
-     - TAIL [dummy] TAIL [M1] DP [M1] TAIL [M2] DN [M2] TAIL [M2] DN [M2] TAIL [M1] DP [M1] TAIL [dummy] TAIL
+   * - latch
+     - VSSA [dummy] VSSA [ML1] OUTP [ML1] VSSA [ML2] OUTN [ML2] VSSA [dummy] VSSA
+   * - reset, two strips
+     - VSSA [MR1] OUTP and OUTN [MR2] VSSA
+   * - lower mirror row
+     - VDDA [dummy] VDDA [1] OUTP [1] VDDA [2] OUTN [2] VDDA [2] OUTN [2] VDDA [1] OUTP [1] VDDA [dummy] VDDA
+   * - upper mirror row
+     - the same with 1 and 2 exchanged
+   * - diodes
+     - DP [dummy] DP [1] VDDA [2] DN [2] VDDA [1] DP [1] VDDA [2] DN [2] VDDA [1] DP [1] VDDA [2] DN [dummy] DN
+   * - input pair, lower row
+     - TAIL [dummy] TAIL [M1] DP [M1] TAIL [M2] DN [M2] TAIL [dummy] TAIL
+   * - input pair, upper row
+     - TAIL [dummy] TAIL [M2] DN [M2] TAIL [M1] DP [M1] TAIL [dummy] TAIL
    * - tail mirror
      - IBN [MB] VSSA [MT] TAIL [MT] VSSA [MB] IBN
-   * - latch
-     - OUTP [ML1] VSSA [ML2] OUTN [ML2] VSSA [ML1] OUTP
-   * - reset
-     - OUTP [MR1] VSSA [MR2] OUTN
-   * - diodes
-     - DP [1] VDDA [2] DN [2] VDDA [1] DP [1] VDDA [2] DN [2] VDDA [1] DP [1] VDDA [2] DN
-   * - mirror outputs
-     - pairs of fingers around each drain, in the order 1 2 2 1 1 2 2 1
 
-The input pair, the tail mirror, the latch and the mirror outputs are
-common-centroid in one dimension (ABBA). The diodes have five fingers each, so
-one finger of each shares no drain; their centroids lie 0.1 finger either side
-of the row's middle. The pair's two dummies have gate, source and drain on
-TAIL, so each is shorted and drops out of LVS. Gates of each device meet on a
-poly bar above or below the strip, with the partner's fingers stopped 0.18 um
-short of it (ML2's bar sits inside ML1's, so the cross-coupled gates never
-cross in poly).
+The input pair and the mirror outputs are common-centroid in two dimensions.
+Each row is ABBA and the second row swaps the two devices, so a gradient in
+either direction shifts both devices alike. The tail mirror is
+common-centroid along its row, and the diodes nearly so: with five fingers
+each, one finger of each shares no drain, and their centroids lie 0.1 finger
+either side of the row's middle. Every strip except the tail mirror and the
+reset ends in a dummy at each side. A dummy has gate, source and drain on one
+net (TAIL in the pair, VDDA in the mirror outputs, VSSA in the latch, the end
+finger's drain in the diodes), so it is shorted and drops out of LVS.
 
-Routing uses Metal1 for the vertical straps over the diffusion contacts,
-Metal2 for the horizontal buses between rows and Metal3 for four risers: DP
-and DN up to the output row's gate bars, and OUTP and OUTN from the output row
-down to the latch. The input pair's DP and DN straps and the diodes' drain
-straps land on the same two buses, and the diodes' DN straps sit on top of the
-pair's. The only Metal1 lines wider than 0.3 um are the two rails, and they
-keep 0.4 um or more from other Metal1. Metal2 and Metal3 lines are 0.3 um wide,
-and the 0.4 um via2 pads are shorter than the 1 um run at which the wide-line
-rule starts, so the wide-line spacing rules are met with room. The farthest n+
-area outside the well (the top of the input pair, 10 um up) lies 9.4 um from
-the substrate tie strip, against 20 um for LU.b.
+The latch gives each output the diffusion shared by its own two fingers, so
+OUTP and OUTN see the same drain area. The price is that the latch is not
+interdigitated, and the centroids of ML1 and ML2 lie 1.8 um apart. At this
+size the random mismatch of the latch (5.5 mV for the pair of devices) is far
+larger than any gradient over 1.8 um.
 
-Every port is labelled on metal in the top cell: VDDA and VSSA on their
-rails, INP, INN and IBN on Metal2 at the left edge, OUTP and OUTN on Metal2 and
-RST on Metal1 at the right edge.
+The latch and the reset sit directly under the mirror outputs. OUTP runs as one
+Metal1 strap from its reset drain through its latch drain, and then on a
+Metal3 riser over both mirror rows. OUTN does the same 1.8 um to the right,
+with a VSSA riser between the two. Each mirror row takes OUTN on a Metal2 bus
+under it and OUTP on one above it, so OUTP has the buses over the two rows
+and OUTN the bus under the lower row and the one over the middle rail. The two
+8.4 um buses lie on either side of the middle rail, with the VSSA shield
+between them. Wires of OUTP and OUTN keep at least 1.5 um apart (1.4 um at
+via pads). The risers cross all four buses alike, and they carry on down to
+the OUTP and OUTN pins at the bottom edge. RST reaches the two reset gates
+through two contacts, one under each output, and leaves down the middle.
 
-The script contains only the cell's own coordinates and a few drawing aids
-(a rectangle, a via, a poly contact, a contacted strip). It is run from the
-project root with Magic in batch and writes build/layout/comparator.gds.
-layout/render.py draws doc/comparator_layout.png from that GDS with the kit's
-layer colours.
+The outputs are routed alike because the latch turns a difference in their
+capacitance into offset. Both outputs charge at Idc/C out of reset, and 1 mV
+of input gives only 3 % of differential current (Idiff/Idc = 2 tanh((gm/I)pair
+Vin/2)), so 3 % more capacitance on one side acts like about 1 mV against it.
+The lower OUTN bus reaches one pitch past its drains at each end, to balance
+the upper rail and the diode bar beside the upper OUTP bus. Its length was set
+with the nominal offset of the extracted cell at typ (the comparator_offset
+deck of the model bench, no mismatch), which went from +0.38 mV to -0.01 mV.
+
+DP runs down the left edge and DN down the right edge on Metal3, to the gate
+bars of the diodes and of both mirror rows. The diodes' drains and the lower
+pair row meet on two Metal2 buses, and the upper pair row reaches them on
+Metal3. The pair's INN fingers share one poly bar between the two rows, and
+its two INP bars meet in poly on the right of the pair.
+
+Metal1 is wider than 0.3 um only in the two supply networks (rails and edge
+straps), and the layout rule script finds their neighbours at 0.22 um or
+more. Metal2 is wider than 0.39 um only at the 0.4 um via pads, no piece
+longer than 1 um. The
+farthest n+ area outside the well (the bottom of the lower pair row) lies
+8.3 um from the top substrate tie strip, against 20 um for LU.b.
+
+Every port is labelled on metal in the top cell: VDDA on the middle rail at the
+right edge, VSSA on the bottom rail, INP and INN on Metal2 at the left edge,
+IBN on Metal2 at the right edge, OUTP and OUTN on Metal3 and RST on Metal2 at
+the bottom edge.
+
+The script contains only the cell's own coordinates and a few drawing aids (a
+rectangle, a via, a poly contact, a contacted strip, a gate bar and a shorted
+dummy). It is run from the project root with Magic in batch and writes
+build/layout/comparator.gds and, with Magic's lef write,
+build/layout/comparator.lef. layout/render.py draws doc/comparator_layout.png
+from that GDS with the kit's layer colours.
 
 Checks
 ^^^^^^
@@ -1147,115 +1186,306 @@ Checks
    * - drc
      - no violation in the kit's KLayout deck (density and antenna rules not run)
    * - lvs
-     - 12 devices and 8 ports match (44 extracted fingers merged, the 2 shorted dummies dropped)
+     - 12 devices and 8 ports match (56 extracted fingers, the 12 shorted dummies dropped)
+   * - lef
+     - 8 pins, 20 by 24.3 um, no metal outside a PIN or OBS
    * - pex
-     - 45.6 fF of wiring capacitance, capacitance only
+     - 47.8 fF of wiring capacitance, capacitance only
    * - spec, decision_time
-     - 6.13 ns at slow, 5.75 ns at slow_cold, at most 20 ns (comparator_delay, extracted)
+     - 4.69 ns at slow, 4.54 ns at slow_cold, at most 20 ns (comparator_delay, extracted)
    * - faults
      - open_outp_via caught by lvs
 
-The planted fault (tests/faults/open_outp_via.patch) leaves out the via2 at the
-foot of the OUTP riser, a slip that is easy to make in a via stack. LVS then
-finds the latch side of OUTP as a separate net (12 nets in the layout against
-11).
+The planted fault (tests/faults/open_outp_via.patch) leaves out the via2 that
+joins the OUTP riser to the OUTP bus over the lower mirror row, a slip that is
+easy to make in a list of vias. LVS then finds that row's OUTP drains as a
+separate net (12 nets in the layout against 11).
 
 Extracted capacitance
 ^^^^^^^^^^^^^^^^^^^^^
 
 Wiring capacitance per node, summed over all coupling and ground capacitors of
-the extracted netlist (pex, no junctions, which both netlists give through the
-device models):
+the extracted netlist (build/extracted/comparator.spice from ``signoff extract
+signoff/comparator.toml comparator``). Junctions are not in it, since both
+netlists give them through the device models.
 
 .. list-table::
    :header-rows: 1
 
    * - Node
      - Extracted
-     - Schematic estimate
      - Largest parts
-   * - DP
-     - 13.1 fF
-     - none
-     - 5.4 fF to VDDA, 4.3 fF to DN
-   * - DN
-     - 12.1 fF
-     - none
-     - 5.3 fF to VDDA, 4.3 fF to DP
-   * - TAIL
-     - 5.1 fF
-     - none
-     -
+     - Previous layout
    * - OUTP
-     - 9.0 fF
-     - 3 fF
-     - 5.1 fF to OUTN, 1.7 fF to VSSA
+     - 5.22 fF
+     - 2.68 fF to VSSA, 0.98 fF to VDDA, 0.82 fF to OUTN, 0.63 fF to DP and DN
+     - 9.0 fF, 5.1 fF of it to OUTN
    * - OUTN
+     - 5.32 fF
+     - 2.76 fF to VSSA, 0.94 fF to VDDA, 0.82 fF to OUTP, 0.70 fF to DP and DN
      - 9.6 fF
-     - 3 fF
-     - 5.1 fF to OUTP, 2.4 fF to VSSA
+   * - DP
+     - 14.3 fF
+     - 6.9 fF to VDDA, 3.6 fF to DN
+     - 13.1 fF
+   * - DN
+     - 14.2 fF
+     - 6.1 fF to VDDA, 3.6 fF to DP
+     - 12.1 fF
+   * - TAIL
+     - 5.7 fF
+     - 2.3 fF to VSSA
+     - 5.1 fF
 
-The 3 fF estimate was three times too low for the latch outputs. Most of the
-excess is coupling between OUTP and OUTN, which a latch sees about twice in
-the differential mode. It comes from the two parallel output buses over the
-mirror row and the two parallel risers, each pair 0.4 to 0.5 um apart, and
-from the latch's own straps crossing its gate bars. DP and DN each carry about
-12 fF, half of it the long straps and buses shared with the diode row.
+The coupling between the outputs fell from 5.1 to 0.82 fF. Their capacitance
+to ground rose a little (4.4 and 4.5 fF against 3.9 and 4.5 fF), mostly from
+the shields and the risers that now reach the bottom edge. DP and DN settle
+during P2, long before the reset is released, so their wiring does not enter
+the decision time.
+
+Latch phases
+^^^^^^^^^^^^
+
+The latch nodes OUTP and OUTN are the only nodes that move during a decision.
+In the first two phases (charging out of reset, and the rise to the diode
+level) both move together, so the OUTP to OUTN coupling carries no current and
+the node capacitance is C, the cap_ff that comparator_sweep reads from the
+first rise of OUTP. In regeneration the two move apart and the coupling counts
+twice (Miller), so that phase sees C + 2 Cc. The schematic has no wiring, so
+its latch nodes see C in every phase. The times use the formulas of the sizing
+section above (1 mV, Idc at 5 uA of IBN).
+
+.. list-table:: comparator_sweep, 1 mV
+   :header-rows: 1
+
+   * - Quantity
+     - Schematic, typ
+     - Extracted, typ
+     - Schematic, slow
+     - Extracted, slow
+   * - C, phases one and two and the slew (cap_ff)
+     - 11.6 fF
+     - 15.7 fF
+     - 11.6 fF
+     - 16.0 fF
+   * - Cc between OUTP and OUTN (extracted netlist)
+     - 0
+     - 0.82 fF
+     - 0
+     - 0.82 fF
+   * - C + 2 Cc, regeneration
+     - 11.6 fF
+     - 17.4 fF
+     - 11.6 fF
+     - 17.6 fF
+   * - Idc
+     - 4.11 uA
+     - 4.11 uA
+     - 4.00 uA
+     - 4.00 uA
+   * - Vd (latch_common_v)
+     - 0.323 V
+     - 0.321 V
+     - 0.341 V
+     - 0.339 V
+   * - C/gm, regeneration
+     - 0.157 ns
+     - 0.236 ns
+     - 0.189 ns
+     - 0.286 ns
+   * - t1 + t2 + t3 + t4
+     - 0.59 + 0.96 + 0.67 + 0.78 ns
+     - 0.80 + 1.30 + 1.00 + 1.06 ns
+     - 0.61 + 1.18 + 0.83 + 0.75 ns
+     - 0.84 + 1.62 + 1.26 + 1.04 ns
+   * - predicted, to OUTP at VDDA/2
+     - 3.00 ns
+     - 4.17 ns
+     - 3.38 ns
+     - 4.76 ns
+   * - simulated
+     - 3.08 ns
+     - 3.94 ns
+     - 2.83 ns
+     - 3.71 ns
+
+At typ the prediction is 3 % low on the schematic and 6 % high on the
+extracted cell. At slow it is 19 and 28 % high, as on the schematic before
+(the slow corner's gm/I from a single device overstates C/gm). The doubled
+coupling now adds 0.10 ns to regeneration at typ. On the previous layout, C +
+2 Cc was 25.7 fF, and with it the prediction for that cell becomes 4.61 ns
+against the 4.73 ns it simulated, where C alone gave 4.03 ns. The coupling
+was therefore most of what the previous layout cost.
 
 Decision time
 ^^^^^^^^^^^^^
 
-comparator_delay in signoff/comparator.toml runs
-benches/comparator_delay_alone.sp. It has the same stimulus and the same
-definition as benches/comparator_delay.sp (RST falling through VDDA/2 to BIT
-crossing VDDA/2, worst of the +1 mV and -1 mV decisions, each after 0.8 V of
-the other sign), but BIT comes from the threshold inverters and the NAND latch
-of decision_logic, copied device for device from its netlist, with 2 fF on BIT
-for the master latch's pass gate. The rest of decision_logic is left out.
+comparator_delay (signoff/jacmod.toml) measures from RST falling through
+VDDA/2 to BIT crossing VDDA/2 behind decision_logic. It prints both
+directions, decision_up_ns (BIT rising, the +1 mV decision after -0.8 V) and
+decision_down_ns (BIT falling, the -1 mV decision after +0.8 V), and
+decision_ns, the worse of the two, which the row judges. comparator_delay in
+signoff/comparator.toml runs benches/comparator_delay_alone.sp, with the same
+stimulus and definition but only the threshold inverters and the NAND latch of
+decision_logic, copied device for device, and 2 fF on BIT.
 
-.. list-table:: decision_ns
+.. list-table:: decision time at 1 mV, BIT rising / falling
    :header-rows: 1
 
    * - Bench (configuration)
-     - Corner
-     - Schematic, no wire loads
-     - Extracted
-   * - comparator_delay_alone (comparator)
+     - Netlist
      - typ
-     - 3.83 ns
-     - 6.08 ns
-   * - comparator_delay_alone (comparator)
      - slow
-     - 3.77 ns
-     - 6.13 ns
-   * - comparator_delay_alone (comparator)
      - slow_cold
-     - 3.65 ns
-     - 5.75 ns
-   * - comparator_delay, with decision_logic (jacmod)
+     - fast
+   * - comparator_delay (jacmod)
+     - schematic
+     - 4.10 / 4.30 ns
+     - 4.05 / 4.35 ns
+     - 3.96 / 4.25 ns
+     - 4.41 / 4.55 ns
+   * - comparator_delay (jacmod)
+     - extracted
+     - 5.10 / 5.33 ns
+     - 5.09 / 5.42 ns
+     - 4.98 / 5.29 ns
+     - 5.41 / 5.56 ns
+   * - comparator_delay_alone (comparator)
+     - schematic
+     - 3.78 / 3.83 ns
+     - 3.68 / 3.77 ns
+     - 3.55 / 3.65 ns
+     - 3.69 / 3.69 ns
+   * - comparator_delay_alone (comparator)
+     - extracted
+     - 4.59 / 4.67 ns
+     - 4.57 / 4.69 ns
+     - 4.42 / 4.54 ns
+     - 4.52 / 4.30 ns
+
+In the jacmod runs decision_logic is its schematic with wire loads, and DOUT and
+BIT show no glitch. The extracted cell decides in 5.42 ns at slow and 5.29 ns
+at slow_cold, and its two directions lie within 6.5 % of each other at every
+corner. As on the schematic, BIT falls a little later than it rises.
+
+Layout attempts
+^^^^^^^^^^^^^^^
+
+The previous layout (25.0 by 21.2 um) had the latch at the bottom right and
+the pins at the top right, OUTP and OUTN on parallel 0.4 um spaced buses and
+risers, and OUTP on both end diffusions of the latch. It decided in 6.06 /
+6.99 ns at slow and 5.87 / 6.68 ns at slow_cold (comparator_delay, BIT rising
+/ falling). The redraw went through these steps, each run with comparator_delay
+of signoff/jacmod.toml on the extracted cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
      - slow
-     - 4.35 ns
-     - 6.99 ns
+     - slow_cold
+   * - 1
+     - Today's floor plan. OUTP rose 6 um on Metal3 from the latch and OUTN 3.6 um from its lower bus, the output buses ran out 14 um to pins at the right edge, and RST ran out to the right. Wiring 4.7 fF on OUTP and 4.3 fF on OUTN, 1.2 fF between them.
+     - +1 mV decided low, no figure (4.81 / 4.62 ns at 3 mV)
+     - +1 mV decided low, no figure
+   * - 2
+     - Equal risers with a VSSA riser between them, VSSA shield over the middle rail
+     - 5.88 / 5.17 ns
+     - 5.32 / 5.17 ns
+   * - 3
+     - RST out over the VSSA rail, the reset strips lowered 0.3 um
+     - 5.50 / 5.24 ns
+     - 5.20 / 5.21 ns
+   * - 4
+     - Upper VDDA rail narrowed to keep off the upper OUTP bus
+     - 5.37 / 5.27 ns
+     - 5.14 / 5.23 ns
+   * - 5
+     - Pins on the risers at the bottom edge in place of the 14 um runs, RST down the middle, lower OUTN bus lengthened to a nominal offset of 0
+     - 5.09 / 5.42 ns
+     - 4.98 / 5.29 ns
 
-In the jacmod run decision_logic is its schematic with wire loads, and the
-comparator is extracted. DOUT and BIT show no glitch in either run. The extracted comparator is about 60 % slower than the bare
-schematic. The increase comes mostly from the latch nodes, which carry 6 fF
-more wiring than estimated, close to half of it as coupling between OUTP and
-OUTN. It keeps 13 ns of margin to the 20 ns row and 3 ns to
-the 10 ns stretch row. Cutting the OUTP to OUTN coupling (wider spacing of the
-output buses and risers) is the first step if more margin is needed.
+Attempts 1 to 4 show the offset at work: the up decision, which OUTP must win,
+was the slow one while OUTP carried more capacitance. The design failures
+(doc/design_failures.rst) keep the first attempt.
 
-comparator_offset over the 30 mismatch samples at typ, with the extracted
-comparator, gives a sigma of 2.43 mV (-4.38 to
-+4.56 mV), against 3.18 mV on the schematic and 8 mV allowed. The two runs do
-not draw the same mismatch, because the extracted netlist has one device a
-finger.
+Offset
+^^^^^^
+
+comparator_offset over 30 mismatch samples on the extracted cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma
+     - Range
+   * - typ
+     - 2.26 mV
+     - -3.37 to +5.99 mV
+   * - slow
+     - 2.31 mV
+     - -3.41 to +6.16 mV
+   * - slow_cold
+     - 2.24 mV
+     - -3.27 to +6.03 mV
+   * - fast
+     - 2.24 mV
+     - -3.33 to +5.87 mV
+
+The limit is 8 mV. The previous layout gave 2.43 mV at typ and the schematic
+3.18 mV. The netlists do not draw the same mismatch, because each finger of
+the extracted netlist is its own device.
+
+Model
+^^^^^
+
+The model bench lists the comparator among its cells, and signoff/jacmod.toml
+gives the comparator its layout, so $SIGNOFF_NETLIST holds the extracted cell
+("comparator, extracted by Magic" in the run's cells.spice). At typ the fit
+reads comparator_decision_ns = 4.03 ns, comparator_tau_ns = 0.429 ns and
+comparator_offset_mv = -0.01 mV from it (4.83 ns, 0.503 ns and -0.50 mV with
+the previous layout). The model runs with this layout at the four corners
+(``signoff sim signoff/jacmod.toml model --corner C``) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - slow_cold
+     - fast
+   * - comparator_decision_ns
+     - 4.03
+     - 3.87
+     - 3.46
+     - 4.28
+   * - comparator_tau_ns
+     - 0.429
+     - 0.473
+     - 0.384
+     - 0.413
+   * - comparator_offset_mv
+     - -0.01
+     - -0.03
+     - -0.01
+     - -0.01
+   * - sndr_db (8 seeds)
+     - 86.12
+     - 85.18
+     - 86.87
+     - 86.83
+
+The table of the model section (Real-number model, Results) was made with the
+previous layout; its SNDR figures differ from these by 0.03 dB or less.
 
 Every bench of signoff/jacmod.toml and crossings/crossings.toml that holds
-the comparator runs its extracted netlist, because both give the comparator
-its layout: the whole-circuit benches, settling, comparator_delay,
-comparator_offset, comparator_sweep and the model's block runs.
-``make comparator-sweep`` runs comparator_sweep on both netlists.
+the comparator runs its extracted netlist: the whole-circuit benches,
+settling, comparator_delay, comparator_offset, comparator_sweep and the
+model's block runs. ``make comparator-sweep`` runs comparator_sweep on both
+netlists.
 
 Results
 ~~~~~~~
@@ -1400,34 +1630,35 @@ of SIN or SINB just before P1D rises or just before it falls.
      - bit_glitches
      - latch_common_v
    * - typ
-     - 6.80
+     - 5.33
      - 4.30
      - 0
      - 0
-     - 0.33
+     - 0.32
    * - fast
-     - 6.94
+     - 5.56
      - 4.55
      - 0
      - 0
-     - 0.31
+     - 0.30
    * - slow
-     - 6.99
+     - 5.42
      - 4.35
      - 0
      - 0
-     - 0.35
+     - 0.34
    * - slow_cold
-     - 6.68
+     - 5.29
      - 4.25
      - 0
      - 0
-     - 0.41
+     - 0.39
 
 The schematic column has no wire load on the comparator, whose drawn
 schematic dropped its estimates, and 2 fF on every internal node of
-decision_logic with 3 fF on BIT. The extracted comparator adds about 2.5 ns,
-mostly the coupling between its two latch outputs (Drawn comparator, above).
+decision_logic with 3 fF on BIT. The extracted comparator adds about 1.0 ns,
+mostly the wiring capacitance of its latch nodes (Drawn comparator, above,
+which also gives both directions).
 
 The bench prints no figure unless BIT and DOUT read 0, 1, 1, 0 in the middle
 of the P2 phase of the four clocks, so a missing or stuck DOUT cannot pass as
@@ -2595,10 +2826,10 @@ benches as signoff/jacmod.toml.
      - 0
      - 0
    * - comparator_delay, decision_ns (at most 20 ns), DOUT glitches
-     - 6.79 ns, 0
-     - 7.02 ns, 0
-     - 6.99 ns, 0
-     - 6.94 ns, 0
+     - 5.29 ns, 0
+     - 5.58 ns, 0
+     - 5.42 ns, 0
+     - 5.56 ns, 0
    * - ota1_loop, gain (60 dB), phase margin (60 deg), common-mode (45 deg)
      - 65.9 dB, 67.3, 63.6
      - 76.1 dB, 74.3, 61.1
@@ -2809,12 +3040,12 @@ Result on the comparator
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 On ``build/layout/comparator.gds`` as drawn by ``layout/comparator.tcl``
-(one top cell, 25 by 21.2 um, database unit 1 nm), the script reports no
-violation and nothing undecided (LAYOUT RULES PASS). It compared 4 N+ areas
-against 1 substrate tie, the contacted strip along the lower edge. Metal1 has
-two wide parts (the 0.8 um supply rails), and no space below 0.22 um lies
-beside them. Metal2 has eight wide parts and no space below 0.24 um. The
-layout has no Metal4, Metal5 or TopMetal2. The script was not run on any
+(one top cell, 20.0 by 24.3 um, database unit 1 nm), the script reports no
+violation and nothing undecided (LAYOUT RULES PASS). It compared 6 N+ areas
+against 2 substrate ties, the contacted strips along the lower and upper
+edges. Metal1 is wider than 0.3 um only in the two supply networks (rails and
+edge straps), and Metal2 wider than 0.39 um only at the 0.4 um via pads and
+the 1 um link between two of them at the foot of the OUTN riser. The layout has no Metal4, Metal5 or TopMetal2. The script was not run on any
 other block, since none is drawn yet.
 
 Tests

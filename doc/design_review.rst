@@ -281,8 +281,10 @@ still open names its row in signoff/pending.
        or more apart with a VSSA shield, both outputs on shared inner
        diffusions, dummies on the latch and mirror strips; aim at 6 ns or
        less extracted at slow and slow_cold, directions within 10 %.
-     - Not done. signoff/pending, comparator_layout_speed. comparator_delay
-       at slow and slow_cold (comparator.toml) will cover it.
+     - comparator_delay (jacmod.toml) on the redrawn, extracted cell: 5.09 /
+       5.42 ns at slow and 4.98 / 5.29 ns at slow_cold (BIT rising /
+       falling), within 6.5 % at every corner; decision_time in
+       comparator.toml at slow and slow_cold.
    * - G6
      - The model bench runs 2^16 clocks and fills the in-band bins of 8 to
        31 Hz with the mean, so its SNDR reads about 1 dB high (83.6 dB at

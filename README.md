@@ -15,7 +15,7 @@ pole (gm - go)/C), so the decision time falls as 1/Idc of the latch and only
 logarithmically with the input. The sweep below is comparator_sweep at typ,
 run on the schematic and on the extracted comparator and drawn side by side
 by `make comparator-sweep`. At 1 mV and 4.1 uA of latch current the
-schematic decides in 3.08 ns and the extracted cell in 4.73 ns.
+schematic decides in 3.08 ns and the extracted cell in 3.94 ns.
 
 ![Decision time against 1/Idc and input](doc/comparator_sweep.png)
 
@@ -62,8 +62,8 @@ as met here stands in `signoff/pending` with its reason. The datasheet
 |---|---|---|---|---|---|---|
 | Ones density at +0.25 FS, 256 clocks | 0.605 to 0.645 | modulator | 0.625 (160 ones) | 0.621 (159 ones) | 0.625 (160 ones) | 0.625 (160 ones) |
 | Ones density at -0.5 FS, 256 clocks | 0.23 to 0.27 | modulator_negative | 0.250 (64 ones) | | | |
-| Comparator decision time at 1 mV | at most 20 ns (stretch 10 ns) | comparator_delay | 6.80 ns | 6.99 ns | 6.68 ns | 6.94 ns |
-| Comparator offset, sigma of 30 samples | at most 8 mV | comparator_offset | 2.43 mV | | | |
+| Comparator decision time at 1 mV, worse direction | at most 20 ns (stretch 10 ns) | comparator_delay | 5.33 ns | 5.42 ns | 5.29 ns | 5.56 ns |
+| Comparator offset, sigma of 30 samples | at most 8 mV | comparator_offset | 2.26 mV | 2.31 mV | 2.24 mV | 2.24 mV |
 | First OTA DC gain under integrator load | at least 60 dB | ota1_loop | 72.7 dB | 68.3 dB | 71.4 dB | 77.3 dB |
 | First OTA gain, summing nodes 0.80 to 0.87 V (own row) | at least 63 dB | ota1_loop | 72.3 dB | 67.9 dB | 71.0 dB | 76.9 dB |
 | First OTA phase margin | at least 60 deg | ota1_loop | 71.1 | 73.0 | 76.0 | 68.4 |
@@ -97,8 +97,9 @@ flow_density_rules, flow_no_lvs).
 
 The own rows over the summing-node range give the worst of 0.80, 0.825,
 0.85 and 0.87 V. The gain is lowest at 0.87 V and the common-mode margin at
-0.80 V. The comparator, second-OTA, decision-logic and flow figures come
-from runs of cells that did not change with the current ota1.
+0.80 V. The comparator rows come from the redrawn comparator layout. The
+second-OTA, decision-logic and flow figures come from runs of cells that did
+not change with the current ota1.
 
 Design benches without a row:
 
@@ -112,6 +113,8 @@ Design benches without a row:
 | ota1 DC gain at +/-0.40 V a side | 70.3 dB | 56.4 dB | 64.6 dB | 75.0 dB | ota1_swing |
 | Model SNDR of the worst of 8 seeds | 85.4 dB | 84.5 dB | 86.2 dB | 86.3 dB | model |
 | Model largest stable input | -1 dBFS | -1 dBFS | -1 dBFS | -1 dBFS | model |
+| Comparator decision time, BIT rising / falling (aim: within 10 %) | 5.10 / 5.33 ns | 5.09 / 5.42 ns | 4.98 / 5.29 ns | 5.41 / 5.56 ns | comparator_delay |
+| Comparator area as drawn | 486 um2 (20.0 x 24.3 um) | | | | lvs of comparator.toml |
 | Test-mode logic, standard-cell area | 3972 um2 | | | | flow |
 
 At the crossings of the specification's ranges (fast transistors hot at
