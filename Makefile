@@ -164,7 +164,7 @@ top-start: netlists layout
 
 # areas of the blocks not drawn yet, calibrated on the drawn comparator
 area-estimate: netlists
-	PYTHONPATH=python python3 -m jacmod.area_estimate --comparator-area 530
+	PYTHONPATH=python python3 -m jacmod.area_estimate --comparator-area 486
 
 clean:
 	rm -rf build

@@ -783,13 +783,13 @@ frame, about 0.60 ms.
 Area
 ----
 
-Only the comparator and the test-mode logic are laid out. Every other block
-is estimated from its schematic netlist (``make area-estimate``, run on the
-current netlists): the cap_cmim plate area times 1.3 for the plate
+The comparator, ota1 and the test-mode logic are laid out. Every other
+block is estimated from its schematic netlist (``make area-estimate``, run
+on the current netlists): the cap_cmim plate area times 1.3 for the plate
 enclosure and spacing, plus twice each transistor's gate area (W times L)
-and 37 um2 a transistor for contacts, spacing, wells and ties. The 37 um2
+and 33 um2 a transistor for contacts, spacing, wells and ties. The 33 um2
 is what the drawn comparator needs beyond twice its gate area (12 devices
-with 43.1 um2 of gate in 530 um2). Wiring between the analog blocks is
+with 43.1 um2 of gate in 486 um2). Wiring between the analog blocks is
 taken as 15 % of their area.
 
 .. list-table::
@@ -809,34 +809,41 @@ taken as 15 % of their area.
      - routed block from the flow bench: 3,972 um2 of placed standard
        cells (fill left out) in a core of 6,024 um2, inside the power ring
    * - four input units with Ci1
-     - 14,000, estimate
+     - 13,650, estimate
      - 7,950 um2 of cap_cmim, 96 transistors with 58.6 um2 of gate
    * - ota2
-     - 3,760, estimate
+     - 3,640, estimate
      - 1,568 um2 of cap_cmim, 32 transistors with 267 um2 of gate
    * - branch2 with Ci2
-     - 2,030, estimate
+     - 1,960, estimate
      - 986 um2 of cap_cmim, 20 transistors with 5.5 um2 of gate
    * - bias
-     - 700, estimate
+     - 670, estimate
      - 8 transistors with 200 um2 of gate
    * - phase_gen
-     - 1,920, estimate
+     - 1,740, estimate
      - 50 transistors with 36.7 um2 of gate
    * - decision_logic
-     - 3,980, estimate
+     - 3,590, estimate
      - 106 transistors with 29.6 um2 of gate
    * - wiring between analog blocks
-     - 4,040, estimate
-     - 15 % of the analog rows above, ota1 left out
-   * - total without ota1
-     - 45,400, estimate
+     - 6,650, estimate
+     - 15 % of the analog rows above
+   * - total
+     - 65,400, estimate
      - sum of the rows above
 
-The total is an estimate until the analog core is drawn, and it does not
-contain ota1 yet. The logic block counts with its routed outline, because it
+The total is an estimate until the rest of the analog core is drawn. The
+same method gives 13,350 um2 for ota1 against the 18,620 um2 it takes as
+drawn, because its layout keeps the Miller and CMFB capacitors beside the
+devices and its wide PMOS are split into fingers of at most 12.5 um (design
+notes, Drawn first OTA). The estimated rows may therefore be low by a
+similar share. The logic block counts with its routed outline, because it
 is delivered as routed. Its standard cells alone take 3,972 um2, so a
 denser placement beside the analog core would save most of the difference.
 
 .. image:: comparator_layout.png
    :alt: comparator layout
+
+.. image:: ota1_layout.png
+   :alt: ota1 layout
