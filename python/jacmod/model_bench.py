@@ -125,9 +125,24 @@ def environment(name):
     return value
 
 
+def absolute_includes(lines, folder):
+    """Point a deck's relative .include lines at the deck's own folder, since the copy runs elsewhere."""
+    out = []
+    for line in lines:
+        words = line.split(None, 1)
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = words[1].strip().strip('"')
+            if not path:
+                raise BenchError(f"an .include without a file: '{line}'")
+            if not Path(path).is_absolute():
+                line = f'.include "{(folder / path).resolve()}"'
+        out.append(line)
+    return out
+
+
 def run_deck(name, deck, folder, header, netlist):
     """Copy a block deck behind the corner's header and cells, run it, return its log."""
-    text = (ROOT / deck).read_text().split("\n")
+    text = absolute_includes((ROOT / deck).read_text().split("\n"), (ROOT / deck).parent)
     title, body = text[0], text[1:]
     run = folder / f"{name}.sp"
     run.write_text("\n".join([title, f'.include "{header}"', f'.include "{netlist}"'] + body))

@@ -344,3 +344,16 @@ def test_model_figures_on_known_records(tmp_path, monkeypatch):
     table = (tmp_path / "sndr_amplitude.txt").read_text().splitlines()
     assert table[0] == "level_dbfs sndr_db worst_seed_sndr_db"
     assert len(table) == 1 + len(model_bench.SWEEP_DBFS)
+
+
+def test_relative_includes_point_at_the_deck_folder(tmp_path):
+    lines = ["title", ".include ota1_noise_circuit.spice", '.include "/abs/x.lib"', "R1 a b 1k"]
+    out = model_bench.absolute_includes(lines, tmp_path)
+    assert out[1] == f'.include "{(tmp_path / "ota1_noise_circuit.spice").resolve()}"'
+    assert out[2] == '.include "/abs/x.lib"'
+    assert out[0] == "title" and out[3] == "R1 a b 1k"
+
+
+def test_include_without_a_file_fails(tmp_path):
+    with pytest.raises(model_bench.BenchError, match="without a file"):
+        model_bench.absolute_includes([".include \"\""], tmp_path)
