@@ -1146,7 +1146,8 @@ Vin/2)), so 3 % more capacitance on one side acts like about 1 mV against it.
 The lower OUTN bus reaches one pitch past its drains at each end, to balance
 the upper rail and the diode bar beside the upper OUTP bus. Its length was set
 with the nominal offset of the extracted cell at typ (the comparator_offset
-deck of the model bench, no mismatch), which went from +0.38 mV to -0.01 mV.
+deck as the model bench runs it, without mismatch), which went from +0.38 mV
+to -0.01 mV.
 
 DP runs down the left edge and DN down the right edge on Metal3, to the gate
 bars of the diodes and of both mirror rows. The diodes' drains and the lower
@@ -1157,9 +1158,9 @@ its two INP bars meet in poly on the right of the pair.
 Metal1 is wider than 0.3 um only in the two supply networks (rails and edge
 straps), and the layout rule script finds their neighbours at 0.22 um or
 more. Metal2 is wider than 0.39 um only at the 0.4 um via pads, no piece
-longer than 1 um. The
-farthest n+ area outside the well (the bottom of the lower pair row) lies
-8.3 um from the top substrate tie strip, against 20 um for LU.b.
+longer than 1 um. The farthest n+ area outside the well (the bottom of the
+lower pair row) lies 8.3 um from the top substrate tie strip, against 20 um
+for LU.b.
 
 Every port is labelled on metal in the top cell: VDDA on the middle rail at the
 right edge, VSSA on the bottom rail, INP and INN on Metal2 at the left edge,
@@ -1480,6 +1481,10 @@ the previous layout). The model runs with this layout at the four corners
 
 The table of the model section (Real-number model, Results) was made with the
 previous layout; its SNDR figures differ from these by 0.03 dB or less.
+
+With this layout the modulator bench counts 160 ones (0.625) at typ,
+slow_cold and fast, as with the previous one (``signoff sim
+signoff/jacmod.toml modulator``).
 
 Every bench of signoff/jacmod.toml and crossings/crossings.toml that holds
 the comparator runs its extracted netlist: the whole-circuit benches,
