@@ -213,7 +213,7 @@ Modulator on transistors
    * - Ones density at -0.5 FS, 256 clocks
      - 0.23 to 0.27
      -
-     - 0.250 (typ)
+     - 0.254 (typ)
      -
      - modulator_negative, typ only
    * - First integrator settling to 0.1 %, full-scale step
@@ -384,7 +384,7 @@ Model
    * - Model against transistors, ones density
      - at most 0.015
      -
-     - 0.000, 0.000 (typ)
+     - 0.000, 0.004 (typ)
      -
      - model and modulator benches, typ only
 

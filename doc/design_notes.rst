@@ -1482,9 +1482,10 @@ the previous layout). The model runs with this layout at the four corners
 The table of the model section (Real-number model, Results) was made with the
 previous layout; its SNDR figures differ from these by 0.03 dB or less.
 
-With this layout the modulator bench counts 160 ones (0.625) at typ,
-slow_cold and fast, as with the previous one (``signoff sim
-signoff/jacmod.toml modulator``).
+With this layout the modulator bench counts 160 ones at typ, slow_cold and
+fast and 159 at slow, as with the previous one, and modulator_negative 65 at
+typ against 64 before (``signoff sim signoff/jacmod.toml``). The model gives
+64 there, so the agreement row reads 0.004 at -0.5 FS.
 
 Every bench of signoff/jacmod.toml and crossings/crossings.toml that holds
 the comparator runs its extracted netlist: the whole-circuit benches,
@@ -2196,9 +2197,9 @@ model-sndr-amplitude`` from the runs above.
 .. image:: model_sndr_amplitude.png
 
 Agreement with the transistors at typ: the modulator and
-modulator_negative benches count 160 (0.625) and 64 (0.250) ones in
+modulator_negative benches count 160 (0.625) and 65 (0.254) ones in
 decisions 15 to 270, and the model gives 160 and 64 in the same decisions,
-a difference of 0.000 at both levels against the 0.015 asked (figures of
+a difference of 0.000 and 0.004 against the 0.015 asked (figures of
 the whole-circuit runs under Whole circuit). No parameter was added for the
 agreement.
 
@@ -2324,7 +2325,7 @@ event. Three things together complete every whole-circuit run:
      - 160 (0.625)
      - 160 (0.625)
    * - modulator_negative
-     - 64 (0.250)
+     - 65 (0.254)
      -
      -
      -
@@ -2340,7 +2341,10 @@ event. Three things together complete every whole-circuit run:
      - 214 ns
 
 These are from ``signoff sim`` of signoff/jacmod.toml with the current ota1,
-each bench at the four corners side by side on the 8-core machine. The ideal
+each bench at the four corners side by side on the 8-core machine. The two
+modulator rows were run again with the redrawn comparator, and only
+modulator_negative moved, by one decision (64 ones with the previous
+layout). Startup and settling were last run with the previous layout. The ideal
 count at +0.25 FS is 158 to 161 and at -0.5 FS 63 to 66. The common-mode
 error of startup follows ota1's static output common mode (out_cm_v of
 ota1_loop, -29 mV at fast), which the CMFB leaves where MC's gate voltage
@@ -2365,6 +2369,11 @@ modulator, slow_cold  160    1853     6.8         10, 2
 modulator, fast       160    1797     6.6         13, 7
 modulator_negative    64     1517     5.6         9, 1
 ====================  =====  =======  ==========  ======================
+
+The runs with the redrawn comparator, two at a time, took 1135, 1627, 1382,
+1392 and 1598 s in the same order (4.2 to 6.0 s a clock), with 4 tight
+reruns at fast and none elsewhere. They counted the same ones except on the
+negative half, 65.
 
 The machine was loaded, so the seconds run over the budget. The second-cut
 ota1 gave 3.7 to 4.1 s a clock with the machine less busy, and no loose

@@ -61,7 +61,7 @@ as met here stands in `signoff/pending` with its reason. The datasheet
 | Row | Limit | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|---|
 | Ones density at +0.25 FS, 256 clocks | 0.605 to 0.645 | modulator | 0.625 (160 ones) | 0.621 (159 ones) | 0.625 (160 ones) | 0.625 (160 ones) |
-| Ones density at -0.5 FS, 256 clocks | 0.23 to 0.27 | modulator_negative | 0.250 (64 ones) | | | |
+| Ones density at -0.5 FS, 256 clocks | 0.23 to 0.27 | modulator_negative | 0.254 (65 ones) | | | |
 | Comparator decision time at 1 mV, worse direction | at most 20 ns (stretch 10 ns) | comparator_delay | 5.33 ns | 5.42 ns | 5.29 ns | 5.56 ns |
 | Comparator offset, sigma of 30 samples | at most 8 mV | comparator_offset | 2.26 mV | 2.31 mV | 2.24 mV | 2.24 mV |
 | First OTA DC gain under integrator load | at least 60 dB | ota1_loop | 72.7 dB | 68.3 dB | 71.4 dB | 77.3 dB |
@@ -81,7 +81,7 @@ as met here stands in `signoff/pending` with its reason. The datasheet
 | Dynamic range, 1 kHz band, 8 seeds (stretch) | at least 90 dB | model | 92.1 dB | 91.3 dB | 92.9 dB | 92.9 dB |
 | Model ones density at +0.25 FS | 0.605 to 0.645 | model | 0.625 (160 ones) | | | |
 | Model ones density at -0.5 FS | 0.23 to 0.27 | model | 0.250 (64 ones) | | | |
-| Model against transistors, +0.25 and -0.5 FS | at most 0.015 | model, modulator | 0.000, 0.000 | | | |
+| Model against transistors, +0.25 and -0.5 FS | at most 0.015 | model, modulator | 0.000, 0.004 | | | |
 | Self-test count difference B - A | 12 to 20 | selftest | 16 (A 64, B 80) | | | |
 | Test-mode logic bench failures | 0 | logic | 0 | | | |
 | Test-mode logic unknown outputs after reset | 0 | logic | 0 | | | |
@@ -97,9 +97,12 @@ flow_density_rules, flow_no_lvs).
 
 The own rows over the summing-node range give the worst of 0.80, 0.825,
 0.85 and 0.87 V. The gain is lowest at 0.87 V and the common-mode margin at
-0.80 V. The comparator rows come from the redrawn comparator layout. The
-second-OTA, decision-logic and flow figures come from runs of cells that did
-not change with the current ota1.
+0.80 V. The comparator and modulator rows come from the redrawn comparator
+layout. The other whole-circuit rows and the model rows were last run with
+its previous layout, and the model's SNDR moves by 0.03 dB or less with the
+new one (design notes, Drawn comparator). The second-OTA, decision-logic and
+flow figures come from runs of cells that did not change with the current
+ota1.
 
 Design benches without a row:
 
