@@ -97,10 +97,11 @@ flow_density_rules, flow_no_lvs).
 
 The own rows over the summing-node range give the worst of 0.80, 0.825,
 0.85 and 0.87 V. The gain is lowest at 0.87 V and the common-mode margin at
-0.80 V. The comparator and modulator rows come from the redrawn comparator
-layout. The other whole-circuit rows and the model rows were last run with
-its previous layout, and the model's SNDR moves by 0.03 dB or less with the
-new one (design notes, Drawn comparator). The second-OTA, decision-logic and
+0.80 V. The comparator, modulator and agreement rows come from the redrawn
+comparator layout. Startup, settling, the self-test and the other model rows
+were last run with its previous layout; the model with the new one gives the
+same densities and moves its SNDR by 0.03 dB or less (design notes, Drawn
+comparator). The second-OTA, decision-logic and
 flow figures come from runs of cells that did not change with the current
 ota1.
 
