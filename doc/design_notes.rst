@@ -1411,7 +1411,8 @@ Vin/2)), so 3 % more capacitance on one side acts like about 1 mV against it.
 The lower OUTN bus reaches one pitch past its drains at each end, to balance
 the upper rail and the diode bar beside the upper OUTP bus. Its length was set
 with the nominal offset of the extracted cell at typ (the comparator_offset
-deck of the model bench, no mismatch), which went from +0.38 mV to -0.01 mV.
+deck as the model bench runs it, without mismatch), which went from +0.38 mV
+to -0.01 mV.
 
 DP runs down the left edge and DN down the right edge on Metal3, to the gate
 bars of the diodes and of both mirror rows. The diodes' drains and the lower
@@ -1422,9 +1423,9 @@ its two INP bars meet in poly on the right of the pair.
 Metal1 is wider than 0.3 um only in the two supply networks (rails and edge
 straps), and the layout rule script finds their neighbours at 0.22 um or
 more. Metal2 is wider than 0.39 um only at the 0.4 um via pads, no piece
-longer than 1 um. The
-farthest n+ area outside the well (the bottom of the lower pair row) lies
-8.3 um from the top substrate tie strip, against 20 um for LU.b.
+longer than 1 um. The farthest n+ area outside the well (the bottom of the
+lower pair row) lies 8.3 um from the top substrate tie strip, against 20 um
+for LU.b.
 
 Every port is labelled on metal in the top cell: VDDA on the middle rail at the
 right edge, VSSA on the bottom rail, INP and INN on Metal2 at the left edge,
@@ -1745,6 +1746,11 @@ the previous layout). The model runs with this layout at the four corners
 
 The table of the model section (Real-number model, Results) was made with the
 previous layout; its SNDR figures differ from these by 0.03 dB or less.
+
+With this layout the modulator bench counts 160 ones at typ, slow_cold and
+fast and 159 at slow, as with the previous one, and modulator_negative 65 at
+typ against 64 before (``signoff sim signoff/jacmod.toml``). The model gives
+64 there, so the agreement row reads 0.004 at -0.5 FS.
 
 Every bench of signoff/jacmod.toml and crossings/crossings.toml that holds
 the comparator runs its extracted netlist: the whole-circuit benches,
@@ -2456,9 +2462,9 @@ model-sndr-amplitude`` from the runs above.
 .. image:: model_sndr_amplitude.png
 
 Agreement with the transistors at typ: the modulator and
-modulator_negative benches count 160 (0.625) and 64 (0.250) ones in
+modulator_negative benches count 160 (0.625) and 65 (0.254) ones in
 decisions 15 to 270, and the model gives 160 and 64 in the same decisions,
-a difference of 0.000 at both levels against the 0.015 asked (figures of
+a difference of 0.000 and 0.004 against the 0.015 asked (figures of
 the whole-circuit runs under Whole circuit). No parameter was added for the
 agreement.
 
@@ -2584,7 +2590,7 @@ event. Three things together complete every whole-circuit run:
      - 160 (0.625)
      - 160 (0.625)
    * - modulator_negative
-     - 64 (0.250)
+     - 65 (0.254)
      -
      -
      -
@@ -2600,7 +2606,10 @@ event. Three things together complete every whole-circuit run:
      - 214 ns
 
 These are from ``signoff sim`` of signoff/jacmod.toml with the current ota1,
-each bench at the four corners side by side on the 8-core machine. The ideal
+each bench at the four corners side by side on the 8-core machine. The two
+modulator rows were run again with the redrawn comparator, and only
+modulator_negative moved, by one decision (64 ones with the previous
+layout). Startup and settling were last run with the previous layout. The ideal
 count at +0.25 FS is 158 to 161 and at -0.5 FS 63 to 66. The common-mode
 error of startup follows ota1's static output common mode (out_cm_v of
 ota1_loop, -29 mV at fast), which the CMFB leaves where MC's gate voltage
@@ -2625,6 +2634,11 @@ modulator, slow_cold  160    1853     6.8         10, 2
 modulator, fast       160    1797     6.6         13, 7
 modulator_negative    64     1517     5.6         9, 1
 ====================  =====  =======  ==========  ======================
+
+The runs with the redrawn comparator, two at a time, took 1135, 1627, 1382,
+1392 and 1598 s in the same order (4.2 to 6.0 s a clock), with 4 tight
+reruns at fast and none elsewhere. They counted the same ones except on the
+negative half, 65.
 
 The machine was loaded, so the seconds run over the budget. The second-cut
 ota1 gave 3.7 to 4.1 s a clock with the machine less busy, and no loose
