@@ -639,7 +639,10 @@ that level.
 Noise
 ^^^^^
 
-ota1_noise now prints its three parts split by device group: the loads (M3A,
+``make ota1-noise-split`` prints the noise of ota1 split by device group,
+from benches/ota1_noise_split.sp on the schematic of ota1 (the extracted
+netlist does not keep the device names that the groups are read by;
+ota1_noise itself prints only the totals). The groups are the loads (M3A,
 M3B, M4A, M4B), the pair, the output stage (M5 to M8), the nulling devices
 (MZ1, MZ2), the bias devices (MT, MB, MBP, MNB, MDP, MC, MX, MZA, MZD, MZB)
 and the rest (CMFB switches, computed as the total less the groups). The
@@ -662,19 +665,22 @@ flicker, pair              5.5e-12   7.4e-12
 flicker, bias              1.4e-12   1.8e-12
 thermal, loads             7.5e-12   8.4e-12
 thermal, pair              8.3e-12   9.5e-12
-thermal, output stage      5.0e-12   5.8e-12
+thermal, output stage      5.0e-12   5.9e-12
 thermal, nulling devices   3.6e-12   4.2e-12
-kT/C                       3.2e-11   3.9e-11
-total                      7.1e-11   8.7e-11
 =========================  ========  ========
+
+These are the ota1-noise-split figures on the schematic without wire loads.
+With kT/C (3.2e-11 V2 at typ and 3.9e-11 V2 at slow) the schematic's total is
+7.1e-11 and 8.7e-11 V2, and the extracted cell gives 7.0e-11 and 8.6e-11 V2
+(Results below).
 
 gm3/gm1 (both halves of a load against one pair device) is 0.89 at typ
 and 0.95 at slow, against 1.8 to 1.9 with weak-inversion loads, so the loads
 and the pair now make about the same noise. The bias group's flicker
 comes from MX1 and MX2, because the other bias devices feed both halves alike
 and their noise is common mode. kT/C is the largest
-single part, and the in-band total at slow is 8.7e-11 V2 against the
-1.0e-10 V2 budget.
+single part, and the in-band total at slow is 8.6e-11 V2 on the extracted
+cell against the 1.0e-10 V2 budget.
 
 Current
 ^^^^^^^
@@ -694,7 +700,8 @@ total (supply_ua)              73.7     73.4
 The cross-coupled pair draws 0.07 uA a side from VDDA into FP and FN, inside
 the tail current. The branch currents are from the operating point of
 ota1_loop before the loads were widened to 73.5/7, which changed the total
-by under 1 uA (73.1 uA at typ, 72.7 uA at slow). The whole part's analog
+by under 1 uA (73.1 uA at typ and 72.7 uA at slow on the schematic, 73.6 and
+73.2 uA on the extracted cell). The whole part's analog
 power is in Whole circuit.
 
 Noise testbench
@@ -761,22 +768,22 @@ why the bench sweeps.
 Results
 ^^^^^^^
 
-The figures below are from ``signoff sim`` on the schematic netlist of ota1
-(build/xschem/ota1.spice with its wire loads) at the corners of the locked
-limits, summing nodes at 0.85 V unless stated. Noise figures are .noise
-estimates.
+The figures below are from ``signoff sim`` of signoff/jacmod.toml on the
+extracted ota1 (Drawn first OTA, below) at the corners of the locked limits,
+summing nodes at 0.85 V unless stated. ota1_loop loads it with the input
+units, Ci1 and branch2 as cells. Noise figures are .noise estimates.
 
 ============================  ======  ======  =========  ======
-ota1_loop                     typ     slow    slow_cold  fast
+ota1_loop, extracted          typ     slow    slow_cold  fast
 ============================  ======  ======  =========  ======
-dc_gain_db (min 60)           72.7    68.3    71.4       77.3
-phase_margin_deg (min 60)     71.1    73.0    76.0       68.4
-cm_phase_margin_deg (min 45)  62.9    64.9    65.4       59.9
-unity_gain_mhz                3.53    2.65    3.59       4.66
-cm_unity_gain_mhz             0.47    0.40    0.54       0.51
-cm_loop_gain_1khz_db          11.2    11.5    12.4       10.5
-out_cm_v                      0.584   0.599   0.598      0.571
-supply_ua (with IBN)          73.1    72.7    70.8       73.7
+dc_gain_db (min 60)           72.8    68.1    71.2       77.8
+phase_margin_deg (min 60)     71.7    72.7    76.0       70.3
+cm_phase_margin_deg (min 45)  63.0    64.8    65.5       60.4
+unity_gain_mhz                3.59    2.76    3.77       4.59
+cm_unity_gain_mhz             0.48    0.41    0.56       0.53
+cm_loop_gain_1khz_db          11.3    11.5    12.5       10.8
+out_cm_v                      0.587   0.603   0.601      0.574
+supply_ua (with IBN)          73.6    73.2    71.4       74.2
 ============================  ======  ======  =========  ======
 
 Over the summing-node range (own rows, vsum = 0.80, 0.825, 0.85 and
@@ -785,53 +792,63 @@ Over the summing-node range (own rows, vsum = 0.80, 0.825, 0.85 and
 =========  =========  ==================  =====================
 corner     gain (dB)  phase margin (deg)  cm phase margin (deg)
 =========  =========  ==================  =====================
-typ        72.3       71.1                61.4
-slow       67.9       73.0                63.7
-slow_cold  71.0       76.0                64.2
-fast       76.9       68.4                57.7
+typ        72.4       71.6                61.5
+slow       67.4       72.6                63.6
+slow_cold  70.6       75.9                64.2
+fast       77.3       70.2                58.3
 =========  =========  ==================  =====================
 
 The gain is lowest at 0.87 V and the common-mode margin at 0.80 V.
 
 A fixed-seed mismatch run of ota1_loop at slow (10 samples, own rows
 ota1_phase_margin_mismatch and ota1_gain_mismatch) gives a worst phase
-margin of 72.7 degrees and a worst gain of 67.7 dB.
+margin of 72.3 degrees and a worst gain of 68.0 dB. The extracted netlist has
+one device a finger, so each finger takes its own draw.
 
-ota1_swing gain (dB) at the differential output a side:
+The same deck with the gates held as in P1 (input units sampling, branch2
+sampling the output, summing nodes on Ci1 alone) was run outside the
+configuration on the schematic at slow and fast. Its feedback factor is
+near 1, and it gives 68.2 and 65.4 degrees of phase margin and 60.8 and
+54.8 degrees of common-mode margin, all above the limits of the
+integration phase.
+
+ota1_swing gain (dB) at the differential output a side, extracted:
 
 =========  ======  =====  =====  =====  =====
 corner     0       +0.35  -0.35  +0.40  -0.40
 =========  ======  =====  =====  =====  =====
-typ        72.5    70.9   70.9   70.3   70.3
-slow       68.3    63.9   63.9   56.4   56.4
-slow_cold  71.4    68.7   68.7   64.6   64.6
-fast       77.2    75.5   75.5   75.0   75.0
+typ        72.6    71.0   71.0   70.3   70.3
+slow       68.1    63.3   63.3   55.3   55.3
+slow_cold  71.2    68.4   68.4   63.8   63.8
+fast       77.7    75.9   75.9   75.4   75.4
 =========  ======  =====  =====  =====  =====
 
-At the -6 dBFS peak (0.35 V a side) the gain at slow is 63.9 dB against the
+At the -6 dBFS peak (0.35 V a side) the gain at slow is 63.3 dB against the
 50 dB budget.
 
-==========================  ========  ========  =========  ========
-ota1_noise (V2 in band)     typ       slow      slow_cold  fast
-==========================  ========  ========  =========  ========
-flicker_v2                  1.44e-11  2.02e-11  1.23e-11   1.05e-11
-thermal_sampled_v2          2.44e-11  2.81e-11  2.01e-11   2.15e-11
-ktc_v2                      3.24e-11  3.86e-11  2.73e-11   2.73e-11
-total_v2                    7.12e-11  8.69e-11  5.97e-11   5.93e-11
-sndr_estimate_db            86.4      85.6      87.2       87.2
-==========================  ========  ========  =========  ========
+============================  ========  ========  =========  ========
+ota1_noise, extracted         typ       slow      slow_cold  fast
+============================  ========  ========  =========  ========
+flicker_v2                    1.42e-11  2.00e-11  1.21e-11   1.04e-11
+thermal_sampled_v2            2.37e-11  2.72e-11  1.95e-11   2.09e-11
+ktc_v2                        3.24e-11  3.86e-11  2.73e-11   2.73e-11
+total_v2                      7.03e-11  8.58e-11  5.89e-11   5.86e-11
+sndr_estimate_db              86.5      85.6      87.2       87.3
+============================  ========  ========  =========  ========
 
-The sampled thermal noise at slow, 2.81e-11 V2, is 12 % over its 2.5e-11 V2
+The sampled thermal noise at slow, 2.72e-11 V2, is 9 % over its 2.5e-11 V2
 line of the noise budget (stated at 85 C), while the total meets the
-1.0e-10 V2 that the dynamic range needs.
+1.0e-10 V2 that the dynamic range needs. The split by device group comes from
+``make ota1-noise-split`` on the schematic (table above under Noise).
 
-The first integrator settles in 297 ns at slow and 317 ns at slow_cold
-(settling, whole first integrator on transistors), with a static error of
--0.16 % and -0.07 % against the ideal step. Both are under 400 ns, but the
-unity gain at slow is 2.65 MHz, under the 5.5 MHz that the settling budget
-assumed for a 330 ns design target. The larger Miller capacitors (2.9 pF) cut
-the sampled thermal noise, and raising gm1 would cost tail current and the
-power target, so the unity-gain line stays open in signoff/pending.
+The first integrator settles in 297 ns at slow and 319 ns at slow_cold
+(settling, whole first integrator on transistors with the extracted ota1),
+with a static error of -0.22 % and -0.05 % against the ideal step. Both are
+under 400 ns, but the unity gain at slow is 2.76 MHz, under the 5.5 MHz
+that the settling budget assumed for a 330 ns design target. The larger
+Miller capacitors (2.9 pF) cut the sampled thermal noise, and raising gm1
+would cost tail current and the power target, so the unity-gain line stays
+open in signoff/pending.
 
 The planted fault tests/faults/ota1_load_area.patch draws M3A, M3B, M4A and
 M4B at a hundredth of their area. The model bench at slow then gives
@@ -846,8 +863,8 @@ layout/ota1.tcl draws its layout in Magic and writes build/layout/ota1.gds
 and an abstract, build/layout/ota1.lef. The drawn cell is signed off in its
 own configuration, signoff/ota1.toml, against the locked ota1 limits (phase
 margin under integrator load, extracted, at every corner). signoff/jacmod.toml
-does not give ota1 its layout yet, so the benches there still run the
-schematic.
+gives ota1 its layout as well, so every bench of the modulator runs the
+extracted cell.
 
 Floorplan
 ^^^^^^^^^
@@ -982,7 +999,7 @@ pex             959.7 fF of wiring capacitance, capacitance only
 lef             pass; build/layout/ota1.lef has the ports as pins and the rest
                 as obstruction
 faults          ota1_pair_crossover caught by lvs
-spec            no figure, see below
+spec            ota1_phase_margin met at every corner (Results below)
 ==============  ===============================================================
 
 ``make layout-rules`` reports no LU.b or wide-line violation on ota1.gds (12 N+
@@ -990,15 +1007,10 @@ areas against 4 substrate ties). The only wide Metal1 lines are the 0.8 um
 rails, and the Metal5 of each capacitor keeps 0.6 um or more to any other
 Metal5.
 
-The spec check gives no figure, because ota1_loop reads the pair's gm as
-@n.xdut.xm1.nsg13_lv_nmos[gm], and the extracted netlist names its devices
-X0 to X146. ngspice stops on the missing device, so the locked row
-ota1_phase_margin stays unjudged until the bench reads gm1 in a way that
-holds for both netlists. The figures below come from a copy of the deck,
-kept outside the repository, in which gm1 is the sum of the gm of the four
-extracted M1 fingers. ota1_noise reads its per-group split by schematic
-instance names as well, so on the extracted cell the group figures read 0
-and only the totals hold.
+ota1_loop reads the first stage through its gain, not through a device's
+gm, and the noise split by device group runs only on the schematic
+(``make ota1-noise-split``), because the extracted netlist names its devices
+X0 to X146 and not as the schematic does.
 
 The planted fault (tests/faults/ota1_pair_crossover.patch) gives the upper
 pair row the lower row's gate order. Half of the INP fingers then drain into
