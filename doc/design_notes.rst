@@ -1051,45 +1051,30 @@ Results
 ^^^^^^^
 
 ota1_loop with the summing nodes at 0.85 V, each cell giving the extracted
-figure first and the schematic one second. The extracted runs use the copy
-of the deck described under Checks, the schematic runs are
-``signoff sim signoff/jacmod.toml ota1_loop`` on the schematic without wire
-loads.
+figure first and the schematic one second. Both are ``signoff sim`` of
+signoff/jacmod.toml, the schematic runs with ``--schematic`` (the schematic
+without wire loads).
 
 ==========  ===============  ================  ===================  ===========  ===========
 corner      dc_gain_db       phase_margin_deg  cm_phase_margin_deg  unity (MHz)  supply_ua
 ==========  ===============  ================  ===================  ===========  ===========
-typ         72.76 / 72.70    70.80 / 71.19     63.04 / 62.89        3.55 / 3.53  73.6 / 73.1
-slow        68.09 / 68.33    72.71 / 73.06     65.08 / 64.96        2.66 / 2.65  73.2 / 72.7
-slow_cold   71.23 / 71.42    75.83 / 76.08     65.71 / 65.46        3.62 / 3.59  71.3 / 70.8
-fast        77.76 / 77.34    68.05 / 68.46     60.14 / 59.93        4.70 / 4.66  74.2 / 73.7
+typ         72.76 / 72.70    71.69 / 72.07     63.01 / 62.85        3.59 / 3.57  73.6 / 73.1
+slow        68.09 / 68.33    72.66 / 73.03     64.83 / 64.71        2.76 / 2.76  73.2 / 72.7
+slow_cold   71.23 / 71.42    75.96 / 76.21     65.50 / 65.26        3.77 / 3.74  71.4 / 70.8
+fast        77.76 / 77.34    70.29 / 70.66     60.36 / 60.13        4.59 / 4.55  74.2 / 73.7
 ==========  ===============  ================  ===================  ===========  ===========
 
-The own rows of signoff/jacmod.toml over the summing-node range, run the
-same way on the extracted cell (a local copy of signoff/jacmod.toml that
-gives ota1 its layout and the copied deck), give these worst figures over
-0.80 to 0.87 V:
+The layout costs at most 0.4 degrees of phase margin and 0.2 dB of gain. The
+extra 0.5 uA is the output stage, whose fingers of 12.5 um carry a little more
+per um than the schematic's 5 um ones. With the extracted ota1, settling at
+slow gives 297 ns (296.5 ns with the schematic ota1 in an earlier run of the
+same deck), and the whole-circuit figures are under Whole circuit.
 
-=========  =========  ==================  =====================
-corner     gain (dB)  phase margin (deg)  cm phase margin (deg)
-=========  =========  ==================  =====================
-typ        72.4       70.7                61.6
-slow       67.4       72.7                63.9
-slow_cold  70.6       75.8                64.5
-fast       77.3       68.0                58.1
-=========  =========  ==================  =====================
-
-The fixed-seed mismatch run at slow (10 samples) gives a worst phase margin
-of 72.4 degrees and a worst gain of 68.0 dB. Its draw is not the
-schematic's, because the extracted netlist has one device a finger.
-
-With the extracted ota1 in the same local configuration, settling at slow
-gives 297.2 ns against 296.5 ns with the schematic ota1, and startup at typ
-gives 14.1 mV of common-mode error and 133.3 uW against 16.0 mV and
-132.8 uW. The extracted cell costs simulation time, because it has 140 PSP
-devices where the schematic has 42 multi-finger ones: on one thread the
-settling run took 79 s against 60 s, and the 40-clock startup run 8.1 minutes
-against 6.6, about a quarter more.
+The extracted cell costs simulation time, because it has 140 PSP devices
+where the schematic has 42 multi-finger ones. Runs side by side on one
+thread each, at the same machine load, took 79 s against 60 s for settling
+and 484 s against 402 s for the 40-clock startup at typ, about a fifth to a
+quarter more.
 
 The layout costs at most 0.4 degree of phase margin and 0.24 dB of gain, and
 the locked 60 degrees hold with 8 degrees to spare at fast. ota1_noise at
