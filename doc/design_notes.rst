@@ -581,21 +581,23 @@ and writes the whole curve to ota1_loop_cm_gain.dat.
 The benches break this loop between CMS and CMG with the CMFB switches held
 in P2, where the refresh capacitors are off CMS. In P1 CR1 and CR2 sit in
 parallel with CS1 and CS2, the sense gain rises by about half, and the
-crossover with it. The same deck with the switches held in P1 was run by
-hand at every corner with the summing nodes at 0.80 V, where the margin is
-lowest (not in the configuration):
+crossover with it. The same deck with every gate held as in P1 (switches,
+input units and branch2) was run outside the configuration on the extracted
+ota1 at every corner and summing-node voltage:
 
-==========================  ==============  ==============
-figure, worst over range    P2 (ota1_loop)  P1 (by hand)
-==========================  ==============  ==============
-cm_phase_margin_deg         57.7 (fast)     57.8 (fast)
-cm_unity_gain_mhz           0.38 to 0.56    0.60 to 0.79
-cm_loop_gain_1khz_db        9.2 (fast)      13.0 (fast)
-==========================  ==============  ==============
+==========================  ==============  =================
+figure, worst over range    P2 (ota1_loop)  P1 (deck copy)
+==========================  ==============  =================
+cm_phase_margin_deg         58.3 (fast)     52.3 (fast)
+cm_unity_gain_mhz           0.38 to 0.57    0.62 to 0.92
+cm_loop_gain_1khz_db        9.5 (fast)      10.2 (fast)
+phase_margin_deg            70.2 (fast)     64.9 (fast)
+==========================  ==============  =================
 
-Both worst cases are at fast with the summing nodes at 0.80 V. A smaller CCM
-(0.3 pF) gave 54 to 62 degrees in P2 but 48.8 degrees in P1 at fast, a larger
-one (0.6 pF) 53.3 degrees in P1 but only 8.4 dB of loop gain at 1 kHz.
+Both worst cases are at fast with the summing nodes at 0.80 V. When CCM was
+chosen (schematic, with the former ideal bench load), a smaller CCM (0.3 pF)
+gave 54 to 62 degrees in P2 but 48.8 degrees in P1 at fast, and a larger one
+(0.6 pF) 53.3 degrees in P1 but only 8.4 dB of loop gain at 1 kHz.
 
 The supply ramp no longer shuts the loads off. Their gates sit on diodes
 (MBP, MDP) that follow VDDA, where the old XCM was a floating node on some
@@ -805,12 +807,11 @@ ota1_phase_margin_mismatch and ota1_gain_mismatch) gives a worst phase
 margin of 72.3 degrees and a worst gain of 68.0 dB. The extracted netlist has
 one device a finger, so each finger takes its own draw.
 
-The same deck with the gates held as in P1 (input units sampling, branch2
-sampling the output, summing nodes on Ci1 alone) was run outside the
-configuration on the schematic at slow and fast. Its feedback factor is
-near 1, and it gives 68.2 and 65.4 degrees of phase margin and 60.8 and
-54.8 degrees of common-mode margin, all above the limits of the
-integration phase.
+In P1 the summing nodes see Ci1 alone, so the feedback factor is near 1 and
+the differential crossover rises to 3.6 to 5.9 MHz. The deck copy with the P1
+gates (Common-mode feedback, above) gives a worst phase margin of 64.9
+degrees and a worst common-mode margin of 52.3 degrees, both at fast, which
+still meet the limits that the rows set for the integration phase.
 
 ota1_swing gain (dB) at the differential output a side, extracted:
 
