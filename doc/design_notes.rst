@@ -851,10 +851,12 @@ Miller capacitors (2.9 pF) cut the sampled thermal noise, and raising gm1
 would cost tail current and the power target, so the unity-gain line stays
 open in signoff/pending.
 
-The planted fault tests/faults/ota1_load_area.patch draws M3A, M3B, M4A and
-M4B at a hundredth of their area. The model bench at slow then gives
-73.9 dB of SNDR (85.2 dB without it), so the sndr row fails (Real-number
-model, Planted fault).
+The planted fault tests/faults/ota1_load_area.patch draws the load strips
+(MBP, M3A, M3B, M4A, M4B) at a tenth of their width and length in both the
+schematic and layout/ota1.tcl, so LVS still matches and the extracted netlist
+carries the slip. The model bench then gives 75.6, 73.9, 76.5 and 77.2 dB of
+SNDR at typ, slow, slow_cold and fast (85.3 dB at slow without it), so the
+sndr row fails (signoff run of signoff/jacmod.toml with --only faults).
 
 Drawn first OTA
 ~~~~~~~~~~~~~~~
