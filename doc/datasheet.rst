@@ -90,9 +90,12 @@ with no level shifter, so VDDD must equal VDDA.
 
 ngspice reads the whole of jacmod and takes its first clock edge with TEST
 low at every corner (top bench, HOLD, UNIT and SO stay under 7 mV). At typ
-the gate netlist leaves reset after TEST rises, raises HOLD 1.16 ns after
-the third rising CLK edge, and the input units switch to VCM in the P1 of
-the fourth, as in the RTL (top_start, transistors with the logic as gates).
+this was run with both drawn blocks extracted, and at the other corners
+with the schematic ota1 and the previous comparator layout. At typ the gate
+netlist leaves reset after TEST rises, raises HOLD 1.16 ns after the third
+rising CLK edge, and the input units switch to VCM in the P1 of the fourth,
+as in the RTL (top_start, transistors with the logic as gates, run with the
+schematic ota1 and the previous comparator layout and not rerun).
 The self-test figures below come from the RTL in d_cosim, because a whole
 self-test with the logic as gates would take about 10 hours of simulation.
 
@@ -137,19 +140,21 @@ common mode below VCM lifts them above 0.85 V, where the first OTA's input
 pair runs out of headroom. The range of 0.60 to 0.65 V keeps the summing
 nodes from 0.85 down to 0.80 V. For example, VINP = 0.6 V with VINN = 0.35 V
 is a legal +0.5 FS input on the pins, but its common mode of 0.475 V is
-outside the range, and at the slow corner the first OTA's gain falls from
-68.3 dB at 0.85 V to 66.9 dB at 0.90 V and 60.9 dB at 0.95 V on its
-summing nodes (ota1_loop, slow, schematic). The top-plate switches add a
-step of about 8 mV to the summing nodes (settling), so within the stated
-range they span 0.80 to about 0.86 V.
+outside the range. At the slow corner the first OTA's gain is 68.1 dB with
+its summing nodes at 0.85 V and 67.4 dB at 0.87 V (ota1_loop, slow,
+extracted). An earlier run on the schematic ota1, with the former ideal load
+of the bench, gave 66.9 dB at 0.90 V and 60.9 dB at 0.95 V. Those two points
+were not rerun on the extracted cell. The top-plate switches add a step of
+7 to 10 mV to the summing nodes (settling at slow and slow_cold), so within
+the stated range they span 0.80 to about 0.86 V.
 
 Results
 -------
 
-Each figure gives its bench and its netlist: transistors (the comparator
-extracted, capacitance only, and every other analog cell a schematic with
-estimated wire loads), the schematic of one block, or the real-number model.
-The corners are those of the specification:
+Each figure gives its bench and its netlist: transistors (the comparator and
+ota1 extracted, capacitance only, and every other analog cell a schematic
+with estimated wire loads), the schematic of one block, or the real-number
+model. The corners are those of the specification:
 
 .. list-table::
    :header-rows: 1
@@ -182,10 +187,10 @@ The corners are those of the specification:
 
 Typ is the typ corner. Min and max are the lowest and the highest figure
 over the four corners, and each names its corner. A row that a bench ran at
-typ alone has no min or max. Transistor figures are from the whole sign-off
-run of signoff/jacmod.toml, except where a row says ``signoff sim`` (a corner
-that the locked row does not ask for). Model and logic figures are from
-``signoff sim`` of the model, logic, flow and selftest benches. Noise
+typ alone has no min or max. Every figure of this section is from
+``signoff sim`` of signoff/jacmod.toml, one bench and corner a run, on the
+netlists of the sign-off run. All of them come from runs with both drawn
+blocks extracted, except where a comparator row says otherwise. Noise
 figures, and the SNDR and dynamic range that follow from them, are .noise
 estimates: ngspice has no periodic noise analysis, and the model carries
 kT/C and first-OTA noise sized from .noise runs.
@@ -208,38 +213,38 @@ Modulator on transistors
      - Bench
    * - Ones density at +0.25 FS, 256 clocks
      - 0.605 to 0.645
-     - 0.621 (slow)
-     - 0.625 (typ)
      - 0.625 (typ, slow_cold, fast)
+     - 0.625 (typ)
+     - 0.629 (slow)
      - modulator
    * - Ones density at -0.5 FS, 256 clocks
      - 0.23 to 0.27
      -
-     - 0.254 (typ)
+     - 0.250 (typ)
      -
      - modulator_negative, typ only
    * - First integrator settling to 0.1 %, full-scale step
      - at most 400 ns at slow and slow_cold
-     - 214 ns (fast)
-     - 271 ns (typ)
-     - 317 ns (slow_cold)
-     - settling; typ and fast outside the row
+     - 297 ns (slow)
+     -
+     - 319 ns (slow_cold)
+     - settling, slow and slow_cold only
    * - Output common mode after power-up
      - at most 50 mV
-     - 0.9 mV (slow)
-     - 16.3 mV (typ)
-     - 29.4 mV (fast)
+     - 2.5 mV (slow)
+     - 14.1 mV (typ)
+     - 28.0 mV (fast)
      - startup
    * - Analog supply power in operation
      - at most 200 uW at typ
-     - 113.3 uW (slow_cold)
-     - 132.8 uW (typ)
-     - 147.9 uW (fast)
+     - 114.0 uW (slow_cold)
+     - 133.3 uW (typ)
+     - 148.5 uW (fast)
      - startup
 
 The output common-mode error is largest at fast, where the supply is 1.32 V
 and the outputs have the most headroom. At the slow corners, where the
--6 dBFS swing leaves the least room at 1.08 V, it is 7.1 mV or less. The
+-6 dBFS swing leaves the least room at 1.08 V, it is 6.6 mV or less. The
 power at the hottest fast case is under Integration.
 
 Blocks
@@ -259,19 +264,22 @@ Blocks
      - 5.29 ns (slow_cold)
      - 5.33 ns (typ)
      - 5.56 ns (fast)
-     - comparator_delay, extracted; typ and fast from ``signoff sim``
+     - comparator_delay, extracted; typ and fast from an earlier run of
+       the same layout
    * - Comparator decision time, BIT rising and falling
      -
      - 4.98 and 5.29 ns (slow_cold)
      - 5.10 and 5.33 ns (typ)
      - 5.41 and 5.56 ns (fast)
-     - comparator_delay, extracted
+     - comparator_delay, extracted; typ and fast from an earlier run of
+       the same layout
    * - Comparator offset, sigma of 30 samples
      - at most 8 mV
      - 2.24 mV (slow_cold, fast)
      - 2.26 mV (typ)
      - 2.31 mV (slow)
-     - comparator_offset, extracted, from ``signoff sim``
+     - comparator_offset, extracted; slow, slow_cold and fast from an
+       earlier run of the same layout
    * - Second OTA phase margin
      - at least 45 deg
      - 74.4 (fast)
@@ -299,53 +307,56 @@ First OTA
      - Bench, netlist
    * - DC gain under integrator load, summing nodes at 0.85 V
      - at least 60 dB
-     - 68.3 dB (slow)
-     - 72.7 dB (typ)
-     - 77.3 dB (fast)
-     - ota1_loop, schematic
+     - 68.1 dB (slow)
+     - 72.8 dB (typ)
+     - 77.8 dB (fast)
+     - ota1_loop, extracted
    * - DC gain over the summing-node range, 0.80 to 0.87 V
      - at least 63 dB (own row)
-     - 67.9 dB (slow, 0.87 V)
-     - 72.3 dB (typ, 0.87 V)
-     - 78.5 dB (fast, 0.80 V)
-     - ota1_loop, schematic
+     - 67.4 dB (slow, 0.87 V)
+     - 72.4 dB (typ, 0.87 V)
+     - 79.0 dB (fast, 0.80 V)
+     - ota1_loop, extracted
    * - Phase margin over the summing-node range
      - at least 60 deg (own row 63)
-     - 68.4 (fast, 0.87 V)
-     - 71.1 (typ, 0.87 V)
+     - 70.2 (fast, 0.87 V)
+     - 71.6 (typ, 0.87 V)
      - 76.1 (slow_cold, 0.80 V)
-     - ota1_loop, schematic
+     - ota1_loop, extracted
    * - Common-mode phase margin over the summing-node range
      - at least 45 deg (own row 50)
-     - 57.7 (fast, 0.80 V)
-     - 61.4 (typ, 0.80 V)
+     - 58.3 (fast, 0.80 V)
+     - 61.5 (typ, 0.80 V)
      - 65.9 (slow_cold, 0.87 V)
-     - ota1_loop, schematic
+     - ota1_loop, extracted
    * - Unity gain under integrator load, 0.85 V
      -
-     - 2.65 MHz (slow)
-     - 3.53 MHz (typ)
-     - 4.66 MHz (fast)
-     - ota1_loop, schematic
+     - 2.76 MHz (slow)
+     - 3.59 MHz (typ)
+     - 4.59 MHz (fast)
+     - ota1_loop, extracted
    * - Supply current with its 5 uA bias branch
      -
-     - 70.8 uA (slow_cold)
-     - 73.1 uA (typ)
-     - 73.7 uA (fast)
-     - ota1_loop, schematic
+     - 71.4 uA (slow_cold)
+     - 73.6 uA (typ)
+     - 74.2 uA (fast)
+     - ota1_loop, extracted
    * - In-band noise, flicker + sampled thermal + kT/C (.noise estimate)
      -
-     - 5.93e-11 V2 (fast)
-     - 7.12e-11 V2 (typ)
-     - 8.69e-11 V2 (slow)
-     - ota1_noise, schematic
+     - 5.86e-11 V2 (fast)
+     - 7.03e-11 V2 (typ)
+     - 8.58e-11 V2 (slow)
+     - ota1_noise, extracted
 
-The typ column of a figure over the summing-node range is the worst value
-at typ. The common-mode margins come from a continuous stand-in for the
+ota1_loop loads the OTA with the circuit of the integration phase, which is
+the four input units with P2 closed, Ci1 as its cap_cmim and branch2. The
+typ column of a figure over the summing-node range is the worst value at
+typ. The common-mode margins come from a continuous stand-in for the
 switched common-mode feedback (a behavioural source through an inductor in
-ota1_loop) with the CMFB switches held in P2. With them held in P1 the worst
-common-mode margin is 57.8 degrees (fast, 0.80 V, the same deck edited and
-run outside the configuration).
+ota1_loop) with the CMFB switches held in P2. With every gate held as in P1
+the worst common-mode margin is 52.3 degrees and the worst phase margin 64.9
+degrees (fast, 0.80 V, extracted ota1, a copy of the deck run outside the
+configuration).
 
 Model
 ~~~~~
@@ -361,21 +372,21 @@ Model
      - Bench
    * - SNDR, -6 dBFS 250 Hz tone, 1 kHz band, mean of 8 seeds (.noise estimate)
      - at least 80 dB
-     - 85.2 dB (slow)
-     - 86.1 dB (typ)
-     - 86.9 dB (fast)
+     - 85.3 dB (slow)
+     - 86.2 dB (typ)
+     - 87.0 dB (slow_cold)
      - model
    * - SNDR of the worst of the 8 seeds
      -
-     - 84.5 dB (slow)
-     - 85.4 dB (typ)
-     - 86.3 dB (fast)
+     - 84.7 dB (slow)
+     - 85.5 dB (typ)
+     - 86.4 dB (fast)
      - model
    * - Dynamic range, 1 kHz band, mean of 8 seeds (.noise estimate)
      - stretch 90 dB
-     - 91.3 dB (slow)
-     - 92.1 dB (typ)
-     - 92.9 dB (fast)
+     - 91.4 dB (slow)
+     - 92.2 dB (typ)
+     - 93.0 dB (fast)
      - model
    * - Model ones density at +0.25 FS and -0.5 FS
      - 0.605 to 0.645, 0.23 to 0.27
@@ -386,7 +397,7 @@ Model
    * - Model against transistors, ones density
      - at most 0.015
      -
-     - 0.000, 0.004 (typ)
+     - 0.000, 0.000 (typ)
      -
      - model and modulator benches, typ only
 
@@ -437,6 +448,10 @@ with a decimation filter. Each figure names its run. The integration runs
 are in integration/integration.toml and run outside sign-off (design notes,
 Integration runs).
 
+The integration runs quoted here (power-hot, overload and references) were
+last run with the schematic ota1 and the previous layout of the comparator.
+They were not rerun with the extracted ota1 or the redrawn comparator.
+
 Supplies and power
 ~~~~~~~~~~~~~~~~~~
 
@@ -450,14 +465,17 @@ VDDA must stay within 1.08 to 1.32 V. The benches drive it through 1 ohm.
      - Run
    * - Analog supply power at ff, 1.32 V, 85 C (fast passives)
      - 154.6 uW (VDDA current 117.1 uA)
-     - startup at fast with temp=85 (``make power-hot``), transistors
+     - startup at fast with temp=85 (``make power-hot``), transistors with
+       the schematic ota1
    * - Output common mode after power-up at the same case
      - 28.4 mV
      - same run
 
-The specification's limit of 200 uW applies at typ (132.8 uW). The hottest
-fast case draws the most of every case run, 154.6 uW, against 147.9 uW at
-the fast corner (-20 C).
+The specification's limit of 200 uW applies at typ (133.3 uW with the
+extracted ota1, Results). In the earlier circuit the hottest fast case drew
+the most of every case run, 154.6 uW against 147.9 uW at the fast corner
+(-20 C). With the extracted ota1 the fast corner gives 148.5 uW, and the
+hot case has not been run on this circuit.
 
 References, VCM and bias
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -553,7 +571,7 @@ about 10 ns after the falling edge at slow.
      - 40 to 60 %
      - each phase then lasts at least 781 ns, about twice the 400 ns of the
        settling row and more than twice the slowest settling measured
-       (317 ns, settling at slow_cold); only 50 % was simulated
+       (319 ns, settling at slow_cold); only 50 % was simulated
    * - Rise and fall time
      - 1 ns through 50 ohm
      - the edges of every whole-circuit bench; slower edges were not run
@@ -613,10 +631,11 @@ Overload
 
 The overload run holds the input at 1.0 FS (0.5 V differential) for 64
 clocks and then steps it to +0.25 FS, on transistors at slow_cold (overload
-of integration/integration.toml, ``make overload``, comparator extracted,
-other cells schematic). The recovery count is the number of clocks from the
-step to the first clock from which every window of 16 clocks holds 10 +/- 1
-ones, the +0.25 FS density of 0.625 (python/jacmod/recovery.py).
+of integration/integration.toml, ``make overload``, the previous layout of
+the comparator extracted, ota1 and every other cell schematic). The
+recovery count is the number of clocks from the step to the first clock
+from which every window of 16 clocks holds 10 +/- 1 ones, the +0.25 FS
+density of 0.625 (python/jacmod/recovery.py).
 
 .. list-table::
    :header-rows: 1
@@ -640,7 +659,8 @@ Model predictions
 ~~~~~~~~~~~~~~~~~
 
 The model bench sweeps a 250 Hz tone from -100 to +1 dBFS at every corner,
-eight seeds a level (.noise estimates, ideal band limit at 1 kHz).
+eight seeds a level (parameters fitted to the extracted ota1 and comparator,
+.noise estimates, ideal band limit at 1 kHz).
 
 .. list-table::
    :header-rows: 1
@@ -652,8 +672,8 @@ eight seeds a level (.noise estimates, ideal band limit at 1 kHz).
      - fast
    * - Peak SNDR, at its level
      - 88.5 dB, -3 dBFS
-     - 89.1 dB, -2 dBFS
-     - 89.6 dB, -3 dBFS
+     - 89.3 dB, -1.5 dBFS
+     - 89.7 dB, -3 dBFS
      - 89.1 dB, -3 dBFS
    * - Largest stable input (largest_stable_input_dbfs)
      - -1 dBFS
@@ -662,7 +682,7 @@ eight seeds a level (.noise estimates, ideal band limit at 1 kHz).
      - -1 dBFS
    * - Overload recovery, worst and mean of 8 seeds (clocks)
      - 1, 0.13
-     - 7, 1.13
+     - 7, 1.00
      - 1, 0.13
      - 0, 0
 
@@ -680,13 +700,14 @@ window of 16 bits holds 7 to 9 ones again.
 Spectrum
 --------
 
-The -6 dBFS spectrum of the model's worst seed at each corner, from 2^18
-clocks with a 4-term Blackman-Harris window. Noise in the band is counted in
-every bin from 9.8 Hz, the first clear of the window's DC lobe, to 1 kHz,
-and no bin is filled.
+The -6 dBFS spectrum of the model's worst seed at typ and at slow, the
+corner with the lowest SNDR, from 2^18 clocks with a 4-term Blackman-Harris
+window (model bench, parameters fitted to the extracted ota1 and
+comparator). Noise in the band is counted in every bin from 9.8 Hz, the
+first clear of the window's DC lobe, to 1 kHz, and no bin is filled.
 
 .. image:: model_spectrum.png
-   :alt: model spectrum of the worst seed at the four corners
+   :alt: model spectrum of the worst seed at typ and slow
 
 Decision time
 -------------

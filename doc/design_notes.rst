@@ -434,9 +434,9 @@ refresh capacitors (CR1, CR2) are charged between VCM and VBN (the IBN node)
 in P2 and put in parallel with the sense capacitors in P1. All eight switches
 are minimum transmission gates. In steady state OUT - CMS = VCM - VBN, so the
 output common-mode error equals the difference between the CMG voltage that
-balances the OTA and the diode voltage. In ota1 it is -36 to +3 mV over the
-corners and the summing-node range (out_cm_v in ota1_loop), in ota2 a few
-millivolts.
+balances the OTA and the diode voltage. In ota1 it is -33 to +5 mV over the
+corners and the summing-node range (out_cm_v in ota1_loop, extracted), in
+ota2 a few millivolts.
 
 Loop testbenches
 ~~~~~~~~~~~~~~~~
@@ -2253,8 +2253,8 @@ Parameter fit (model bench)
 
 The command bench ``model`` (python/jacmod/model_bench.py) runs, at its
 corner, eight block decks through the corner's $SIGNOFF_HEADER and the
-cells in $SIGNOFF_NETLIST (schematic ota1 and ota2, the extracted
-comparator). Each deck runs in ngspice on one thread. It then fits the
+cells in $SIGNOFF_NETLIST (the extracted ota1 and comparator, the schematic
+ota2). Each deck runs in ngspice on one thread. It then fits the
 parameters, writes them to model_params.txt in the run folder, builds the
 model with Verilator and runs it.
 
@@ -2415,56 +2415,59 @@ Results
 ~~~~~~~
 
 ``signoff sim signoff/jacmod.toml model --corner C -j 1 --out
-build/signoff/model-C``, ota1 and ota2 schematic, comparator extracted.
-Every noise-dependent figure is a .noise estimate.
+build/signoff/final-model-C``, ota1 and the comparator extracted, ota2
+schematic. Every noise-dependent figure is a .noise estimate.
 
 ===============================  =========  =========  =========  =========
 figure                           typ        slow       slow_cold  fast
 ===============================  =========  =========  =========  =========
 density_quarter                  0.625      0.625      0.625      0.625
-density_negative_half            0.250      0.250      0.254      0.250
-sndr_db (min 80, 8 seeds)        86.11      85.20      86.84      86.85
-sndr_worst_seed_db (seed 6)      85.43      84.51      86.19      86.31
-dr_db (stretch, 90)              92.14      91.32      92.88      92.93
-dr_worst_seed_db (seed 6)        91.60      90.69      92.37      92.47
-peak SNDR of the sweep (dB)      88.5       89.1       89.6       89.1
+density_negative_half            0.250      0.250      0.250      0.250
+sndr_db (min 80, 8 seeds)        86.19      85.25      86.98      86.88
+sndr_worst_seed_db (seed 6)      85.45      84.66      86.31      86.38
+dr_db (stretch, 90)              92.20      91.36      92.92      92.98
+dr_worst_seed_db (seed 6)        91.64      90.71      92.42      92.47
+peak SNDR of the sweep (dB)      88.5       89.3       89.7       89.1
 largest_stable_input_dbfs        -1         -1         -1         -1
 overload_recovery_clocks         1          7          1          0
-overload_recovery_mean_clocks    0.13       1.13       0.13       0
-ota1_gain_db                     72.7       68.3       71.4       77.3
-ota1_gain_c2 (dB/V2)             -3.19      7.23       0.84       -3.73
-ota1_gain_c4 (dB/V4)             -0.38      -35.0      -14.3      0.44
+overload_recovery_mean_clocks    0.13       1.00       0.13       0
+ota1_gain_db                     72.8       68.1       71.2       77.8
+ota1_gain_c2 (dB/V2)             -3.19      8.26       1.44       -3.82
+ota1_gain_c4 (dB/V4)             -0.43      -38.5      -16.2      0.50
 ota1_clip_v                      0.850      0.849      0.850      0.850
-ota1_unity_mhz                   3.53       2.65       3.59       4.66
-ota1_phase_margin_deg            71.1       73.0       76.0       68.4
-ota1_slew_v_us                   45.6       31.2       40.0       69.9
+ota1_unity_mhz                   3.59       2.76       3.77       4.59
+ota1_phase_margin_deg            71.7       72.7       76.0       70.3
+ota1_slew_v_us                   49.4       28.4       33.2       81.1
 ota2_gain_db                     65.4       57.3       64.8       69.8
 ota2_unity_mhz                   3.59       2.63       3.92       4.79
 ota2_phase_margin_deg            80.0       88.6       104.1      74.4
 ota2_slew_v_us                   64.6       47.3       46.9       61.3
-comparator_offset_mv             -0.50      -0.48      -0.50      -0.48
-comparator_decision_ns           4.83       4.73       4.20       5.07
-comparator_tau_ns                0.503      0.557      0.456      0.487
-noise_ota1_thermal_v2            2.44e-11   2.81e-11   2.01e-11   2.15e-11
-noise_ota1_flicker_v2            1.44e-11   2.02e-11   1.23e-11   1.05e-11
+comparator_offset_mv             -0.01      -0.03      -0.01      -0.01
+comparator_decision_ns           4.03       3.87       3.46       4.28
+comparator_tau_ns                0.429      0.473      0.384      0.413
+noise_ota1_thermal_v2            2.37e-11   2.72e-11   1.95e-11   2.09e-11
+noise_ota1_flicker_v2            1.42e-11   2.00e-11   1.21e-11   1.04e-11
 ktc_v2 (ota1_noise)              3.24e-11   3.86e-11   2.73e-11   2.73e-11
-ota1_settle_ns                   223        281        194        169
-bench time (s, one core)         115        119        113        120
+ota1_settle_ns                   217        275        183        172
+bench time (s, one core)         129        130        121        177
 ===============================  =========  =========  =========  =========
 
-The peak of the sweep lies at -2 or -3 dBFS. The -6 dBFS spectra of the
-worst seed at each corner are in doc/model_spectrum.png and the sweeps in
-doc/model_sndr_amplitude.png, drawn by ``make model-spectrum`` and ``make
-model-sndr-amplitude`` from the runs above.
+These runs were made about ten at a time on the 8-core machine, so the bench
+times are longer than on a quieter one. The peak of the sweep lies at -1.5
+to -3 dBFS. The -6 dBFS spectra of the worst seed at typ and at slow, the
+corner with the lowest SNDR, are in doc/model_spectrum.png, and the sweeps
+of the four corners are in doc/model_sndr_amplitude.png, drawn by
+python/jacmod/spectrum.py (the command of ``make model-spectrum`` and
+``make model-sndr-amplitude``) from the runs above.
 
 .. image:: model_spectrum.png
 
 .. image:: model_sndr_amplitude.png
 
 Agreement with the transistors at typ: the modulator and
-modulator_negative benches count 160 (0.625) and 65 (0.254) ones in
+modulator_negative benches count 160 (0.625) and 64 (0.250) ones in
 decisions 15 to 270, and the model gives 160 and 64 in the same decisions,
-a difference of 0.000 and 0.004 against the 0.015 asked (figures of
+a difference of 0.000 at both inputs against the 0.015 asked (figures of
 the whole-circuit runs under Whole circuit). No parameter was added for the
 agreement.
 
@@ -2479,10 +2482,12 @@ Planted fault
 ~~~~~~~~~~~~~
 
 tests/faults/ota1_load_area.patch draws the ota1 loads M3A, M3B, M4A and M4B
-at a hundredth of their area with the same W/L. The model bench at slow
-gives 73.9 dB of SNDR and 80.2 dB of dynamic range with it, against
-85.2 dB and 91.3 dB without it. ota1's flicker rises from 2.0e-11 to
-1.05e-9 V2 and its gain falls from 68.3 to 64.2 dB, so the sndr row fails.
+at a hundredth of their area with the same W/L. In a run on the schematic
+ota1, before the cell was drawn, the model bench at slow gave 73.9 dB of
+SNDR and 80.2 dB of dynamic range with it, against 85.2 dB and 91.3 dB
+without it. ota1's flicker rose from 2.0e-11 to 1.05e-9 V2 and its gain fell
+from 68.3 to 64.2 dB, so the sndr row failed. The fault has not been run
+with the extracted ota1.
 
 Not done
 ~~~~~~~~
@@ -2563,7 +2568,8 @@ capacitance (-5 to -9 V, then 1e9 V, then NaN). For OSDI devices ngspice 45
 retries the failed step from that iterate, so the NaN is never cleared and
 every smaller step fails too, and no option makes a lasting difference.
 What decides a run is whether one time step swallows a whole switching
-event. Three things together complete every whole-circuit run:
+event. Three things together complete every whole-circuit run at the locked
+corners:
 
 - The clock is one PWL period repeated with r=0, whose period boundary lies
   in the quiet low phase (benches/sources.spice). A PULSE clock, or a PWL
@@ -2576,7 +2582,11 @@ event. Three things together complete every whole-circuit run:
   settling. The two modulator benches run loose segments and fall back to
   the tight set only where a segment stops (Segmented transient).
 
-.. list-table:: whole-circuit benches, comparator extracted, other cells schematic
+They have not been enough for startup at the crossing ss_cold_high (ss,
+1.32 V, -20 C) with both drawn blocks extracted, which stopped during the
+supply ramp (Crossings).
+
+.. list-table:: whole-circuit benches, comparator and ota1 extracted, other cells schematic
    :header-rows: 1
 
    * - Bench
@@ -2586,67 +2596,68 @@ event. Three things together complete every whole-circuit run:
      - fast
    * - modulator (ones in 256 clocks)
      - 160 (0.625)
-     - 159 (0.621)
+     - 161 (0.629)
      - 160 (0.625)
      - 160 (0.625)
    * - modulator_negative
-     - 65 (0.254)
+     - 64 (0.250)
      -
      -
      -
    * - startup: common-mode error, power
-     - 16.3 mV, 132.8 uW
-     - 0.9 mV, 118.6 uW
-     - 7.1 mV, 113.3 uW
-     - 29.4 mV, 147.9 uW
+     - 14.1 mV, 133.3 uW
+     - 2.5 mV, 119.1 uW
+     - 6.6 mV, 114.0 uW
+     - 28.0 mV, 148.5 uW
    * - settling
-     - 271 ns
+     -
      - 297 ns
-     - 317 ns
-     - 214 ns
+     - 319 ns
+     -
 
-These are from ``signoff sim`` of signoff/jacmod.toml with the current ota1,
-each bench at the four corners side by side on the 8-core machine. The two
-modulator rows were run again with the redrawn comparator, and only
-modulator_negative moved, by one decision (64 ones with the previous
-layout). Startup and settling were last run with the previous layout. The ideal
+These are from ``signoff sim`` of signoff/jacmod.toml, one bench and corner
+a run (``-j 1``), all of them side by side on the 8-core machine with about
+ten runs at a time. settling runs at slow and slow_cold, the corners of its
+row, with a static error of -0.22 % and -0.05 % against the ideal step and
+an injection step of 7.0 mV and 9.5 mV on the summing nodes. The ideal
 count at +0.25 FS is 158 to 161 and at -0.5 FS 63 to 66. The common-mode
 error of startup follows ota1's static output common mode (out_cm_v of
-ota1_loop, -29 mV at fast), which the CMFB leaves where MC's gate voltage
+ota1_loop, -26 mV at fast), which the CMFB leaves where MC's gate voltage
 differs from the diode voltage VBN. It is largest at fast, where 1.32 V
-leaves the outputs the most headroom, and 7.1 mV or less at the slow
+leaves the outputs the most headroom, and 6.6 mV or less at the slow
 corners, where the -6 dBFS swing leaves the least.
 
 Simulation cost
 ~~~~~~~~~~~~~~~
 
 The budget is 4.4 s a clock on one ngspice thread (20 minutes for 272
-clocks). With the current ota1 the segments at every corner, run side by side
-with about eight other simulations on the 8-core machine (``signoff sim``),
-gave:
+clocks). With both drawn blocks extracted, the segments at every corner, run
+with about nine other simulations side by side on the 8-core machine
+(``signoff sim``, ``-j 1``), gave:
 
 ====================  =====  =======  ==========  ======================
 Bench, corner         Ones   Seconds  s a clock   Segments, tight reruns
 ====================  =====  =======  ==========  ======================
-modulator, typ        160    1667     6.1         8, 0
-modulator, slow       159    1643     6.0         8, 0
-modulator, slow_cold  160    1853     6.8         10, 2
-modulator, fast       160    1797     6.6         13, 7
-modulator_negative    64     1517     5.6         9, 1
+modulator, typ        160    2665     9.8         10, 1
+modulator, slow       161    2583     9.5         8, 0
+modulator, slow_cold  160    2838     10.4        12, 2
+modulator, fast       160    2753     10.1        8, 0
+modulator_negative    64     2644     9.7         8, 0
 ====================  =====  =======  ==========  ======================
 
-The runs with the redrawn comparator, two at a time, took 1135, 1627, 1382,
-1392 and 1598 s in the same order (4.2 to 6.0 s a clock), with 4 tight
-reruns at fast and none elsewhere. They counted the same ones except on the
-negative half, 65.
+The seconds are the wall time of each run, 43 to 47 minutes. The machine
+was loaded, and the runs took about twice what a quieter machine gives. In
+the same set of runs startup took 916 to 954 s a corner and selftest 2978 s.
+Loose segments stopped once at typ and twice at slow_cold, and the tight
+reruns of two clocks completed them.
 
-The machine was loaded, so the seconds run over the budget. The second-cut
-ota1 gave 3.7 to 4.1 s a clock with the machine less busy, and no loose
-segment stopped. With the current ota1 loose segments stop at slow_cold,
-fast and on the negative half, each time at a clock edge, and the tight
-reruns of two clocks complete them. A continuous tight run of the second cut
-gave the same counts as its segments, and the bit sequence at typ matched
-for the first 78 clocks.
+Earlier runs of the same benches on the schematic ota1 took 1517 to 1853 s
+(5.6 to 6.8 s a clock) with the previous comparator layout beside about
+eight other simulations, and 1135 to 1627 s (4.2 to 6.0 s a clock) with the
+redrawn comparator, two runs at a time. The second-cut ota1 gave 3.7 to
+4.1 s a clock with the machine less busy, and no loose segment stopped. A
+continuous tight run of the second cut gave the same counts as its
+segments, and the bit sequence at typ matched for the first 78 clocks.
 
 In CI with the second-cut ota1 (``.ci/run`` on a clean clone, whole
 ``signoff run`` on 8 cores) the modulator took 1117 to 1216 s over the
@@ -2729,7 +2740,9 @@ Integration runs
 
 Three runs give the figures of the datasheet's Integration section. They are
 design runs outside sign-off, each started by a make target, and their
-results are recorded in the datasheet with the run that made them.
+results are recorded in the datasheet with the run that made them. They were
+last run with the schematic ota1 and the previous comparator layout, and
+have not been rerun with both drawn blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -2970,7 +2983,7 @@ reach the root of the logic's clock tree. It prints the delay from the CLK
 pin to that root, the highest level that HOLD, UNIT and SO reach, and the
 VDDD current before the edge.
 
-.. list-table:: top bench (signoff sim), netlist: jacmod with the extracted comparator, the other analog cells schematic, the logic as gates
+.. list-table:: top bench (signoff sim), netlist: jacmod with the logic as gates
    :header-rows: 1
 
    * - Figure
@@ -2999,10 +3012,16 @@ VDDD current before the edge.
      - 0.002
      - 0.100
    * - seconds on one thread
-     - 100
+     - 148
      - 95
      - 140
      - 81
+
+The typ column is from a run with the comparator and ota1 extracted and the
+other analog cells schematic, made beside about ten other simulations. The
+other corners come from an earlier ``make top-check`` with the schematic
+ota1 and the previous comparator layout, and were not rerun. At typ the
+earlier run gave the same figures in 100 s.
 
 One integration run, outside sign-off, takes the logic through the start
 of a test (top_start in integration/integration.toml, ``make top-start``).
@@ -3013,7 +3032,7 @@ first one after TEST rises, after which HOLD rises and the one whose P1
 first connects the input units to VCM (SCM), the highest level of SIN from
 that edge on, and the highest levels of UNIT and SO.
 
-.. list-table:: top_start (signoff sim at typ), netlist as in the top bench
+.. list-table:: top_start (signoff sim at typ), netlist: jacmod with the schematic ota1, the previous comparator layout and the logic as gates, not rerun
    :header-rows: 1
 
    * - Figure
@@ -3196,9 +3215,8 @@ Runs
 ~~~~
 
 The bench ran at typ with ``signoff sim`` of signoff/jacmod.toml (comparator
-extracted, other cells schematic, the committed RTL), with the current ota1.
-It was not run at slow, slow_cold or fast, and the locked row asks for typ
-alone.
+and ota1 extracted, other cells schematic, the committed RTL). It was not run
+at slow, slow_cold or fast, and the locked row asks for typ alone.
 
 =========================  ======
 Figure (selftest, typ)     Value
@@ -3208,18 +3226,19 @@ count_b                    80
 count_difference           16
 pass                       1
 tight_options_needed       0
-loose_seconds              1446
+loose_seconds              2978
 =========================  ======
 
-The loose run reached the end in 1446 s (4.5 s a clock, beside other
-simulations), so no tight run was needed or timed. The same bench with the
-ota1 before the current one gave 63, 80 and 17 in 1735 s, also with the
-loose options alone. A tight run of the same deck took 2254 s (7.1 s a
-clock) alone on the machine before the bench tried the loose options first.
-A run that falls back costs the loose time up to its stop plus about 38
-minutes, and the bench sets ``minutes = 90``. The frame sits on rising edges
-295 to 312 as planned. The count of 64 in hold is the ideal 0.5 density,
-and 80 the ideal 0.625 of +0.25 FS.
+The loose run reached the end in 2978 s (9.3 s a clock, beside about nine
+other simulations), so no tight run was needed or timed. With the schematic
+ota1 the bench gave the same counts in 1446 s, and with the ota1 before that
+63, 80 and 17 in 1735 s, both with the loose options alone. A tight run of
+the same deck took 2254 s (7.1 s a clock) alone on the machine before the
+bench tried the loose options first. A run that falls back costs the loose
+time up to its stop plus about 38 minutes, and the bench sets
+``minutes = 90``. The frame sits on rising edges 295 to 312 as planned. The
+count of 64 in hold is the ideal 0.5 density, and 80 the ideal 0.625 of
++0.25 FS.
 
 Before a long run can start, the bench checks that the library is
 readable and exits 1 if not, because ngspice otherwise runs the whole
@@ -3235,8 +3254,8 @@ crossings that the specification's ranges also allow: fast transistors hot at
 low supply, slow transistors cold at high supply, and the passives at the end
 opposite to the transistors. Slow and cold is the slow_cold corner already.
 The crossings are in crossings/crossings.toml, which only ``make crossings``
-runs (outside CI), with the same cells, the extracted comparator and the same
-benches as signoff/jacmod.toml.
+runs (outside CI), with the same cells, the extracted comparator and ota1 and
+the same benches as signoff/jacmod.toml.
 
 .. list-table:: crossing corners
    :header-rows: 1
@@ -3267,7 +3286,7 @@ benches as signoff/jacmod.toml.
      - -20 C
      - wcs
 
-.. list-table:: crossings, comparator extracted, every other cell schematic
+.. list-table:: crossings, comparator and ota1 extracted, every other cell schematic
    :header-rows: 1
 
    * - Bench, figure (limit)
@@ -3301,38 +3320,58 @@ benches as signoff/jacmod.toml.
      - 5.42 ns, 0
      - 5.56 ns, 0
    * - ota1_loop, gain (60 dB), phase margin (60 deg), common-mode (45 deg)
-     - 65.9 dB, 67.3, 63.6
-     - 76.1 dB, 74.3, 61.1
-     - 68.3 dB, 69.3, 62.8
-     - 77.3 dB, 72.4, 62.2
+     - 66.0 dB, 69.2, 63.8
+     - 76.2 dB, 74.1, 61.4
+     - 68.1 dB, 71.1, 63.1
+     - 77.8 dB, 72.0, 62.3
    * - ota1_loop, unity gain
-     - 3.35 MHz
-     - 3.64 MHz
-     - 3.20 MHz
-     - 3.86 MHz
+     - 3.28 MHz
+     - 3.82 MHz
+     - 3.13 MHz
+     - 4.05 MHz
    * - ota2_loop, phase margin (45 deg), common-mode (45 deg)
      - 78.5, 57.6
      - 80.2, 64.2
      - 87.1, 59.9
      - 76.1, 63.9
    * - settling (at most 400 ns)
-     - 240 ns
-     - 301 ns
-     - 257 ns
-     - 263 ns
+     - 242 ns
+     - 303 ns
+     - 258 ns
+     - 261 ns
+   * - startup, common-mode error (at most 50 mV)
+     - 1.9 mV
+     - stopped
+     - 2.3 mV
+     - 27.4 mV
+   * - startup, analog power
+     - 126.6 uW
+     - stopped
+     - 119.0 uW
+     - 148.6 uW
 
-Every block works at every crossing, and every figure meets the limit of its
-row, so no crossing needed a row of its own. The tightest cases are the
-branch2 top-plate gate at ss_cold_high (34.1 uA, because the PMOS half at
-0.85 V loses overdrive when cold and the NMOS half sits near cut-off), the ota1
-gain at ff_hot_low (65.9 dB at 0.85 V and 65.6 dB at 0.87 V, where the
+Every block bench works at every crossing, and every figure meets the limit
+of its row, so no crossing needed a row of its own. The tightest cases are
+the branch2 top-plate gate at ss_cold_high (34.1 uA, because the PMOS half at
+0.85 V loses overdrive when cold and the NMOS half sits near cut-off), the
+ota1 gain at ff_hot_low (66.0 dB with the summing nodes at 0.85 V, where the
 output devices' low Vsg puts FP closest to the supply and so squeezes the
-loads) and the non-overlap with slow passives at
-ff (2.41 ns, the same as at the fast corner, because the delays are MOS gate
-capacitors). The ota1_loop and settling rows are from the current ota1 (settling with
-the rest of the loop as in the configuration); the other rows are from
-earlier runs of cells that have not changed since. The whole-circuit
-benches were not run at the crossings.
+loads) and the non-overlap with slow passives at ff (2.41 ns, the same as at
+the fast corner, because the delays are MOS gate capacitors). The ota1 gain
+at ff_hot_low with the summing nodes at 0.87 V has not been run on the
+extracted cell.
+
+startup is the one whole-circuit bench at the crossings. It completed at
+three of them within the 50 mV of its row. At ss_cold_high it stopped 3.2 us
+into the 10 us supply ramp with "timestep too small" on VDDA, and the bench
+refused a figure ("startup: the transient stopped early"), so that crossing
+has no start-up figure yet.
+
+The ota1_loop, settling and startup rows come from ``signoff sim`` of
+crossings/crossings.toml with both drawn blocks extracted, run beside other
+simulations on the 8-core machine. The comparator_delay row comes from a run
+of the redrawn comparator, whose bench holds neither OTA. The other rows are
+from earlier runs of cells that have not changed since.
 
 Schematic sources
 -----------------

@@ -30,27 +30,27 @@ yet.
        mid-rail gates use the longer L with the lower Vt.
      - switch_ron at slow_cold (run): the weakest charge-path gate carries
        39.7 uA, and 34.1 uA at the crossing ss, -20 C, 1.32 V. settling
-       (run): 155 ns at slow, 148 ns at slow_cold.
+       (run, extracted ota1): 297 ns at slow, 319 ns at slow_cold.
    * - R2
      - A 60 um^2 PMOS input pair gives 9.9e-11 V^2 of flicker noise from 8 Hz
        to 1 kHz against a 1.2e-11 V^2 line.
      - costs margin
      - NMOS input pairs of about 100 um^2 a device at L near 2 um, long loads,
        flicker line 3.2e-11 V^2, total 1.0e-10 V^2.
-     - ota1_noise at every corner (run, current ota1): flicker 2.0e-11 V^2
-       at slow, within its line, sampled thermal 2.8e-11 V^2 at slow, over
-       its line and listed as open, total 8.7e-11 V^2. The sndr row on the
-       model (run): 85.2 dB at slow, the worst corner, against 80 dB
-       (.noise estimate).
+     - ota1_noise at every corner (run, extracted ota1): flicker
+       2.0e-11 V^2 at slow, within its line, sampled thermal 2.7e-11 V^2 at
+       slow, over its line and listed as open, total 8.6e-11 V^2. The sndr
+       row on the model (run, extracted ota1 and comparator): 85.3 dB at
+       slow, the worst corner, against 80 dB (.noise estimate).
    * - R3
      - A two-pole loop at 60 degrees settles to 0.1% in 8.35/wc, not 7/wc, so
        the first 4.5 MHz loop used the whole 400 ns.
      - costs margin
      - Budget 8.4/wc with wc of at least 2 pi 5.5 MHz at both slow corners,
        65 degrees by design, transfer and slewing within 80 ns.
-     - settling (run, current ota1): 297 ns at slow, 317 ns at slow_cold.
-       ota1_loop gives 2.65 MHz of unity gain at slow, under the budget and
-       listed as open.
+     - settling (run, extracted ota1): 297 ns at slow, 319 ns at
+       slow_cold. ota1_loop gives 2.76 MHz of unity gain at slow, under the
+       budget and listed as open.
    * - R4
      - At -6 dBFS the first integrator output reaches 0.95 V a side at
        1.08 V, leaving 0.03 V above a 0.1 V saturation voltage.
@@ -58,11 +58,11 @@ yet.
      - Output common-mode error budgeted at 20 mV, output devices at 60 mV
        saturation voltage or less at ss and 85 C, gain fitted out to 0.40 V a
        side.
-     - ota1_swing at every corner (run, current ota1): 70.3 dB at 0.40 V a
-       side at typ, 56.4 dB at slow. Saturation voltages of 60 mV cannot be
-       had in weak inversion, so the budget became at least 50 dB at the
-       -6 dBFS peak: 63.9 dB at 0.35 V at slow. The output common mode after
-       power-up is 7.1 mV or less at the slow corners (startup). The model
+     - ota1_swing at every corner (run, extracted ota1): 70.3 dB at 0.40 V
+       a side at typ, 55.3 dB at slow. Saturation voltages of 60 mV cannot
+       be had in weak inversion, so the budget became at least 50 dB at the
+       -6 dBFS peak: 63.3 dB at 0.35 V at slow. The output common mode after
+       power-up is 6.6 mV or less at the slow corners (startup). The model
        fits the gain out to 0.40 V a side (run).
    * - R5
      - A 272-clock transistor run was estimated at 14 to 55 minutes, so ten
@@ -74,9 +74,12 @@ yet.
        the corners in a whole sign-off run (6.1 to 7.0 s with the first cut).
        reltol=3e-4 ran 25 % faster but stopped the modulator at fast and
        startup at slow_cold. The two modulator benches now run in segments
-       with trtol=1 alone and tight reruns after a stop: 3.7 to 4.1 s a
-       clock, 17 to 19 minutes a run (design notes, Segmented transient).
-       The selftest run, which cannot be cut, takes about 40 minutes.
+       with trtol=1 alone and tight reruns after a stop (design notes,
+       Segmented transient). With the second-cut ota1 that gave 3.7 to 4.1 s
+       a clock, 17 to 19 minutes a run. With both drawn blocks extracted and
+       about ten runs side by side on the 8-core machine a run took 43 to 47
+       minutes (9.5 to 10.4 s a clock), about twice what a quieter machine
+       gives, and the selftest run, which cannot be cut, 2978 s.
    * - R6
      - TEST high while VDDD rises leaves the controller anywhere, possibly
        holding PASS.
@@ -93,7 +96,8 @@ yet.
        during P2.
      - The latch is in decision_logic, and P2 rises only after P1D has
        fallen (phases, nonoverlap_ns). The selftest run on transistors with
-       the controller in d_cosim (run at typ): A 64, B 80, PASS.
+       the controller in d_cosim (run at typ, both drawn blocks extracted):
+       A 64, B 80, PASS.
    * - R8
      - Both latch outputs rise to the diode voltage (0.6 to 0.68 V at
        slow_cold) before resolving, above a NOR threshold, so the SR latch
@@ -114,9 +118,11 @@ yet.
        range, and ota1_loop is run at the summing-node voltages of both ends
        of that range.
      - The datasheet states 0.60 to 0.65 V of input common mode. Own rows
-       ota1_gain_input_cm and ota1_phase_margin_input_cm run ota1_loop with
-       the summing nodes at 0.80 and 0.85 V at every corner. A range centred
-       on VCM (0.55 to 0.65 V) fails at slow (49.9 dB at 0.90 V).
+       ota1_gain_input_cm, ota1_phase_margin_input_cm and
+       ota1_cm_phase_margin_input_cm run ota1_loop with the summing nodes at
+       0.80, 0.825, 0.85 and 0.87 V at every corner (67.4 dB at slow and
+       0.87 V, extracted ota1). A range centred on VCM (0.55 to 0.65 V)
+       failed at slow with the first cut (49.9 dB at 0.90 V).
 
 First cut
 ---------
@@ -146,24 +152,29 @@ below has its failing case, and its fix is in the cells and benches now.
        reltol=1e-4. A larger step limit and abstol/vntol changes saved at
        most 3 %, so the options stay.
      - Every whole-circuit bench at all four corners (design notes, Whole
-       circuit): modulator 160, 159, 160 and 160 ones, modulator_negative 64, startup 5.2 to 7.0 mV, all completed in the whole sign-off run. Seconds per clock in the design notes, still over
-       the 4.4 s budget and listed as open.
+       circuit), run with both drawn blocks extracted: modulator 160, 161,
+       160 and 160 ones, modulator_negative 64, startup 2.5 to 28.0 mV, all
+       completed. Seconds per clock in the design notes, still over the
+       4.4 s budget.
    * - F2
      - Internal nodes of phase_gen, the stack nodes of decision_logic and the
        comparator's DP, DN and TAIL carried only junction capacitance.
      - costs margin
      - 2 fF on every internal node of phase_gen, decision_logic and bias,
-       1 to 5 fF on those of ota1 and ota2. The comparator is drawn, so its
-       nodes carry extracted capacitance (DP 13.1 fF, DN 12.1 fF, TAIL 5.1 fF).
+       1 to 5 fF on those of ota2. The comparator and ota1 are drawn, so
+       their nodes carry extracted capacitance (comparator DP 14.3 fF, DN
+       14.2 fF, TAIL 5.7 fF; ota1 FP 104.9 fF, FN 109.0 fF).
      - tests/test_netlists.py (every internal net reaches two devices); the
-       extracted comparator in every whole-circuit run.
+       extracted comparator and ota1 in every whole-circuit run.
    * - F3
      - ota1 left the SNDR row 0.4 dB at slow (2.8e-10 V^2 in band), three
        quarters of the flicker from the weak-inversion loads, and a nulling
        resistor that spread the unity gain to 16 MHz at slow_cold.
      - costs margin
      - Second cut: pair 20/10, loads 240/6, Cc 1.7 pF, a nulling resistor whose gate follows a replica of the output stage (Rz gm5 1.7 to 2.4), the ((Cs + Cp)/Cs)^2 factor replaced by 1 after a derivation. Start-up detectors added after the larger loads slowed the power-up.
-     - ota1_noise at every corner: with the second cut 83.1 dB estimated at slow (1.52e-10 V^2); the current ota1 (G1 below) gives 85.6 dB (8.7e-11 V^2). Unity gain at slow is listed as open.
+     - ota1_noise at every corner: with the second cut 83.1 dB estimated at
+       slow (1.52e-10 V^2); the current ota1 (G1 below), extracted, gives
+       85.6 dB (8.6e-11 V^2). Unity gain at slow is listed as open.
    * - F4
      - startup measured its windows without checking that the transient
        reached them, and comparator_delay printed a negative glitch count
@@ -181,7 +192,8 @@ below has its failing case, and its fix is in the cells and benches now.
      - The extracted comparator and decision_logic are in the bench, BIT
        starts at 0 and the second integrator is preset so that BIT stays 0.
        The bench stops without a figure if BIT is 1 or the step is not 0.5 V.
-     - settling at every corner: 155 ns at slow and 148 ns at slow_cold.
+     - settling at slow and slow_cold, the corners of its row: 297 ns and
+       319 ns with the extracted ota1.
    * - F6
      - decision_logic's select sequencing was shown only by a side run, so no
        run showed it and no fault could be aimed at it.
@@ -206,8 +218,8 @@ below has its failing case, and its fix is in the cells and benches now.
      - blocks a requirement for inputs off VCM
      - The 20/10 pair and 240/6 loads leave the pair out of triode at slow, and the own gain row now asks for 63 dB.
      - Own rows ota1_gain_input_cm (at least 63 dB) and
-       ota1_phase_margin_input_cm, now over 0.80 to 0.87 V: 67.9 dB at slow
-       and 0.87 V (current ota1, G3).
+       ota1_phase_margin_input_cm, now over 0.80 to 0.87 V: 67.4 dB at slow
+       and 0.87 V (extracted ota1, G3).
 
 Signed-off design
 -----------------
@@ -236,10 +248,11 @@ still open names its row in signoff/pending.
      - Loads in strong inversion from their own gate voltage, a real
        first-stage common-mode loop, the pair towards gm/Id 15 to 18; aim at
        1.0e-10 V^2 in band at slow.
-     - ota1_noise at every corner (schematic): 8.69e-11 V^2 in band at slow,
-       7.12e-11 at typ, with the split by device group printed; sampled
-       thermal 2.81e-11 V^2 at slow stays 12 % over its line
-       (signoff/pending, ota1_noise_budget).
+     - ota1_noise at every corner (extracted ota1): 8.58e-11 V^2 in band at
+       slow, 7.03e-11 at typ. The split by device group comes from
+       ``make ota1-noise-split`` on the schematic. Sampled thermal
+       2.72e-11 V^2 at slow stays 9 % over its line (signoff/pending,
+       ota1_noise_budget).
    * - G2
      - Analog power is 174 uW at typ and 192 uW at fast, 71 uA of ota1's
        103 uA in the output stage that keeps the common-mode loop stable
@@ -247,9 +260,9 @@ still open names its row in signoff/pending.
      - costs margin
      - With G1's first stage, no resistive averaging and an output stage
        near 2 x 17 uA; aim at 140 uW or less at typ.
-     - startup at every corner: 133.8 uW at typ and 148.8 uW at fast;
-       ota1 takes 73.1 uA (ota1_loop, typ), over its 45 uA line
-       (signoff/pending, ota1_current_budget).
+     - startup at every corner, extracted ota1: 133.3 uW at typ and
+       148.5 uW at fast; ota1 takes 73.6 uA (ota1_loop, typ, extracted),
+       over its 45 uA line (signoff/pending, ota1_current_budget).
    * - G3
      - ota1 at slow gives 63.9, 60.3 and 55.9 dB with the summing nodes at
        0.85, 0.87 and 0.89 V, and the own row covers only 0.80 to 0.85 V.
@@ -259,9 +272,10 @@ still open names its row in signoff/pending.
        and settling prints its static error against the ideal step.
      - Own rows ota1_gain_input_cm, ota1_phase_margin_input_cm and
        ota1_cm_phase_margin_input_cm at 0.80, 0.825, 0.85 and 0.87 V:
-       67.9 dB at slow and 0.87 V, and 65.6 dB at the crossing ff_hot_low.
-       settling prints injection_step_mv (7.2 mV at slow) and
-       static_error_pct (-0.16 % at slow).
+       67.4 dB at slow and 0.87 V (extracted ota1), and 66.0 dB at the
+       crossing ff_hot_low with the summing nodes at 0.85 V. settling prints
+       injection_step_mv (7.0 mV at slow) and static_error_pct (-0.22 % at
+       slow).
    * - G4
      - ota1_loop at fast with the summing nodes at 0.80 V gives 45.7 degrees
        of common-mode margin against 45, while the datasheet quoted 49.3
@@ -269,8 +283,9 @@ still open names its row in signoff/pending.
      - costs margin
      - At least 50 degrees over the summing-node range at every corner; the
        datasheet quotes the worst figure with its condition.
-     - Own row ota1_cm_phase_margin_input_cm (at least 50 degrees): 57.7
-       degrees at fast and 0.80 V, the figure the datasheet quotes.
+     - Own row ota1_cm_phase_margin_input_cm (at least 50 degrees): 58.3
+       degrees at fast and 0.80 V on the extracted ota1, the figure the
+       datasheet quotes.
    * - G5
      - The extracted comparator decides in 6.99 ns at slow against 4.35 ns
        on the schematic, 6.06 ns one way and 6.99 ns the other: 5.1 fF
@@ -294,8 +309,9 @@ still open names its row in signoff/pending.
        bin from there to 1 kHz counted, noise averaged over fixed seeds with
        the worst seed printed.
      - model bench at every corner: 2^18 clocks counted from 9.8 Hz, eight
-       seeds, worst seed printed (85.2 dB mean and 84.5 dB worst seed at
-       slow); python/jacmod/test_spectrum.py and test_model_bench.py.
+       seeds, worst seed printed (85.3 dB mean and 84.7 dB worst seed at
+       slow, extracted ota1 and comparator); python/jacmod/test_spectrum.py
+       and test_model_bench.py.
    * - G7
      - The flow's 15 density and fill DRC items are left out of violations,
        both slack corners are timed on one nominal-RC SPEF and the logic has

@@ -64,38 +64,38 @@ does (design notes, Top netlists).
 Transistor figures are from `signoff sim` of signoff/jacmod.toml on the
 committed netlists, at the corners of the locked limits: typ (tt, 1.2 V,
 27 C), slow (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -20 C) and fast (ff,
-1.32 V, -20 C). The comparator is drawn, and every bench that contains it
-runs its extracted netlist (capacitance only). The other cells are schematic
-netlists with estimated wire loads. The whole `signoff run` that CI makes
-runs the same benches on the same netlists. The model's noise, and the SNDR
+1.32 V, -20 C). The comparator and ota1 are drawn, and every bench that
+contains them runs their extracted netlists (capacitance only). The other
+cells are schematic netlists with estimated wire loads. The whole `signoff
+run` that CI makes runs the same benches on the same netlists. The model's noise, and the SNDR
 and dynamic range that follow from it, are .noise estimates. A row not shown
 as met here stands in `signoff/pending` with its reason. The datasheet
 (doc/datasheet.rst) gives the same figures as min, typ and max.
 
 | Row | Limit | Bench | typ | slow | slow_cold | fast |
 |---|---|---|---|---|---|---|
-| Ones density at +0.25 FS, 256 clocks | 0.605 to 0.645 | modulator | 0.625 (160 ones) | 0.621 (159 ones) | 0.625 (160 ones) | 0.625 (160 ones) |
-| Ones density at -0.5 FS, 256 clocks | 0.23 to 0.27 | modulator_negative | 0.254 (65 ones) | | | |
+| Ones density at +0.25 FS, 256 clocks | 0.605 to 0.645 | modulator | 0.625 (160 ones) | 0.629 (161 ones) | 0.625 (160 ones) | 0.625 (160 ones) |
+| Ones density at -0.5 FS, 256 clocks | 0.23 to 0.27 | modulator_negative | 0.250 (64 ones) | | | |
 | Comparator decision time at 1 mV, worse direction | at most 20 ns (stretch 10 ns) | comparator_delay | 5.33 ns | 5.42 ns | 5.29 ns | 5.56 ns |
 | Comparator offset, sigma of 30 samples | at most 8 mV | comparator_offset | 2.26 mV | 2.31 mV | 2.24 mV | 2.24 mV |
-| First OTA DC gain under integrator load | at least 60 dB | ota1_loop | 72.7 dB | 68.3 dB | 71.4 dB | 77.3 dB |
-| First OTA gain, summing nodes 0.80 to 0.87 V (own row) | at least 63 dB | ota1_loop | 72.3 dB | 67.9 dB | 71.0 dB | 76.9 dB |
-| First OTA phase margin | at least 60 deg | ota1_loop | 71.1 | 73.0 | 76.0 | 68.4 |
-| First OTA phase margin, 0.80 to 0.87 V (own row) | at least 63 deg | ota1_loop | 71.1 | 73.0 | 76.0 | 68.4 |
-| First OTA common-mode phase margin | at least 45 deg | ota1_loop | 62.9 | 64.9 | 65.4 | 59.9 |
-| First OTA common-mode margin, 0.80 to 0.87 V (own row) | at least 50 deg | ota1_loop | 61.4 | 63.7 | 64.2 | 57.7 |
-| First OTA phase margin and gain, 10 mismatch samples (own rows) | at least 60 deg, 60 dB | ota1_loop | | 72.7, 67.7 dB | | |
+| First OTA DC gain under integrator load | at least 60 dB | ota1_loop | 72.8 dB | 68.1 dB | 71.2 dB | 77.8 dB |
+| First OTA gain, summing nodes 0.80 to 0.87 V (own row) | at least 63 dB | ota1_loop | 72.4 dB | 67.4 dB | 70.6 dB | 77.3 dB |
+| First OTA phase margin | at least 60 deg | ota1_loop | 71.7 | 72.7 | 76.0 | 70.3 |
+| First OTA phase margin, 0.80 to 0.87 V (own row) | at least 63 deg | ota1_loop | 71.6 | 72.6 | 75.9 | 70.2 |
+| First OTA common-mode phase margin | at least 45 deg | ota1_loop | 63.0 | 64.8 | 65.5 | 60.4 |
+| First OTA common-mode margin, 0.80 to 0.87 V (own row) | at least 50 deg | ota1_loop | 61.5 | 63.6 | 64.2 | 58.3 |
+| First OTA phase margin and gain, 10 mismatch samples (own rows) | at least 60 deg, 60 dB | ota1_loop | | 72.3, 68.0 dB | | |
 | Second OTA phase margin | at least 45 deg | ota2_loop | 80.0 | 88.6 | 104.1 | 74.4 |
 | Second OTA common-mode phase margin | at least 45 deg | ota2_loop | 60.6 | 69.3 | 79.5 | 58.1 |
-| First integrator settling to 0.1 % | at most 400 ns | settling | 271 ns | 297 ns | 317 ns | 214 ns |
-| Output common mode after power-up | at most 50 mV | startup | 16.3 mV | 0.9 mV | 7.1 mV | 29.4 mV |
-| Analog supply power | at most 200 uW | startup | 132.8 uW | 118.6 uW | 113.3 uW | 147.9 uW |
+| First integrator settling to 0.1 % | at most 400 ns | settling | | 297 ns | 319 ns | |
+| Output common mode after power-up | at most 50 mV | startup | 14.1 mV | 2.5 mV | 6.6 mV | 28.0 mV |
+| Analog supply power | at most 200 uW | startup | 133.3 uW | 119.1 uW | 114.0 uW | 148.5 uW |
 | Decision logic select errors (own row) | 0 | decision_logic | 0 | 0 | 0 | 0 |
-| SNDR, -6 dBFS 250 Hz tone, 1 kHz band, 8 seeds | at least 80 dB | model | 86.1 dB | 85.2 dB | 86.8 dB | 86.9 dB |
-| Dynamic range, 1 kHz band, 8 seeds (stretch) | at least 90 dB | model | 92.1 dB | 91.3 dB | 92.9 dB | 92.9 dB |
+| SNDR, -6 dBFS 250 Hz tone, 1 kHz band, 8 seeds | at least 80 dB | model | 86.2 dB | 85.3 dB | 87.0 dB | 86.9 dB |
+| Dynamic range, 1 kHz band, 8 seeds (stretch) | at least 90 dB | model | 92.2 dB | 91.4 dB | 92.9 dB | 93.0 dB |
 | Model ones density at +0.25 FS | 0.605 to 0.645 | model | 0.625 (160 ones) | | | |
 | Model ones density at -0.5 FS | 0.23 to 0.27 | model | 0.250 (64 ones) | | | |
-| Model against transistors, +0.25 and -0.5 FS | at most 0.015 | model, modulator | 0.000, 0.004 | | | |
+| Model against transistors, +0.25 and -0.5 FS | at most 0.015 | model, modulator | 0.000, 0.000 | | | |
 | Self-test count difference B - A | 12 to 20 | selftest | 16 (A 64, B 80) | | | |
 | Test-mode logic bench failures | 0 | logic | 0 | | | |
 | Test-mode logic unknown outputs after reset | 0 | logic | 0 | | | |
@@ -111,35 +111,37 @@ flow_density_rules, flow_no_lvs).
 
 The own rows over the summing-node range give the worst of 0.80, 0.825,
 0.85 and 0.87 V. The gain is lowest at 0.87 V and the common-mode margin at
-0.80 V. The comparator, modulator and agreement rows come from the redrawn
-comparator layout. Startup, settling, the self-test and the other model rows
-were last run with its previous layout; the model with the new one gives the
-same densities and moves its SNDR by 0.03 dB or less (design notes, Drawn
-comparator). The second-OTA, decision-logic and
-flow figures come from runs of cells that did not change with the current
-ota1.
+0.80 V. The settling row is asked at slow and slow_cold only, and the bench
+was run there. Every figure above comes from runs with both drawn blocks
+extracted, except the comparator's decision time at typ and fast and its
+offset at slow, slow_cold and fast. Those come from earlier `signoff sim`
+runs of the same redrawn cell, whose benches hold neither OTA.
 
 Design benches without a row:
 
 | Figure | typ | slow | slow_cold | fast | Bench |
 |---|---|---|---|---|---|
-| ota1 in-band noise, flicker + sampled thermal + kT/C (.noise estimate) | 7.12e-11 V^2 | 8.69e-11 V^2 | 5.97e-11 V^2 | 5.93e-11 V^2 | ota1_noise |
-| SNDR that this noise leaves at -6 dBFS | 86.4 dB | 85.6 dB | 87.2 dB | 87.2 dB | ota1_noise |
-| ota1 unity gain under integrator load | 3.53 MHz | 2.65 MHz | 3.59 MHz | 4.66 MHz | ota1_loop |
-| ota1 supply current with its bias branch | 73.1 uA | 72.7 uA | 70.8 uA | 73.7 uA | ota1_loop |
-| ota1 DC gain at +/-0.35 V a side, the -6 dBFS peak (budget 50 dB at slow) | 70.9 dB | 63.9 dB | 68.7 dB | 75.5 dB | ota1_swing |
-| ota1 DC gain at +/-0.40 V a side | 70.3 dB | 56.4 dB | 64.6 dB | 75.0 dB | ota1_swing |
-| Model SNDR of the worst of 8 seeds | 85.4 dB | 84.5 dB | 86.2 dB | 86.3 dB | model |
+| ota1 in-band noise, flicker + sampled thermal + kT/C (.noise estimate) | 7.03e-11 V^2 | 8.58e-11 V^2 | 5.89e-11 V^2 | 5.86e-11 V^2 | ota1_noise |
+| SNDR that this noise leaves at -6 dBFS | 86.5 dB | 85.6 dB | 87.2 dB | 87.3 dB | ota1_noise |
+| ota1 unity gain under integrator load | 3.59 MHz | 2.76 MHz | 3.77 MHz | 4.59 MHz | ota1_loop |
+| ota1 supply current with its bias branch | 73.6 uA | 73.2 uA | 71.4 uA | 74.2 uA | ota1_loop |
+| ota1 DC gain at +/-0.35 V a side, the -6 dBFS peak (budget 50 dB at slow) | 71.0 dB | 63.3 dB | 68.4 dB | 75.9 dB | ota1_swing |
+| ota1 DC gain at +/-0.40 V a side | 70.3 dB | 55.3 dB | 63.8 dB | 75.4 dB | ota1_swing |
+| Model SNDR of the worst of 8 seeds | 85.5 dB | 84.7 dB | 86.3 dB | 86.4 dB | model |
 | Model largest stable input | -1 dBFS | -1 dBFS | -1 dBFS | -1 dBFS | model |
 | Comparator decision time, BIT rising / falling (aim: within 10 %) | 5.10 / 5.33 ns | 5.09 / 5.42 ns | 4.98 / 5.29 ns | 5.41 / 5.56 ns | comparator_delay |
 | Comparator area as drawn | 486 um2 (20.0 x 24.3 um) | | | | lvs of comparator.toml |
+| ota1 area as drawn | 18,620 um2 (100.0 x 186.2 um) | | | | lvs of ota1.toml |
 | Test-mode logic, standard-cell area | 3972 um2 | | | | flow |
 
 At the crossings of the specification's ranges (fast transistors hot at
 1.08 V, slow transistors cold at 1.32 V, passives at the other end) every
 block's shortest bench meets its limits (design notes, Crossings). The
 tightest case for ota1 is fast transistors at 85 C and 1.08 V, where its
-gain is 65.6 dB at 0.87 V on the summing nodes.
+gain is 66.0 dB with the summing nodes at 0.85 V. The startup bench
+completed at three crossings, with at most 27.4 mV of common-mode error. At
+slow transistors cold at 1.32 V it stopped during the supply ramp with
+"timestep too small", so that crossing has no start-up figure.
 
 ## Using it
 
@@ -160,16 +162,17 @@ signed off. Until then `signoff run` ends in SIGNOFF OPEN, and
 `signoff/pending` lists every figure that is not met and every part that is
 not built yet, with its reason.
 
-Build the netlists, the comparator layout and the d_cosim library of the
-test-mode logic:
+Build the netlists, the layouts of the comparator and ota1 and the d_cosim
+library of the test-mode logic:
 
 ```
 make
 ```
 
 Run the main job, the whole modulator on transistors at the typical corner
-(272 clocks in segments, 18 to 30 minutes on one ngspice thread, depending
-on the machine's load):
+(272 clocks in segments on one ngspice thread). With both drawn blocks
+extracted a corner took 43 to 47 minutes beside about nine other runs on an
+8-core machine, about twice what a quieter machine takes:
 
 ```
 make modulator
@@ -183,10 +186,12 @@ make test
 ```
 
 Check a drawn layout against the latch-up tie distance (LU.b) and the
-wide-line spacing rules of the kit (exit status 0 when clean):
+wide-line spacing rules of the kit (exit status 0 when clean). `make
+layout-rules` checks both layouts.
 
 ```
 PYTHONPATH=python python3 -m jacmod.layout_rules build/layout/comparator.gds
+PYTHONPATH=python python3 -m jacmod.layout_rules build/layout/ota1.gds
 ```
 
 The integration runs record the analog power at the hottest fast case (ff,
@@ -204,24 +209,25 @@ make references
 The real-number model (model/jacmod_model.sv) is run by the model bench,
 which first simulates ota1, ota2 and the comparator at its corner and fits
 the model's parameters to them. `make model-spectrum` and
-`make model-sndr-amplitude` run it at every corner (about 2 minutes a
+`make model-sndr-amplitude` run it at every corner (2 to 3 minutes a
 corner) and draw doc/model_spectrum.png and doc/model_sndr_amplitude.png. The test-mode logic
 (rtl/jacmod_test.sv) has its benches in tb/ (`bash tb/logic.sh`) and its
 stock OpenROAD flow in flow/ (`bash flow/run.sh`, about two minutes).
 
 `make gate-netlist` regenerates spice/jacmod_test.spice from the flow's
 final netlist, running the flow first when its netlist is missing or stale.
-`make top-check` runs the top bench on jacmod at typ (about 2 minutes),
-`make top-start` the top_start run (about 9 minutes), and
+`make top-check` runs the top bench on jacmod at every corner (about 2
+minutes a corner), `make top-start` the top_start run (about 9 minutes), and
 `make area-estimate` prints the area estimate of the blocks that are not
 drawn yet (datasheet, Area).
 
 `make signoff` runs the whole sign-off, which takes many minutes. `.ci/run`
-installs what it uses, builds every netlist from the schematics, the
-comparator's layout from its Magic script and the d_cosim library, runs the
-tests and the layout rule script, and then `signoff run` on each
-configuration in `signoff/` (jacmod.toml for the whole modulator, the model
-and the logic, comparator.toml for the drawn comparator alone).
+installs what it uses, builds every netlist from the schematics, the layouts
+of the comparator and ota1 from their Magic scripts and the d_cosim library,
+runs the tests and the layout rule script on both layouts, and then `signoff
+run` on each configuration in `signoff/` (comparator.toml for the drawn
+comparator alone, ota1.toml for the drawn ota1 alone, and jacmod.toml for
+the whole modulator, the model and the logic).
 `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges, outside CI.
 
@@ -230,7 +236,7 @@ specification's ranges, outside CI.
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells; each .sch is the source of its netlist |
-| layout/ | Magic Tcl script of the comparator layout, and the script that draws its picture |
+| layout/ | Magic Tcl scripts of the comparator and ota1 layouts, and the script that draws their pictures |
 | spice/ | integrator1, integrator2, jacmod_core and the delivered top jacmod, hand-written SPICE; jacmod_test.spice, the gate netlist of the test-mode logic, generated by python/jacmod/gate_spice.py |
 | benches/ | one ngspice deck a bench, the shared pin sources, the model's block decks and the self-test's d_cosim wrapper |
 | rtl/ | jacmod_test, the test-mode controller |
