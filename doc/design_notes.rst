@@ -2481,13 +2481,15 @@ favourable draw (design review, G6).
 Planted fault
 ~~~~~~~~~~~~~
 
-tests/faults/ota1_load_area.patch draws the ota1 loads M3A, M3B, M4A and M4B
-at a hundredth of their area with the same W/L. In a run on the schematic
-ota1, before the cell was drawn, the model bench at slow gave 73.9 dB of
-SNDR and 80.2 dB of dynamic range with it, against 85.2 dB and 91.3 dB
-without it. ota1's flicker rose from 2.0e-11 to 1.05e-9 V2 and its gain fell
-from 68.3 to 64.2 dB, so the sndr row failed. The fault has not been run
-with the extracted ota1.
+tests/faults/ota1_load_area.patch draws the ota1 load strips (MBP, M3A,
+M3B, M4A, M4B) at a tenth of their width and length, a hundredth of their
+area at the same W/L, in both the schematic and layout/ota1.tcl, so the
+extracted ota1 carries the slip. The model bench then gives 75.6, 73.9, 76.5
+and 77.2 dB of SNDR at typ, slow, slow_cold and fast, against 85.3 dB at
+slow without it, so the sndr row fails (``signoff run`` of
+signoff/jacmod.toml with ``--only faults``). In an earlier run on the
+schematic ota1, before the cell was drawn, ota1's flicker rose from
+2.0e-11 to 1.05e-9 V2 at slow and the gain fell from 68.3 to 64.2 dB.
 
 Not done
 ~~~~~~~~
