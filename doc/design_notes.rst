@@ -3366,8 +3366,11 @@ extracted cell.
 startup is the one whole-circuit bench at the crossings. It completed at
 three of them within the 50 mV of its row. At ss_cold_high it stopped 3.2 us
 into the 10 us supply ramp with "timestep too small" on VDDA, and the bench
-refused a figure ("startup: the transient stopped early"), so that crossing
-has no start-up figure yet.
+refused a figure ("startup: the transient stopped early"). The same bench on
+the schematic of every cell (``signoff sim`` with ``--schematic``, so ota1
+without wire loads and the comparator's drawn schematic) completed there
+with 29.4 mV of common-mode error and 138.5 uW. The crossing therefore has no
+start-up figure on the netlists of the configuration yet.
 
 The ota1_loop, settling and startup rows come from ``signoff sim`` of
 crossings/crossings.toml with both drawn blocks extracted, run beside other

@@ -141,7 +141,8 @@ tightest case for ota1 is fast transistors at 85 C and 1.08 V, where its
 gain is 66.0 dB with the summing nodes at 0.85 V. The startup bench
 completed at three crossings, with at most 27.4 mV of common-mode error. At
 slow transistors cold at 1.32 V it stopped during the supply ramp with
-"timestep too small", so that crossing has no start-up figure.
+"timestep too small" on the extracted netlists, and it completed with 29.4 mV
+on the schematic netlists of every cell.
 
 ## Using it
 
