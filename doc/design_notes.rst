@@ -1712,8 +1712,8 @@ gives the comparator its layout, so $SIGNOFF_NETLIST holds the extracted cell
 ("comparator, extracted by Magic" in the run's cells.spice). At typ the fit
 reads comparator_decision_ns = 4.03 ns, comparator_tau_ns = 0.429 ns and
 comparator_offset_mv = -0.01 mV from it (4.83 ns, 0.503 ns and -0.50 mV with
-the previous layout). The model runs with this layout at the four corners
-(``signoff sim signoff/jacmod.toml model --corner C``) read:
+the previous layout). These model runs were made with the redrawn comparator
+and the schematic ota1 (``signoff sim signoff/jacmod.toml model --corner C``):
 
 .. list-table::
    :header-rows: 1
@@ -1744,13 +1744,11 @@ the previous layout). The model runs with this layout at the four corners
      - 86.87
      - 86.83
 
-The table of the model section (Real-number model, Results) was made with the
-previous layout; its SNDR figures differ from these by 0.03 dB or less.
-
-With this layout the modulator bench counts 160 ones at typ, slow_cold and
-fast and 159 at slow, as with the previous one, and modulator_negative 65 at
-typ against 64 before (``signoff sim signoff/jacmod.toml``). The model gives
-64 there, so the agreement row reads 0.004 at -0.5 FS.
+The model's tau is the same with the extracted ota1 (0.429, 0.473, 0.384 and
+0.413 ns), and its current SNDR figures are in Real-number model, Results.
+With both drawn blocks extracted the modulator bench counts 160 ones at typ,
+slow_cold and fast and 161 at slow, and modulator_negative 64 at typ, as the
+model does (Whole circuit).
 
 Every bench of signoff/jacmod.toml and crossings/crossings.toml that holds
 the comparator runs its extracted netlist: the whole-circuit benches,
