@@ -239,6 +239,28 @@ Wide layout fingers broke the extracted ota1
    12.5 um and the NMOS mirrors keep the schematic's 5 um, and the extracted
    figures agree with the schematic within 0.4 degree and 0.42 dB.
 
+Benches read device names that extraction drops
+   Once ota1 ran extracted, ota1_loop stopped on its read of the pair's gm
+   (@n.xdut.xm1...), and ota1_noise on its per-group noise vectors, because
+   Magic names the extracted fingers X0 to X146. ota1_loop now checks the
+   first stage through its gain (FP - FN)/(INP - INN), which any netlist
+   keeps, and the split by device group moved to ota1_noise_split, which
+   runs on the schematic only (``make ota1-noise-split``).
+
+Model bench lost an included file
+   With ota1_noise split into a deck and an included circuit, the model bench
+   failed at every corner: it copies each block deck into its run folder,
+   where the relative .include no longer resolved. It now points a deck's
+   relative includes at the deck's own folder, with tests for both cases.
+
+Startup stopped at one crossing on the extracted cells
+   startup at ss_cold_high (ss, 1.32 V, -20 C) stopped 3.2 us into the
+   supply ramp with "timestep too small" on VDDA, with both drawn blocks
+   extracted; the same crossing finishes with the schematic ota1 (29.4 mV,
+   138.5 uW). It is the ngspice stop at a switching step described in the
+   tool notes of the project, met here on the ramp. The four locked corners
+   finish, and this crossing, which runs outside CI, stays open.
+
 Resonance of the broken common-mode loop
    With CMG held (CMS to CMG broken), the first-stage common-mode network
    peaks near 110 kHz, 66 dB high at slow_cold. The closed loop has no such
