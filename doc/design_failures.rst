@@ -257,9 +257,10 @@ Startup stopped at one crossing on the extracted cells
    startup at ss_cold_high (ss, 1.32 V, -20 C) stopped 3.2 us into the
    supply ramp with "timestep too small" on VDDA, with both drawn blocks
    extracted; the same crossing finishes with the schematic ota1 (29.4 mV,
-   138.5 uW). It is the ngspice stop at a switching step described in the
-   tool notes of the project, met here on the ramp. The four locked corners
-   finish, and this crossing, which runs outside CI, stays open.
+   138.5 uW). It looks like the ngspice stop that the Tool notes for JACMOD
+   describe (ngspice), met here on the ramp, but that is not shown. The four
+   locked corners finish, and this crossing, which runs outside CI, stays
+   open in signoff/pending.
 
 Resonance of the broken common-mode loop
    With CMG held (CMS to CMG broken), the first-stage common-mode network
