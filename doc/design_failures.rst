@@ -257,8 +257,8 @@ Startup stopped at one crossing on the extracted cells
    startup at ss_cold_high (ss, 1.32 V, -20 C) stopped 3.2 us into the
    supply ramp with "timestep too small" on VDDA, with both drawn blocks
    extracted; the same crossing finishes with the schematic ota1 (29.4 mV,
-   138.5 uW). It looks like the ngspice stop that the Tool notes for JACMOD
-   describe (ngspice), met here on the ramp, but that is not shown. The four
+   138.5 uW). It looks like the numerical stops that the first cut's
+   whole-circuit runs met, here on the ramp, but that is not shown. The four
    locked corners finish, and this crossing, which runs outside CI, stays
    open in signoff/pending.
 

@@ -6,6 +6,8 @@ import re
 
 import pytest
 
+from jacmod.spice_text import joined_lines
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 TOP = ROOT / "spice" / "jacmod.spice"
@@ -55,12 +57,7 @@ def pin_table(text):
 
 def subckt_ports(text, name):
     """Ports of one subcircuit, continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined_lines(text)
     found = [line.split() for line in lines
              if len(line.split()) >= 2 and line.split()[0].lower() == ".subckt" and line.split()[1] == name]
     if len(found) != 1:
@@ -83,13 +80,7 @@ def subcircuits(text):
 
 
 def instances(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return [line.split() for line in lines if line[0] in "xX"]
+    return [line.split() for line in joined_lines(text) if line[0] in "xX"]
 
 
 # pin table and top

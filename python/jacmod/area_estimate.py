@@ -5,6 +5,8 @@ import pathlib
 import re
 import sys
 
+from jacmod.spice_text import joined_lines
+
 # MIM plates with their enclosure and spacing
 CAPACITOR_FACTOR = 1.3
 # gate area, doubled for the diffusions, plus a fixed share a device for
@@ -40,12 +42,7 @@ def value(text, where):
 
 def devices(text, path="netlist"):
     """Capacitor area and gate area in um2, and the number of MOS devices."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined_lines(text)
     capacitor = gate = 0.0
     count = 0
     for line in lines:

@@ -5,6 +5,8 @@ import pathlib
 import re
 import sys
 
+from jacmod.spice_text import joined_lines
+
 SUPPLY_PINS = ("VDD", "VSS")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
 CONSTANT = re.compile(r"1'[bB][01]")
@@ -152,12 +154,7 @@ def read_instance(reader, cell, line):
 
 def read_library(text, path="library"):
     """Pins of every subcircuit of a SPICE library, in order."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined_lines(text)
     cells = {}
     for line in lines:
         fields = line.split()
